@@ -48,6 +48,7 @@ sim: venv netlists
 	$(VPY) measure/datasheet.py signoff/biessa.toml doc/plots
 
 test: venv netlists
+	$(VPY) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

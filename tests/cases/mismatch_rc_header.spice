@@ -1,0 +1,4 @@
+* RC case, resistor corner with mismatch
+.lib tests/cases/mismatch_models.lib res_wcs_mismatch
+.temp 27
+.param vdd=2.25

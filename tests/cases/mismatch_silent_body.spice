@@ -1,0 +1,9 @@
+* RC mismatch body that prints no DC level
+I1 0 out dc 1m ac 1
+X1 out rcload
+
+.control
+op
+ac dec 40 1e6 1e11
+wrdata ac.txt v(out)
+.endc
