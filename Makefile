@@ -8,12 +8,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := build/netlists
 
 # leaf schematics, and the cells that signoff lists
-CORE_LEAVES :=
-CELLS :=
+CORE_LEAVES := cb_input gain_stage
+CELLS := biessa_core out_driver bias_net
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv netlists sim test clean
+
+.SECONDARY:
 
 all: netlists
 
@@ -42,7 +44,11 @@ $(NETLISTS)/cells/%.spice: $(NETLISTS)/%.spice
 	@mkdir -p $(dir $@)
 	cp $< $@
 
-netlists: $(CELLS:%=$(NETLISTS)/cells/%.spice)
+netlists: $(CELLS:%=$(NETLISTS)/cells/%.spice) build/benches/vce.spice
+
+# the vce testbench probes every npn13G2 that the cells hold
+build/benches/vce.spice: benches/vce.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice) measure/vce_deck.py | venv
+	$(VPY) measure/vce_deck.py -o $@ benches/vce.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice)
 
 sim: venv netlists
 	$(VPY) measure/datasheet.py signoff/biessa.toml doc/plots

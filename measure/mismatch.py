@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -14,9 +13,6 @@ from waves import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
-
-# ngspice gets this many CPU seconds per run
-CPU_SECONDS = 1200
 
 MISMATCH_LIB = re.compile(r"^(\s*\.lib\s+.*\s)(['\"]?)(\w+?)_mismatch\2(\s*)$", re.IGNORECASE)
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|"
@@ -67,10 +63,6 @@ def spiceinit(pdk_root):
     return "\n".join(lines) + "\n"
 
 
-def _limit_cpu():
-    resource.setrlimit(resource.RLIMIT_CPU, (CPU_SECONDS, CPU_SECONDS))
-
-
 def simulate(folder, title, header, netlist, body, init):
     """Run one deck in its own folder. Returns the DC output in V and the .ac file."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -78,13 +70,15 @@ def simulate(folder, title, header, netlist, body, init):
         (folder / stale).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(init)
     deck = folder / "deck.spice"
-    deck.write_text(f"{title}\n{header.rstrip()}\n{netlist.rstrip()}\n{body.rstrip()}\n.end\n")
+    # the header's parameters again at the end, where they win over a default in the body
+    parameters = "\n".join(line for line in header.splitlines() if line.strip().lower().startswith(".param"))
+    deck.write_text(f"{title}\n{header.rstrip()}\n{netlist.rstrip()}\n{body.rstrip()}\n{parameters}\n.end\n")
 
     # SPICE_USERINIT_DIR points at the same .spiceinit, so a caller's own setting can't take over.
     settings = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env=settings, preexec_fn=_limit_cpu)
+                              stdin=subprocess.DEVNULL, env=settings)
     text = (folder / "run.log").read_text(errors="replace")
 
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]

@@ -1,0 +1,129 @@
+Design review findings
+======================
+
+The plan was reviewed twice before any circuit existed, by reading and hand
+calculation. The table keeps each finding with its failing case, its severity, what
+the design does about it, and the run or test that covers it. Where a row of that run
+misses, it stands in signoff/pending. The DC node table at the supply and temperature
+ends, which several findings name, is not in the README yet, so those items are open
+until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A follower then a degenerated CE left no DC room for the degeneration.
+     - high
+     - Replaced by finding 10: the driver is an emitter-coupled pair on N and VREF.
+     - .op node table in the README; ac and vce rows.
+   * - 2
+     - The output CE saw up to 2.3 V at 2.75 V with a large input, and the LA's
+       follower 2.4 V.
+     - high
+     - Cascodes from VTOP on both pair collectors, collector resistors, and the
+       largest input defined as 300 uA peak. The LA load has its own collector
+       resistor and is a bench device outside the vce row.
+     - vce_max at every corner, both supply ends and both temperature ends (open:
+       it misses during the supply ramp).
+   * - 3
+     - Ramped benches started the photodiode's hold capacitor at 0 V, so OUT sat
+       0.4 V off and settle_ns passed on a false level.
+     - high
+     - The 1 kOhm shunt returns to a bench source set to the run's own .op level of
+       IN in every testbench. Settling is judged against the .op level of OUT.
+     - startup row; the startup bench prints in_error_mv, V(IN) at 2 us less its
+       .op level.
+   * - 4
+     - Pair 1 damping spread over corners with a fixed CB current, 5.7 GHz at
+       ss_hot and 0.6 nH.
+     - high
+     - The CB current is PTAT (VBCB from a bandgap shunt reference, flat in
+       temperature), and pair 2 sits near 15 GHz.
+     - bw, overshoot and pattern rows at ss_hot with 0.6 nH and ff_cold with 1.0 nH.
+   * - 5
+     - Dividing the output noise by Zt(100 MHz) read the noise 10 to 15 % low.
+     - medium-high
+     - in_avg_pa averages the input-referred spectrum from .noise.
+     - tests/test_noise.py (white noise through a fourth-order Bessel returns its
+       own density); noise row.
+   * - 6
+     - The pull-up current follows VCC and the CB current follows temperature, so
+       their difference moved every level after it.
+     - medium-high
+     - Replaced by finding 15: a correction sink on a pull-up replica.
+     - .op node table; mm_dc and vce rows.
+   * - 7
+     - The transimpedance budget left out the loss to the bench's 1 kOhm shunt.
+     - medium
+     - The stages after the CB give about 61 dBOhm at N.
+     - zt_100mhz row at ff_cold.
+   * - 8
+     - The feedback follower's collector resistor could not serve both supply ends.
+     - high
+     - Replaced by finding 11.
+     - vce row.
+   * - 9
+     - CI time, if the start-up run inherited a 0.5 ps step.
+     - low
+     - The start-up bench steps at 20 ps.
+     - CI's run time.
+   * - 10
+     - A degenerated CE driver cannot give both gain and a follower output level at
+       2.25 V and -40 C.
+     - high
+     - out_driver is a degenerated pair on N and VREF with a PTAT tail, cascodes
+       from VTOP and a resistor-biased follower. The LA load's follower is biased
+       by a resistor.
+     - DC table at cold-low and hot-high; eye, pattern and vce rows.
+   * - 11
+     - The feedback follower reached 1.95 V Vce at the largest input.
+     - high
+     - A cascode with base VTOP holds the follower's collector, with 147 Ohm above it.
+     - vce row at both supply and temperature ends.
+   * - 12
+     - With VCC up and IREF absent the bases sat near 0 V and a cascode held
+       more than 2 V.
+     - high
+     - The bandgap shunt reference in bias_net is fed by an 18 kOhm floor from VCC
+       as well as IREF, so every base level is at its full value without IREF.
+     - vce bench: vce_noiref (open) and vce_iref_late rows.
+   * - 13
+     - Rows were judged on the schematic core after drawing.
+     - high
+     - biessa_core is the listed cell and its netlist file holds both leaves; no
+       testbench includes a cell's netlist.
+     - Open until the core is drawn: the run's cells.spice is to be read once
+       after extraction.
+   * - 14
+     - The CB saturated when hot with 0.45 V across RE.
+     - high
+     - RE sized from the hot end: 0.27 V at tt, 0.34 V at 125 C.
+     - CB Vce in the DC table at 125 C; ac and noise rows at ss_hot.
+   * - 15
+     - A sink cannot correct a shortfall of the pull-up.
+     - high
+     - The pull-up exceeds the CB current at every corner, and a degenerated sink
+       inside cb_input on VCOR takes the surplus.
+     - DC table at all four ends; vce and mm_dc rows.
+   * - 16
+     - A +-100 uA window did not fit the follower.
+     - high
+     - A small one-sided standing surplus set by the VCOR replica, follower at 2 mA.
+     - vce row at hot-high with the peak; DC table.
+   * - 17
+     - VREF's dummy noise was left out of the budget.
+     - high
+     - VREF is low-passed by 2 kOhm and 20 pF.
+     - noise row; the noise contributions by block in the README.
+   * - 18
+     - IREF absent cut the follower off.
+     - medium
+     - The floor sets the reference itself, so VBCB and VCOR keep their full
+       values.
+     - vce_noiref row (open: it misses during the supply ramp).

@@ -1,0 +1,66 @@
+Design failures and their fixes
+===============================
+
+Each note gives what failed, why, and what changed. Figures come from schematic runs
+at the corner named.
+
+Group delay raised by self-heating
+----------------------------------
+The first core had 30 ps of group-delay variation at tt, almost all of it below
+300 MHz. The kit's npn13G2 has a thermal network (about 5 ns for every Nx), so a
+signal current that changes a device's dissipation moves its Vbe inside the band.
+Turning self-heating off device by device showed the gain stage's Q1 and the CB as
+the main sources in the core. Q1 went to Nx=4 and its Vce to about 0.5 V, the CB to
+Nx=4. The driver pair is now the largest source, and the row is still open.
+
+ngspice's .ac treats that thermal feedback with the wrong sign: a single npn13G2
+with a 500 Ohm load has a DC slope of 10.4 V/V, while .ac gives 7.2 at 1 kHz and 8.5
+at 1 GHz. The low-frequency part of gd_var is therefore not a faithful figure, but
+it is the figure that is judged.
+
+Correction sink off by its own degeneration
+-------------------------------------------
+VCOR came from a pull-up replica into a degenerated diode, so the replica's
+resistor ended at VCOR rather than at the gain stage's input level. The surplus then
+moved by a third of the sink current over corners. The replica diode's emitter
+resistor was set to 2 Rsink RC/(RC - Rsink), which cancels that term.
+
+Dummy surplus did not follow the core
+-------------------------------------
+With the core's sink at Nx=2 and the quarter-scale dummy's at Nx=1, the two ran at
+different current densities and N - VREF spread over 150 mV. The core's sink went to
+Nx=4, which matches the dummy and the VCOR replica, and N - VREF now stays within
+about 20 mV.
+
+Cascode base too slow at power-up
+---------------------------------
+VBCAS first came from the bandgap reference, which charged the filter capacitors of
+VBCB and VTAIL through resistors and took about 250 ns to rise. During the 20 ns
+supply ramp the gain stage's cascode held 2.4 V. VBCAS now comes from a divider on
+VCC alone with 1 pF, and VBCB and VTAIL come from followers, so the reference carries
+no large capacitor.
+
+Breakpoints 1 ps apart
+----------------------
+The vce testbench started IREF's ramp 1 ps after VCC's, and ngspice stopped with
+"timestep too small" at 20 ns at -40 C. IREF's ramp now ends with VCC's.
+
+Comparisons read as redirection
+-------------------------------
+In ngspice control lines, < and > redirect input and output, so
+`let window = time > 0` wrote a file named 0. The testbenches use lt, ge and gt.
+
+Header parameters lost in the mismatch command
+----------------------------------------------
+The mismatch command put the sample's header first and the testbench body after
+it, so the body's default bondwire won over the header's and both bondwire values
+gave the same bandwidth. The command now repeats the header's parameters at the
+end of the deck.
+
+Single tail with no room when hot
+---------------------------------
+A single tail sink under a pair with degeneration on each side left under 0.1 V for
+the tail device at 125 C. out_driver has one sink under each emitter with the
+degeneration resistor between the emitters. Larger sinks (Nx=8) put capacitance
+on the emitters that bypassed the degeneration and peaked the response by 1.9 dB,
+so the sinks stay at Nx=2.

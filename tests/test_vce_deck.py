@@ -1,0 +1,56 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import vce_deck
+from waves import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def test_every_transistor_with_its_own_nets():
+    circuits = vce_deck.subcircuits([CASES / "vce_top.spice", CASES / "vce_cells.spice"])
+    nets = {"IN": "in", "OUT": "out", "IREF": "iref", "VCC": "vcc", "GND": "0"}
+    found = vce_deck.transistors(circuits, "biessa", nets, "xdut")
+    assert found == [("xdut.xcore.xq1", "xdut.n", "xdut.xcore.e"),
+                     ("xdut.xcore.xq2", "xdut.xcore.c2", "0"),
+                     ("xdut.xqout", "vcc", "out")]
+
+
+def test_written_deck(tmp_path):
+    output = tmp_path / "vce.spice"
+    done = subprocess.run([sys.executable, "measure/vce_deck.py", "-o", str(output), str(CASES / "vce_template.spice"),
+                           str(CASES / "vce_top.spice"), str(CASES / "vce_cells.spice")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    assert "devices = 3" in done.stdout
+    text = output.read_text()
+    assert "set vce_count = 3" in text
+    assert "let vce_max[1] = vecmax((v(xdut.xcore.c2) - 0) * vce_window)" in text
+    assert "let vce_max[2] = vecmax((v(vcc) - v(out)) * vce_window)" in text
+    assert "v(0)" not in text
+
+
+def test_port_count_mismatch_fails(tmp_path):
+    broken = tmp_path / "top.spice"
+    broken.write_text((CASES / "vce_top.spice").read_text().replace("Xcore IN N VCC GND core", "Xcore IN N VCC core"))
+    circuits = vce_deck.subcircuits([broken, CASES / "vce_cells.spice"])
+    with pytest.raises(MeasureError, match="ports of core"):
+        vce_deck.transistors(circuits, "biessa", {}, "xdut")
+
+
+def test_twice_defined_cell_fails():
+    with pytest.raises(MeasureError, match="defined twice"):
+        vce_deck.subcircuits([CASES / "vce_cells.spice", CASES / "vce_cells.spice"])
+
+
+def test_template_without_markers_fails(tmp_path):
+    output = tmp_path / "vce.spice"
+    done = subprocess.run([sys.executable, "measure/vce_deck.py", "-o", str(output), str(CASES / "vce_top.spice"),
+                           str(CASES / "vce_top.spice"), str(CASES / "vce_cells.spice")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode != 0
+    assert not output.exists()

@@ -1,0 +1,44 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 0 0 0 {name=p0 lab=IN}
+C {iopin.sym} -300 20 0 0 {name=p1 lab=VBCB}
+C {iopin.sym} -300 40 0 0 {name=p2 lab=VCOR}
+C {iopin.sym} -300 60 0 0 {name=p3 lab=OUT}
+C {iopin.sym} -300 80 0 0 {name=p4 lab=VCC}
+C {iopin.sym} -300 100 0 0 {name=p5 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Qcb model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=VBCB}
+C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=E}
+C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=GND}
+T {Nx=4 halves rb noise and self-heating at 1.3 mA} 90 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=Rq w=4u l=0.45u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 -30 0 1 {name=l10 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 360 30 0 1 {name=l11 sig_type=std_logic lab=E}
+T {RQ 47 Ohm: with 1/gm damps the bondwire pair} 450 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=Re w=2u l=1.34u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 -30 0 1 {name=l12 sig_type=std_logic lab=E}
+C {lab_pin.sym} 720 30 0 1 {name=l13 sig_type=std_logic lab=GND}
+T {RE 208 Ohm: 0.27 V at tt, CB Vce 0.44 V hot} 810 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 0 0 0 {name=Rc w=2u l=6.3u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 -30 0 1 {name=l14 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1080 30 0 1 {name=l15 sig_type=std_logic lab=OUT}
+T {RC 850 Ohm: pull-up above CB current at every corner} 1170 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Qsink model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 20 170 0 1 {name=l16 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} -20 200 0 0 {name=l17 sig_type=std_logic lab=VCOR}
+C {lab_pin.sym} 20 230 0 1 {name=l18 sig_type=std_logic lab=S}
+C {lab_pin.sym} 20 200 0 1 {name=l19 sig_type=std_logic lab=GND}
+T {Nx=4 matches the VCOR replica's current density} 90 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 360 200 0 0 {name=Rsink w=2u l=2.95u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 170 0 1 {name=l20 sig_type=std_logic lab=S}
+C {lab_pin.sym} 360 230 0 1 {name=l21 sig_type=std_logic lab=GND}
+T {417 Ohm: quiet sink, Vce above 0.35 V cold} 450 240 0 0 0.2 0.2 {}
+C {capa.sym} 720 200 0 0 {name=Cpad m=1 value=40f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 720 170 0 1 {name=l22 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 720 230 0 1 {name=l23 sig_type=std_logic lab=GND}
+T {pad wire load until drawn} 810 240 0 0 0.2 0.2 {}

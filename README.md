@@ -19,17 +19,59 @@ bias network holds the bases at low impedance.
  IREF ---> bias_net: VBCB VBCAS VCOR VTOP VREF VTAIL
 ```
 
-## Status
+## Results at typical
 
-The blocks are being designed. No figure has been measured yet; every row of the
-specification is listed as open in signoff/pending.
+Every figure below comes from the schematic (no layout is drawn yet), from the
+sign-off run `signoff run signoff/biessa.toml` that `make test` makes on this
+commit, at tt (2.5 V, 27 C) with the bench photodiode and a 0.8 nH bondwire unless a
+range of bondwires is given. The worst figure over corners and the open rows are in
+the next section.
+
+| figure | limit | at tt | testbench |
+|---|---|---|---|
+| transimpedance at 100 MHz | at least 58 dBOhm | 61.7 dBOhm | ac |
+| -3 dB bandwidth, 0.6 to 1.0 nH | at least 6.0 GHz | 8.9 to 9.7 GHz | ac |
+| group-delay variation, 100 MHz to 5 GHz | at most 20 ps | 29.5 to 32.1 ps (open) | ac |
+| input-referred noise, average to 7 GHz | at most 25 pA/rtHz | 20.0 to 20.7 pA/rtHz | noise |
+| 127-bit PRBS eye height, 100 uA | at least 80 % | 99.7 % | eye |
+| 31-bit PRBS eye height, 0.6 to 1.0 nH | at least 70 % | 97.2 to 99.9 % | pattern |
+| overshoot on a 100 uA step | at most 5 % | 0.1 to 0.6 % | step |
+| ripple 1.5 to 2.5 ns after the step | at most 1 % | 0.5 % | step |
+| settling after a 20 ns supply ramp | at most 500 ns | 151 ns | startup |
+| power, VCC and IREF | at most 40 mW | 38.6 mW | startup |
+
+## Over corners
+
+The corners are tt, ss_hot (2.25 V, 125 C), ss_cold (2.25 V, -40 C) and ff_cold
+(2.75 V, -40 C), and the vce rows also run each corner at both supply ends and both
+temperature ends. The worst figures of the same run:
+
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| zt_100mhz | at least 58 dBOhm | 61.1 dBOhm | ss_hot | met |
+| bw | at least 6.0 GHz | 6.95 GHz | ss_hot, 0.6 nH | met |
+| gd_var | at most 20 ps | 37.9 ps | ss_hot, 0.6 nH | open |
+| noise | at most 25 pA/rtHz | 23.9 pA/rtHz | ss_hot, 0.6 nH | met |
+| mm_bw, 30 samples | at least 6.0 GHz | 6.23 GHz | ss_hot, 0.6 nH | met |
+| mm_dc, 30 samples | within 250 mV | 105 mV | ss_hot | met |
+| vce_max | at most 1.5 V | 2.14 V | ss_hot, 2.75 V, 125 C | open |
+| pattern | at least 70 % | 93.7 % | ss_cold, 0.6 nH | met |
+| overshoot | at most 5 % | 1.7 % | ss_hot, 1.0 nH | met |
+| ringing | at most 1 % | 1.01 % | ff_cold, 1.0 nH | open |
+| startup | at most 500 ns | 194 ns | ss_cold | met |
+| vce_noiref (project row) | at most 1.5 V | 2.14 V | ss_hot, 2.75 V, 125 C | open |
+| vce_iref_late (project row) | at most 1.5 V | 1.32 V | ss_hot, 2.25 V, -40 C | met |
+
+The open rows and their reasons are listed in signoff/pending. The vce rows miss only
+during the 20 ns supply ramp; at DC the highest Vce is 1.31 V. The Verilog-A model
+and the layout are later work.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make netlists` | writes the cells' netlists from the xschem schematics into build/netlists |
-| `make test` | the test command: the sign-off run on each configuration in signoff/, then the open list |
+| `make test` | the test command: the measurement tests, the sign-off run on each configuration in signoff/, then the open list |
 
 `make test` is what CI runs (`.ci/run` installs what it needs first).
 
