@@ -119,7 +119,7 @@ until it is.
    * - 17
      - VREF's dummy noise was left out of the budget.
      - high
-     - VREF is low-passed by 2 kOhm and 20 pF.
+     - VREF is low-passed by 2 kOhm and 5 pF, a 16 MHz corner far below the band.
      - noise row; the noise contributions by block in the README.
    * - 18
      - IREF absent cut the follower off.

@@ -36,9 +36,21 @@ Cascode base too slow at power-up
 ---------------------------------
 VBCAS first came from the bandgap reference, which charged the filter capacitors of
 VBCB and VTAIL through resistors and took about 250 ns to rise. During the 20 ns
-supply ramp the gain stage's cascode held 2.4 V. VBCAS now comes from a divider on
-VCC alone with 1 pF, and VBCB and VTAIL come from followers, so the reference carries
-no large capacitor.
+supply ramp the gain stage's Q1 saturated from the pull-up while its cascode base
+was still low, and the cascode held 2.4 V. A divider on VCC (0.63 VCC) was still
+too low while VCC was under 1.5 V, and the cascode held 1.7 V. VBCAS now sits on two
+diodes fed from VCC, so it follows VCC until VCC passes 2 Vbe, and Q1 keeps 0.56 to
+0.72 V of Vce at DC over temperature.
+
+Followers that lag their filter
+-------------------------------
+VBCB and VTAIL then came from followers whose bases sat behind a 10 kOhm and 2 pF
+low-pass. The followers' emitters lagged the ramp while their collectors followed
+VCC, and they held 2.0 V. The low-pass is gone: each follower drives a large
+capacitor (40 pF on VBCB), which with the follower's output resistance filters the
+reference's noise at about 8 MHz, and the follower can charge it within the ramp.
+A diode from VCC sits above the followers so that their Vce stays under 1.5 V at
+2.75 V without a resistor that would starve them at power-up.
 
 Breakpoints 1 ps apart
 ----------------------

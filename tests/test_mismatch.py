@@ -83,6 +83,14 @@ def test_rc_sample_against_plain(tmp_path, header, resistance, shift):
     assert "set num_threads=1" in (tmp_path / "sample" / ".spiceinit").read_text()
 
 
+def test_header_parameter_wins_over_body_default(tmp_path):
+    need_ngspice()
+    done, figures = run(tmp_path, "mismatch_rc_param_header.spice", "mismatch_rc_param_body.spice",
+                        netlist="mismatch_rc_param_netlist.spice")
+    assert done.returncode == 0, done.stderr
+    assert figures["bw_ghz"] == pytest.approx(1 / (2 * math.pi * 1100.0 * 20e-15) / 1e9, rel=0.005)
+
+
 def test_titled_body(tmp_path):
     need_ngspice()
     done, figures = run(tmp_path, "mismatch_rc_header.spice", "mismatch_rc_titled_body.spice")

@@ -47,30 +47,22 @@ C {lab_pin.sym} 700 200 0 0 {name=l26 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 740 230 0 1 {name=l27 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 740 200 0 1 {name=l28 sig_type=std_logic lab=GND}
 T {shunt takes IREF and the floor} 810 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 200 0 0 {name=Rlp w=1u l=38.4u model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1080 170 0 1 {name=l29 sig_type=std_logic lab=T}
-C {lab_pin.sym} 1080 230 0 1 {name=l30 sig_type=std_logic lab=BF}
-T {10 kOhm with 2 pF: 8 MHz low-pass ahead of the followers} 1170 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=Cbcb model=cap_cmim w=81u l=81u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=Cbcb model=cap_cmim w=163u l=163u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l31 sig_type=std_logic lab=VBCB}
 C {lab_pin.sym} 0 430 0 1 {name=l32 sig_type=std_logic lab=GND}
-T {10 pF holds the CB base at AC ground} 90 440 0 0 0.2 0.2 {}
+T {40 pF: with the follower an 8 MHz low-pass for the reference noise, and the CB base at AC ground} 90 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 360 400 0 0 {name=Rfb w=1u l=84.9u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 370 0 1 {name=l33 sig_type=std_logic lab=VBCB}
 C {lab_pin.sym} 360 430 0 1 {name=l34 sig_type=std_logic lab=GND}
 T {22 kOhm: 50 uA in the VBCB follower} 450 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 400 0 0 {name=Ctail model=cap_cmim w=57u l=57u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 400 0 0 {name=Ctail model=cap_cmim w=81u l=81u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l35 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 720 430 0 1 {name=l36 sig_type=std_logic lab=GND}
-T {5 pF holds VTAIL at AC ground} 810 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 400 0 0 {name=Rcas1 w=1u l=38.4u model=rppd body=GND spiceprefix=X b=0 m=1}
+T {10 pF holds VTAIL at AC ground} 810 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 400 0 0 {name=Rcas1 w=1u l=26u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 370 0 1 {name=l37 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1080 430 0 1 {name=l38 sig_type=std_logic lab=VBCAS}
-T {10 kOhm over 16.8 kOhm: VBCAS at 0.63 VCC, up as soon as VCC is} 1170 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=Rcas2 w=1u l=64.7u model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 570 0 1 {name=l39 sig_type=std_logic lab=VBCAS}
-C {lab_pin.sym} 0 630 0 1 {name=l40 sig_type=std_logic lab=GND}
-T {cascode base from VCC alone, so Q1 and Q2 share the supply at power-up} 90 640 0 0 0.2 0.2 {}
+T {6.8 kOhm feeds the VBCAS diodes, about 100 uA at 2.25 V} 1170 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 600 0 0 {name=Ccas model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 360 570 0 1 {name=l41 sig_type=std_logic lab=VBCAS}
 C {lab_pin.sym} 360 630 0 1 {name=l42 sig_type=std_logic lab=GND}
@@ -295,19 +287,15 @@ C {lab_pin.sym} 340 3400 0 0 {name=l164 sig_type=std_logic lab=T}
 C {lab_pin.sym} 380 3430 0 1 {name=l165 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 380 3400 0 1 {name=l166 sig_type=std_logic lab=GND}
 T {diode lifts the reference one Vbe for the followers} 450 3440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 3400 0 0 {name=Clp model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} 720 3370 0 1 {name=l167 sig_type=std_logic lab=BF}
-C {lab_pin.sym} 720 3430 0 1 {name=l168 sig_type=std_logic lab=GND}
-T {2 pF of the low-pass} 810 3440 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 3600 0 0 {name=Qfb model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 3570 0 1 {name=l171 sig_type=std_logic lab=CF}
-C {lab_pin.sym} -20 3600 0 0 {name=l172 sig_type=std_logic lab=BF}
+C {lab_pin.sym} -20 3600 0 0 {name=l172 sig_type=std_logic lab=T}
 C {lab_pin.sym} 20 3630 0 1 {name=l173 sig_type=std_logic lab=VBCB}
 C {lab_pin.sym} 20 3600 0 1 {name=l174 sig_type=std_logic lab=GND}
-T {VBCB follower charges its 10 pF at once} 90 3640 0 0 0.2 0.2 {}
+T {VBCB follower charges its 40 pF within the supply ramp} 90 3640 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 360 3600 0 0 {name=Qft model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 380 3570 0 1 {name=l175 sig_type=std_logic lab=CF}
-C {lab_pin.sym} 340 3600 0 0 {name=l176 sig_type=std_logic lab=BF}
+C {lab_pin.sym} 340 3600 0 0 {name=l176 sig_type=std_logic lab=T}
 C {lab_pin.sym} 380 3630 0 1 {name=l177 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 380 3600 0 1 {name=l178 sig_type=std_logic lab=GND}
 T {VTAIL follower, the tail sinks' base} 450 3640 0 0 0.2 0.2 {}
@@ -321,15 +309,21 @@ C {lab_pin.sym} -20 3800 0 0 {name=l202 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 20 3830 0 1 {name=l203 sig_type=std_logic lab=CF}
 C {lab_pin.sym} 20 3800 0 1 {name=l204 sig_type=std_logic lab=GND}
 T {diode drop keeps the followers under 1.5 V Vce and passes their start-up current} 90 3840 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 360 3800 0 0 {name=Qsu model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 380 3770 0 1 {name=l205 sig_type=std_logic lab=T}
-C {lab_pin.sym} 340 3800 0 0 {name=l206 sig_type=std_logic lab=T}
-C {lab_pin.sym} 380 3830 0 1 {name=l207 sig_type=std_logic lab=BF}
-C {lab_pin.sym} 380 3800 0 1 {name=l208 sig_type=std_logic lab=GND}
-T {conducts only while BF lags T at power-up} 450 3840 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 720 3800 0 0 {name=Qsr model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 740 3770 0 1 {name=l209 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 700 3800 0 0 {name=l210 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 740 3830 0 1 {name=l211 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 740 3800 0 1 {name=l212 sig_type=std_logic lab=GND}
 T {conducts only while VREF lags the dummy at power-up} 810 3840 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 4200 0 0 {name=Qc1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 4170 0 1 {name=l231 sig_type=std_logic lab=VBCAS}
+C {lab_pin.sym} -20 4200 0 0 {name=l232 sig_type=std_logic lab=VBCAS}
+C {lab_pin.sym} 20 4230 0 1 {name=l233 sig_type=std_logic lab=CAS1}
+C {lab_pin.sym} 20 4200 0 1 {name=l234 sig_type=std_logic lab=GND}
+T {VBCAS at 2 Vbe, Q1 keeps about 0.6 V at every corner} 90 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 360 4200 0 0 {name=Qc2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 380 4170 0 1 {name=l235 sig_type=std_logic lab=CAS1}
+C {lab_pin.sym} 340 4200 0 0 {name=l236 sig_type=std_logic lab=CAS1}
+C {lab_pin.sym} 380 4230 0 1 {name=l237 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 380 4200 0 1 {name=l238 sig_type=std_logic lab=GND}
+T {below 2 Vbe of supply VBCAS follows VCC, so the cascode never holds the ramp} 450 4240 0 0 0.2 0.2 {}
