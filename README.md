@@ -31,14 +31,14 @@ the next section.
 |---|---|---|---|
 | transimpedance at 100 MHz | at least 58 dBOhm | 61.7 dBOhm | ac |
 | -3 dB bandwidth, 0.6 to 1.0 nH | at least 6.0 GHz | 8.9 to 9.7 GHz | ac |
-| group-delay variation, 100 MHz to 5 GHz | at most 20 ps | 29.5 to 32.1 ps (open) | ac |
-| input-referred noise, average to 7 GHz | at most 25 pA/rtHz | 20.0 to 20.7 pA/rtHz | noise |
+| group-delay variation, 100 MHz to 5 GHz | at most 20 ps | 30.4 to 33.0 ps (open) | ac |
+| input-referred noise, average to 7 GHz | at most 25 pA/rtHz | 20.4 to 21.1 pA/rtHz | noise |
 | 127-bit PRBS eye height, 100 uA | at least 80 % | 99.7 % | eye |
-| 31-bit PRBS eye height, 0.6 to 1.0 nH | at least 70 % | 97.2 to 99.9 % | pattern |
-| overshoot on a 100 uA step | at most 5 % | 0.1 to 0.6 % | step |
-| ripple 1.5 to 2.5 ns after the step | at most 1 % | 0.5 % | step |
-| settling after a 20 ns supply ramp | at most 500 ns | 151 ns | startup |
-| power, VCC and IREF | at most 40 mW | 38.6 mW | startup |
+| 31-bit PRBS eye height, 0.6 to 1.0 nH | at least 70 % | 97.3 to 99.9 % | pattern |
+| overshoot on a 100 uA step | at most 5 % | 0.1 to 0.5 % | step |
+| ripple 1.5 to 2.5 ns after the step | at most 1 % | 0.54 % | step |
+| settling after a 20 ns supply ramp | at most 500 ns | 35 ns | startup |
+| power, VCC and IREF | at most 40 mW | 38.8 mW | startup |
 
 ## Over corners
 
@@ -49,21 +49,21 @@ temperature ends. The worst figures of the same run:
 | row | limit | worst | where | state |
 |---|---|---|---|---|
 | zt_100mhz | at least 58 dBOhm | 61.1 dBOhm | ss_hot | met |
-| bw | at least 6.0 GHz | 6.95 GHz | ss_hot, 0.6 nH | met |
-| gd_var | at most 20 ps | 37.9 ps | ss_hot, 0.6 nH | open |
-| noise | at most 25 pA/rtHz | 23.9 pA/rtHz | ss_hot, 0.6 nH | met |
-| mm_bw, 30 samples | at least 6.0 GHz | 6.23 GHz | ss_hot, 0.6 nH | met |
-| mm_dc, 30 samples | within 250 mV | 105 mV | ss_hot | met |
-| vce_max | at most 1.5 V | 2.14 V | ss_hot, 2.75 V, 125 C | open |
-| pattern | at least 70 % | 93.7 % | ss_cold, 0.6 nH | met |
-| overshoot | at most 5 % | 1.7 % | ss_hot, 1.0 nH | met |
-| ringing | at most 1 % | 1.01 % | ff_cold, 1.0 nH | open |
-| startup | at most 500 ns | 194 ns | ss_cold | met |
-| vce_noiref (project row) | at most 1.5 V | 2.14 V | ss_hot, 2.75 V, 125 C | open |
-| vce_iref_late (project row) | at most 1.5 V | 1.32 V | ss_hot, 2.25 V, -40 C | met |
+| bw | at least 6.0 GHz | 7.00 GHz | ss_hot, 0.6 nH | met |
+| gd_var | at most 20 ps | 37.3 ps | ss_hot, 0.6 nH | open |
+| noise | at most 25 pA/rtHz | 24.1 pA/rtHz | ss_hot, 0.6 nH | met |
+| mm_bw, 30 samples | at least 6.0 GHz | 6.50 GHz | ss_hot, 0.6 nH | met |
+| mm_dc, 30 samples | within 250 mV | 116 mV | ss_hot | met |
+| vce_max | at most 1.5 V | 1.72 V | ff_cold, 2.75 V, -40 C | open |
+| pattern | at least 70 % | 93.8 % | ss_cold, 0.6 nH | met |
+| overshoot | at most 5 % | 1.5 % | ss_hot, 1.0 nH | met |
+| ringing | at most 1 % | 1.02 % | ff_cold, 1.0 nH | open |
+| startup | at most 500 ns | 77 ns | ss_hot | met |
+| vce_noiref (project row) | at most 1.5 V | 1.65 V | ff_cold, 2.75 V, -40 C | open |
+| vce_iref_late (project row) | at most 1.5 V | 1.28 V | ss_hot, 2.75 V, 125 C | met |
 
 The open rows and their reasons are listed in signoff/pending. The vce rows miss only
-during the 20 ns supply ramp; at DC the highest Vce is 1.31 V. The Verilog-A model
+during the 20 ns supply ramp; at DC the highest Vce is 1.28 V. The Verilog-A model
 and the layout are later work.
 
 ## Commands
