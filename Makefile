@@ -44,14 +44,38 @@ $(NETLISTS)/cells/%.spice: $(NETLISTS)/%.spice
 	@mkdir -p $(dir $@)
 	cp $< $@
 
-netlists: $(CELLS:%=$(NETLISTS)/cells/%.spice) build/benches/vce.spice
+netlists: $(CELLS:%=$(NETLISTS)/cells/%.spice) build/benches/vce.spice build/benches/levels.spice
 
 # the vce testbench probes every npn13G2 that the cells hold
 build/benches/vce.spice: benches/vce.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice) measure/vce_deck.py | venv
 	$(VPY) measure/vce_deck.py -o $@ benches/vce.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice)
 
+# and the levels testbench prints the Vce of each of them
+build/benches/levels.spice: benches/levels.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice) measure/levels_deck.py measure/vce_deck.py | venv
+	$(VPY) measure/levels_deck.py -o $@ benches/levels.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice)
+
+# Datasheet runs at the typical corner, one signoff folder for each, then the
+# tables and plots. signoff sim exits 1 while a row such as gd_var misses, so
+# the ac runs go on regardless, and datasheet.py refuses a run without figures.
+SHEET := build/signoff/datasheet
+BONDWIRES := 0.6 0.8 1.0
+# name:vdd:temp
+CONDITIONS := cold-low:2.25:-40 tt:2.5:27 hot-high:2.75:125 low-hot:2.25:125 high-cold:2.75:-40
+
 sim: venv netlists
-	$(VPY) measure/datasheet.py signoff/biessa.toml doc/plots
+	@for wire in $(BONDWIRES); do \
+	  signoff sim signoff/biessa.toml ac --corner tt --at lbond=$${wire}e-9 --out $(SHEET)/ac_$$wire \
+	    || echo "== ac at $$wire nH: signoff sim exited $$?"; \
+	done
+	signoff sim signoff/biessa.toml eye noise_split --corner tt --out $(SHEET)/tt
+	@for condition in $(CONDITIONS); do \
+	  set -- $$(echo $$condition | tr : ' '); \
+	  signoff sim signoff/biessa.toml levels --corner tt --at vdd=$$2 --at temp=$$3 --out $(SHEET)/levels_$$1 || exit 1; \
+	done
+	$(VPY) measure/datasheet.py --doc doc \
+	  $(foreach wire,$(BONDWIRES),--ac "$(wire) nH" $(SHEET)/ac_$(wire)) \
+	  --eye $(SHEET)/tt --noise $(SHEET)/tt \
+	  $(foreach condition,$(CONDITIONS),--levels $(word 1,$(subst :, ,$(condition))) $(SHEET)/levels_$(word 1,$(subst :, ,$(condition))))
 
 test: venv netlists
 	$(VPY) -m pytest -q tests

@@ -26,7 +26,8 @@ until it is.
      - The output CE saw up to 2.3 V at 2.75 V with a large input, and the LA's
        follower 2.4 V.
      - high
-     - Cascodes from VTOP on both pair collectors, collector resistors, and the
+     - Cascodes from VTOP on both pair collectors, collector resistors (300 Ohm
+       above the output follower), and the
        largest input defined as 300 uA peak. The LA load has its own collector
        resistor and is a bench device outside the vce row.
      - vce_max at every corner, both supply ends and both temperature ends (open:
@@ -119,7 +120,8 @@ until it is.
    * - 17
      - VREF's dummy noise was left out of the budget.
      - high
-     - VREF is low-passed by 2 kOhm and 5 pF, a 16 MHz corner far below the band.
+     - VREF is low-passed by 500 Ohm and 15 pF, a corner near 20 MHz, far below the
+       band. The lower resistance also keeps the pair base current from moving VREF.
      - noise row; the noise contributions by block in the README.
    * - 18
      - IREF absent cut the follower off.

@@ -9,14 +9,27 @@ Group delay raised by self-heating
 The first core had 30 ps of group-delay variation at tt, almost all of it below
 300 MHz. The kit's npn13G2 has a thermal network (about 5 ns for every Nx), so a
 signal current that changes a device's dissipation moves its Vbe inside the band.
-Turning self-heating off device by device showed the gain stage's Q1 and the CB as
-the main sources in the core. Q1 went to Nx=4 and its Vce to about 0.5 V, the CB to
-Nx=4. The driver pair is now the largest source, and the row is still open.
+Turning self-heating off device by device (a diagnosis only) showed the gain stage's
+Q1 and the CB as the main sources in the core, and then the driver pair, whose two
+sides heat and cool in opposite directions, so their Vbe shifts add as an offset.
+Q1 went to Nx=4 with its Vce near 0.6 V, the CB to Nx=4, and the driver pair to Nx=8,
+under a third of the Nx=2 thermal resistance. The Nx=8 pair has less emitter
+resistance of its own, which raised the transimpedance by 2 dB until RDEG went from
+69 to 96 Ohm, and its lower Vbe took the pair's Vce to 0.40 V at ss_cold until the
+cascodes went to Nx=4.
 
 ngspice's .ac treats that thermal feedback with the wrong sign: a single npn13G2
 with a 500 Ohm load has a DC slope of 10.4 V/V, while .ac gives 7.2 at 1 kHz and 8.5
-at 1 GHz. The low-frequency part of gd_var is therefore not a faithful figure, but
-it is the figure that is judged.
+at 1 GHz, and for out_driver the low-frequency gain error in .ac is the negative of
+the settled one at every corner. The row is still judged from .ac, so the design
+reduces the real self-heating rather than tuning a network to the .ac figure.
+
+VREF moved by the pair's base current
+-------------------------------------
+VREF came through 2 kOhm from the dummy, and the VREF-side base current, which
+moves with the signal, moved VREF below 16 MHz and added to the low-frequency group
+delay. Rref is now 500 Ohm with 15 pF in all (10 pF of it inside out_driver), which
+keeps the dummy's noise out above about 20 MHz and lets VREF follow the supply ramp.
 
 Correction sink off by its own degeneration
 -------------------------------------------
@@ -49,8 +62,14 @@ low-pass. The followers' emitters lagged the ramp while their collectors followe
 VCC, and they held 2.0 V. The low-pass is gone: each follower drives a large
 capacitor (40 pF on VBCB), which with the follower's output resistance filters the
 reference's noise at about 8 MHz, and the follower can charge it within the ramp.
-A diode from VCC sits above the followers so that their Vce stays under 1.5 V at
-2.75 V without a resistor that would starve them at power-up.
+Above the followers a 3 kOhm resistor carries their DC, and a diode beside it
+limits the drop to one Vbe while they charge their capacitors, so their Vce is 0.86 V
+at 2.25 V and -40 C and 1.31 V at 2.75 V and -40 C.
+
+Output follower at the supply
+-----------------------------
+out_driver's output follower had its collector on VCC, so it held 1.2 to 1.3 V at DC
+and up to 1.7 V while OUT lagged the supply ramp. 300 Ohm above it takes 0.45 V off.
 
 Breakpoints 1 ps apart
 ----------------------

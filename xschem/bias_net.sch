@@ -269,14 +269,14 @@ C {sg13g2_pr/rppd.sym} 720 2800 0 0 {name=Rdf4 w=1u l=5.6u model=rppd body=GND s
 C {lab_pin.sym} 720 2770 0 1 {name=l153 sig_type=std_logic lab=DFF3}
 C {lab_pin.sym} 720 2830 0 1 {name=l154 sig_type=std_logic lab=DX}
 T {dummy Rf} 810 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 2800 0 0 {name=Rref w=1u l=7.5u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 2800 0 0 {name=Rref w=1u l=1.66u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 2770 0 1 {name=l155 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1080 2830 0 1 {name=l156 sig_type=std_logic lab=VREF}
-T {2 kOhm low-pass keeps the dummy's noise off the pair} 1170 2840 0 0 0.2 0.2 {}
+T {500 Ohm low-pass keeps the dummy noise off the pair; low, since the pair base current moves VREF through it} 1170 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 3000 0 0 {name=Cref model=cap_cmim w=57u l=57u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2970 0 1 {name=l157 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 0 3030 0 1 {name=l158 sig_type=std_logic lab=GND}
-T {5 pF: 16 MHz corner, far below the band} 90 3040 0 0 0.2 0.2 {}
+T {5 pF: with the 10 pF in out_driver a 20 MHz corner, far below the band} 90 3040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 3400 0 0 {name=Rt w=1u l=38.4u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3370 0 1 {name=l161 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 0 3430 0 1 {name=l162 sig_type=std_logic lab=T}
@@ -308,7 +308,7 @@ C {lab_pin.sym} 20 3770 0 1 {name=l201 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} -20 3800 0 0 {name=l202 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 20 3830 0 1 {name=l203 sig_type=std_logic lab=CF}
 C {lab_pin.sym} 20 3800 0 1 {name=l204 sig_type=std_logic lab=GND}
-T {diode drop keeps the followers under 1.5 V Vce and passes their start-up current} 90 3840 0 0 0.2 0.2 {}
+T {diode limits the drop to one Vbe while the followers charge their capacitors at power-up} 90 3840 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 720 3800 0 0 {name=Qsr model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 740 3770 0 1 {name=l209 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 700 3800 0 0 {name=l210 sig_type=std_logic lab=DN}
@@ -327,3 +327,7 @@ C {lab_pin.sym} 340 4200 0 0 {name=l236 sig_type=std_logic lab=CAS1}
 C {lab_pin.sym} 380 4230 0 1 {name=l237 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 380 4200 0 1 {name=l238 sig_type=std_logic lab=GND}
 T {below 2 Vbe of supply VBCAS follows VCC, so the cascode never holds the ramp} 450 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 4400 0 0 {name=Rcf w=1u l=11.3u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 4370 0 1 {name=l241 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 0 4430 0 1 {name=l242 sig_type=std_logic lab=CF}
+T {3 kOhm carries the followers' DC, so they keep 0.8 V at 2.25 V and -40 C} 90 4440 0 0 0.2 0.2 {}

@@ -12,14 +12,14 @@ C {iopin.sym} -400 -510 0 0 {name=p4 lab=VTOP}
 C {iopin.sym} -400 -480 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -400 -450 0 0 {name=p6 lab=VCC}
 C {iopin.sym} -400 -420 0 0 {name=p7 lab=GND}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
-T {Nx=2: 2 mA near peak fT, Cin on IN about 8 fF} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8}
+T {Nx=8: under a third of the Nx=2 thermal resistance, so less self-heating in the band} 60 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=p8 lab=C1}
 C {lab_pin.sym} -20 0 0 0 {name=p9 lab=IN}
 C {lab_pin.sym} 20 30 0 1 {name=p10 lab=E1}
 C {lab_pin.sym} 20 0 0 1 {name=p11 lab=GND}
-C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
-T {Nx=2: matches Q1} 460 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
+T {Nx=8: matches Q1, its dissipation moves most with the signal} 460 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -30 0 1 {name=p12 lab=C2}
 C {lab_pin.sym} 380 0 0 0 {name=p13 lab=VREF}
 C {lab_pin.sym} 420 30 0 1 {name=p14 lab=E2}
@@ -36,26 +36,26 @@ C {lab_pin.sym} 420 270 0 1 {name=p20 lab=E2}
 C {lab_pin.sym} 380 300 0 0 {name=p21 lab=VTAIL}
 C {lab_pin.sym} 420 330 0 1 {name=p22 lab=S2}
 C {lab_pin.sym} 420 300 0 1 {name=p23 lab=GND}
-C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
-T {Nx=2: cascode, same current as Q1} 60 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=4}
+T {Nx=4: lower Vbe gives back the Vce that Q1's lower Vbe takes} 60 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -330 0 1 {name=p24 lab=D1}
 C {lab_pin.sym} -20 -300 0 0 {name=p25 lab=VTOP}
 C {lab_pin.sym} 20 -270 0 1 {name=p26 lab=C1}
 C {lab_pin.sym} 20 -300 0 1 {name=p27 lab=GND}
-C {sg13g2_pr/npn13G2.sym} 400 -300 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=2}
-T {Nx=2: matches Q5} 460 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 -300 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=4}
+T {Nx=4: matches Q5} 460 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -330 0 1 {name=p28 lab=D2}
 C {lab_pin.sym} 380 -300 0 0 {name=p29 lab=VTOP}
 C {lab_pin.sym} 420 -270 0 1 {name=p30 lab=C2}
 C {lab_pin.sym} 420 -300 0 1 {name=p31 lab=GND}
 C {sg13g2_pr/npn13G2.sym} 800 -300 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=2}
 T {Nx=2: 1.5 mA follower, low Vbe for OUT when cold} 860 -260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -330 0 1 {name=p32 lab=VCC}
+C {lab_pin.sym} 820 -330 0 1 {name=p32 lab=C7}
 C {lab_pin.sym} 780 -300 0 0 {name=p33 lab=D1}
 C {lab_pin.sym} 820 -270 0 1 {name=p34 lab=OUT}
 C {lab_pin.sym} 820 -300 0 1 {name=p35 lab=GND}
-C {sg13g2_pr/rppd.sym} 200 150 0 0 {name=RDEG w=10e-6 l=2.4e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-T {69 Ohm: gain 1 with 140 Ohm loads} 230 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 150 0 0 {name=RDEG w=10e-6 l=3.44e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {96 Ohm: gain 1 with 140 Ohm loads, as the Nx=8 pair adds little emitter resistance} 230 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 120 0 0 {name=p36 lab=E1}
 C {lab_pin.sym} 200 180 0 0 {name=p37 lab=E2}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RS1 w=10e-6 l=3.2e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
@@ -78,3 +78,11 @@ C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RF w=6e-6 l=21.28e-6 model=rppd body=GND 
 T {930 Ohm: 1.5 mA at OUT 1.4 V} 830 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 0 {name=p46 lab=OUT}
 C {lab_pin.sym} 800 30 0 0 {name=p47 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 400 700 0 0 {name=Cvref model=cap_cmim w=81u l=81u m=1 spiceprefix=X}
+T {10 pF beside the bias cell's 5 pF: Q2's base current moves VREF below 5 MHz only} 430 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 670 0 1 {name=p48 lab=VREF}
+C {lab_pin.sym} 400 730 0 1 {name=p49 lab=GND}
+C {sg13g2_pr/rppd.sym} 800 -500 0 0 {name=RC7 w=10e-6 l=11.3e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {300 Ohm: 0.45 V off the follower Vce, under 1.5 V at 2.75 V and in the supply ramp} 830 -460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 -530 0 1 {name=p50 lab=VCC}
+C {lab_pin.sym} 800 -470 0 1 {name=p51 lab=C7}

@@ -1,0 +1,107 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import datasheet
+from waves import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "datasheet"
+
+
+def copy(tmp_path, name):
+    shutil.copytree(CASES / name, tmp_path / name)
+    return tmp_path / name
+
+
+def test_level_table_from_two_conditions():
+    runs = [datasheet.Run(CASES / "cold", "levels"), datasheet.Run(CASES / "hot", "levels")]
+    lines = datasheet.level_tables(["cold-low", "hot-high"], runs)
+    assert "| node | level | cold-low, 2.25 V, -40 C (V) | hot-high, 2.75 V, 125 C (V) |" in lines
+    assert "| CB emitter (IN side of RQ) | PTAT current x RE | 0.205 | 0.376 |" in lines
+    assert "| N, gain_stage OUT | 2 Vbe - surplus x Rf | 1.765 | 1.591 |" in lines
+    assert "| VCC current (mA) | 11.93 | 19.56 |" in lines
+    assert "| lowest | 0.314 (`xbias.xqfb`) | 0.418 (`xcore.xinput.xqcb`) |" in lines
+    assert "| highest | 0.687 (`xcore.xinput.xqcb`) | 0.919 (`xbias.xqfb`) |" in lines
+    assert "| `xbias.xqsu` | 0.001 | 0.003 |" in lines
+
+
+def test_picks_do_not_depend_on_the_printed_order(tmp_path):
+    folder = copy(tmp_path, "cold")
+    log = folder / "spec" / "levels" / "tt_cold" / "run.log"
+    log.write_text("\n".join(reversed(log.read_text().splitlines())) + "\n")
+    forward = datasheet.Run(CASES / "cold", "levels")
+    backward = datasheet.Run(folder, "levels")
+    names = datasheet.vce_names([forward], "vce_")
+    assert datasheet.extremes(forward, names) == datasheet.extremes(backward, names[::-1])
+    assert datasheet.extremes(backward, names)[0] == (0.314, "xbias.xqfb")
+
+
+def test_equal_values_pick_the_same_device(tmp_path):
+    folder = copy(tmp_path, "cold")
+    log = folder / "spec" / "levels" / "tt_cold" / "run.log"
+    log.write_text(log.read_text().replace("vce_xcore_xgain_xq1 = 4.87", "vce_xcore_xgain_xq1 = 3.14"))
+    run = datasheet.Run(folder, "levels")
+    names = datasheet.vce_names([run], "vce_")
+    assert datasheet.extremes(run, names)[0] == datasheet.extremes(run, names[::-1])[0] == (0.314, "xbias.xqfb")
+
+
+def test_noise_rows_and_total():
+    rows = datasheet.noise_rows(datasheet.Run(CASES / "noise", "noise_split"))
+    assert rows[0] == ("cb_input", 64, 16)
+    assert rows[-1] == ("total", 100, 20)
+
+
+def test_missing_figure_fails(tmp_path):
+    folder = copy(tmp_path, "hot")
+    log = folder / "spec" / "levels" / "tt_hot" / "run.log"
+    log.write_text(log.read_text().replace("n_v = 1.5910000000e+00\n", ""))
+    runs = [datasheet.Run(CASES / "cold", "levels"), datasheet.Run(folder, "levels")]
+    with pytest.raises(MeasureError, match="no figure n_v"):
+        datasheet.level_tables(["cold-low", "hot-high"], runs)
+
+
+@pytest.mark.parametrize("line", ["x_v = 8.9e-01x", "x_v = nan"])
+def test_garbled_figure_fails(tmp_path, line):
+    folder = copy(tmp_path, "cold")
+    log = folder / "spec" / "levels" / "tt_cold" / "run.log"
+    log.write_text(log.read_text().replace("x_v = 8.9200000000e-01", line))
+    with pytest.raises(MeasureError, match="x_v"):
+        datasheet.Run(folder, "levels")
+
+
+def test_devices_that_differ_between_runs_fail(tmp_path):
+    folder = copy(tmp_path, "hot")
+    log = folder / "spec" / "levels" / "tt_hot" / "run.log"
+    log.write_text(log.read_text().replace("vce_xbias_xqfb", "vce_xbias_xqft"))
+    runs = [datasheet.Run(CASES / "cold", "levels"), datasheet.Run(folder, "levels")]
+    with pytest.raises(MeasureError, match="differ"):
+        datasheet.level_tables(["cold-low", "hot-high"], runs)
+
+
+def test_shares_that_do_not_add_up_fail(tmp_path):
+    folder = copy(tmp_path, "noise")
+    log = folder / "spec" / "noise_split" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("gain_stage_share_pct = 16", "gain_stage_share_pct = 26"))
+    with pytest.raises(MeasureError, match="add up"):
+        datasheet.noise_rows(datasheet.Run(folder, "noise_split"))
+
+
+def test_two_runs_in_one_folder_fail(tmp_path):
+    folder = copy(tmp_path, "cold")
+    shutil.copytree(folder / "spec" / "levels" / "tt_cold", folder / "spec" / "levels" / "tt_again")
+    with pytest.raises(MeasureError, match="2 runs"):
+        datasheet.Run(folder, "levels")
+
+
+def test_cli_fails_on_a_missing_run(tmp_path):
+    done = subprocess.run([sys.executable, "measure/datasheet.py", "--doc", str(tmp_path),
+                           "--levels", "cold-low", str(CASES / "cold"), "--ac", "0.8 nH", str(tmp_path / "none"),
+                           "--eye", str(tmp_path / "none"), "--noise", str(CASES / "noise")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1
+    assert "no such folder" in done.stderr
+    assert not (tmp_path / "datasheet_tables.md").exists()

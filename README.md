@@ -24,20 +24,19 @@ bias network holds the bases at low impedance.
 Every figure below comes from the schematic (no layout is drawn yet), from the
 sign-off run `signoff run signoff/biessa.toml` that `make test` makes on this
 commit, at tt (2.5 V, 27 C) with the bench photodiode and a 0.8 nH bondwire unless a
-range of bondwires is given. The worst figure over corners and the open rows are in
-the next section.
+range of bondwires is given.
 
 | figure | limit | at tt | testbench |
 |---|---|---|---|
 | transimpedance at 100 MHz | at least 58 dBOhm | 61.7 dBOhm | ac |
-| -3 dB bandwidth, 0.6 to 1.0 nH | at least 6.0 GHz | 8.9 to 9.7 GHz | ac |
-| group-delay variation, 100 MHz to 5 GHz | at most 20 ps | 30.4 to 33.0 ps (open) | ac |
-| input-referred noise, average to 7 GHz | at most 25 pA/rtHz | 20.4 to 21.1 pA/rtHz | noise |
+| -3 dB bandwidth, 0.6 to 1.0 nH | at least 6.0 GHz | 9.6 to 10.2 GHz | ac |
+| group-delay variation, 100 MHz to 5 GHz, 0.6 to 1.0 nH | at most 20 ps | 14.7 to 16.2 ps | ac |
+| input-referred noise, average to 7 GHz, 0.6 and 1.0 nH | at most 25 pA/rtHz | 20.4 and 21.0 pA/rtHz | noise |
 | 127-bit PRBS eye height, 100 uA | at least 80 % | 99.7 % | eye |
-| 31-bit PRBS eye height, 0.6 to 1.0 nH | at least 70 % | 97.3 to 99.9 % | pattern |
-| overshoot on a 100 uA step | at most 5 % | 0.1 to 0.5 % | step |
-| ripple 1.5 to 2.5 ns after the step | at most 1 % | 0.54 % | step |
-| settling after a 20 ns supply ramp | at most 500 ns | 35 ns | startup |
+| 31-bit PRBS eye height, 0.6 and 1.0 nH | at least 70 % | 98.4 and 99.9 % | pattern |
+| overshoot on a 100 uA step, 0.6 and 1.0 nH | at most 5 % | 0.1 and 2.1 % | step |
+| ripple 1.5 to 2.5 ns after the step | at most 1 % | 0.39 % | step |
+| settling after a 20 ns supply ramp | at most 500 ns | 48 ns | startup |
 | power, VCC and IREF | at most 40 mW | 38.8 mW | startup |
 
 ## Over corners
@@ -48,29 +47,80 @@ temperature ends. The worst figures of the same run:
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| zt_100mhz | at least 58 dBOhm | 61.1 dBOhm | ss_hot | met |
-| bw | at least 6.0 GHz | 7.00 GHz | ss_hot, 0.6 nH | met |
-| gd_var | at most 20 ps | 37.3 ps | ss_hot, 0.6 nH | open |
-| noise | at most 25 pA/rtHz | 24.1 pA/rtHz | ss_hot, 0.6 nH | met |
-| mm_bw, 30 samples | at least 6.0 GHz | 6.50 GHz | ss_hot, 0.6 nH | met |
-| mm_dc, 30 samples | within 250 mV | 116 mV | ss_hot | met |
-| vce_max | at most 1.5 V | 1.72 V | ff_cold, 2.75 V, -40 C | open |
-| pattern | at least 70 % | 93.8 % | ss_cold, 0.6 nH | met |
-| overshoot | at most 5 % | 1.5 % | ss_hot, 1.0 nH | met |
-| ringing | at most 1 % | 1.02 % | ff_cold, 1.0 nH | open |
-| startup | at most 500 ns | 77 ns | ss_hot | met |
-| vce_noiref (project row) | at most 1.5 V | 1.65 V | ff_cold, 2.75 V, -40 C | open |
-| vce_iref_late (project row) | at most 1.5 V | 1.28 V | ss_hot, 2.75 V, 125 C | met |
+| zt_100mhz | at least 58 dBOhm | 61.3 dBOhm | ss_hot | met |
+| bw | at least 6.0 GHz | 7.36 GHz | ss_hot, 0.6 nH | met |
+| gd_var | at most 20 ps | 17.0 ps | ff_cold, 0.6 nH | met |
+| noise | at most 25 pA/rtHz | 24.0 pA/rtHz | ss_hot, 0.6 nH | met |
+| mm_bw, 30 samples | at least 6.0 GHz | 6.04 GHz | ss_hot, 0.6 nH | met |
+| mm_dc, 30 samples | within 250 mV | -115 mV | ss_hot, 0.6 nH | met |
+| vce_max | at most 1.5 V | 1.89 V | ff_cold, 2.75 V, -40 C | open |
+| pattern | at least 70 % | 96.0 % | ss_cold, 0.6 nH | met |
+| overshoot | at most 5 % | 3.1 % | ff_cold, 1.0 nH | met |
+| ringing | at most 1 % | 0.53 % | ff_cold, 1.0 nH | met |
+| startup | at most 500 ns | 78 ns | ss_cold | met |
+| vce_noiref (project row) | at most 1.5 V | 1.79 V | ff_cold, 2.75 V, -40 C | open |
+| vce_iref_late (project row) | at most 1.5 V | 1.35 V | ff_cold, 2.75 V, -40 C | met |
 
-The open rows and their reasons are listed in signoff/pending. The vce rows miss only
-during the 20 ns supply ramp; at DC the highest Vce is 1.28 V. The Verilog-A model
-and the layout are later work.
+The vce rows miss only during the 20 ns supply ramp; at DC the highest Vce is 1.33 V
+with IREF and 1.35 V without it. The stretch rows (7.5 GHz at every corner, 15
+pA/rtHz) are printed and missed: 7.36 GHz and 24.0 pA/rtHz at worst. The open rows
+and their reasons are listed in signoff/pending. The Verilog-A model and the layout
+are later work. The margins that are thin are noise at ss_hot (1.0 pA/rtHz) and the
+bandwidth of the worst mismatch sample at ss_hot with 0.6 nH (0.04 GHz).
+
+## DC levels
+
+The operating point with a dark input and IREF at 100 uA, typical models, from the
+datasheet runs of `make sim` on the schematic (doc/datasheet_tables.md holds the full
+tables, including the Vce of every npn13G2 at each condition).
+
+| node (V) | level | 2.25 V, -40 C | 2.5 V, 27 C | 2.75 V, 125 C | 2.25 V, 125 C | 2.75 V, -40 C |
+|---|---|---|---|---|---|---|
+| CB emitter | PTAT current x RE | 0.206 | 0.279 | 0.379 | 0.333 | 0.237 |
+| X, the CE base | 1 Vbe | 0.891 | 0.858 | 0.796 | 0.761 | 0.919 |
+| F, follower emitter | 1 Vbe - surplus x Rf | 0.791 | 0.775 | 0.757 | 0.774 | 0.794 |
+| N | 2 Vbe - surplus x Rf | 1.761 | 1.692 | 1.598 | 1.622 | 1.758 |
+| VTOP | min(VCC, 3 Vbe) | 2.246 | 2.391 | 2.290 | 2.114 | 2.604 |
+| pair emitters (E1, E2) | N - Vbe, VREF - Vbe | 0.887, 0.887 | 0.866, 0.861 | 0.848, 0.832 | 0.878, 0.864 | 0.881, 0.883 |
+| driver collectors (D1, D2) | VCC - tail/2 x Rc | 2.004, 2.004 | 2.158, 2.172 | 2.275, 2.321 | 1.838, 1.879 | 2.466, 2.460 |
+| OUT | D1 - Vbe | 1.098 | 1.298 | 1.492 | 1.073 | 1.546 |
+| VBCB | bandgap level | 1.082 | 1.109 | 1.135 | 1.082 | 1.117 |
+| VBCAS | 2 Vbe | 1.697 | 1.595 | 1.424 | 1.392 | 1.726 |
+| VCOR | sink mirror | 1.093 | 1.023 | 0.867 | 0.707 | 1.271 |
+| VREF | dummy N | 1.761 | 1.685 | 1.577 | 1.603 | 1.761 |
+| VTAIL | bandgap level | 1.082 | 1.107 | 1.127 | 1.076 | 1.116 |
+| VCC current (mA) | | 11.96 | 15.48 | 19.72 | 14.99 | 16.31 |
+| lowest Vce | | 0.46 | 0.58 | 0.42 | 0.37 | 0.52 |
+| highest Vce | | 1.09 | 1.11 | 1.23 | 1.09 | 1.32 |
+
+## Noise by block
+
+From the same datasheet runs, tt with 0.8 nH. ngspice's integrated output noise of
+each device is summed by block, and each block's share of the output noise power is
+applied to the input-referred average. This is an approximation, because the
+response weights each block's spectrum differently.
+
+| block | share of output noise power | input-referred |
+|---|---|---|
+| cb_input | 80.8 % | 18.6 pA/rtHz |
+| gain_stage | 6.5 % | 5.3 pA/rtHz |
+| bias_net | 6.8 % | 5.4 pA/rtHz |
+| out_driver | 1.6 % | 2.6 pA/rtHz |
+| bench photodiode shunt and bondwire | 4.3 % | 4.3 pA/rtHz |
+| total | 100 % | 20.7 pA/rtHz |
+
+In cb_input the CB transistor, RE, RQ and the pull-up dominate.
+
+![transimpedance](doc/plots/response.png)
+![group delay](doc/plots/group_delay.png)
+![eye](doc/plots/eye.png)
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make netlists` | writes the cells' netlists from the xschem schematics into build/netlists |
+| `make sim` | the typical-corner datasheet runs, doc/datasheet_tables.md and the plots in doc/plots |
 | `make test` | the test command: the measurement tests, the sign-off run on each configuration in signoff/, then the open list |
 
 `make test` is what CI runs (`.ci/run` installs what it needs first).
