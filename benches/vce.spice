@@ -33,6 +33,11 @@ let vce_window = time ge 0
 * @vce maxima@
 set ramp_max = "$&vce_worst"
 set ramp_device = "$&vce_worst_index"
+* the largest input alone, after the bias has settled
+let vce_window = time ge 290n
+* @vce maxima@
+set input_max_v = "$&vce_worst"
+set input_device = "$&vce_worst_index"
 
 * IREF absent at full supply
 alter iref dc = 0
@@ -61,7 +66,8 @@ echo "op_max_v = $op_max"
 echo "ramp_max_v = $ramp_max"
 echo "noiref_op_max_v = $noiref_op_max"
 echo "noiref_ramp_max_v = $noiref_ramp_max"
-echo "worst devices: op $op_device, ramp $ramp_device, IREF absent $noiref_device, IREF late $iref_late_device"
+echo "input_max_v = $input_max_v"
+echo "worst devices: op $op_device, ramp $ramp_device, input $input_device, IREF absent $noiref_device, IREF late $iref_late_device"
 let max_v = $op_max
 if $ramp_max > $op_max
   let max_v = $ramp_max

@@ -30,8 +30,9 @@ until it is.
        above the output follower), and the
        largest input defined as 300 uA peak. The LA load has its own collector
        resistor and is a bench device outside the vce row.
-     - vce_max at every corner, both supply ends and both temperature ends (open:
-       it misses during the supply ramp).
+     - vce_max at every corner, both supply ends and both temperature ends; the
+       vce bench prints input_max_v, 1.33 V at worst through the largest input. The
+       row is open because of a snap at the end of the supply ramp.
    * - 3
      - Ramped benches started the photodiode's hold capacitor at 0 V, so OUT sat
        0.4 V off and settle_ns passed on a false level.

@@ -95,3 +95,17 @@ the tail device at 125 C. out_driver has one sink under each emitter with the
 degeneration resistor between the emitters. Larger sinks (Nx=8) put capacitance
 on the emitters that bypassed the degeneration and peaked the response by 1.9 dB,
 so the sinks stay at Nx=2.
+
+Snap at the end of the supply ramp (open)
+-----------------------------------------
+While VCC is under about 2 V the CB has no bias yet, the pull-up lifts X, and the
+gain stage's Q1 saturates with N near 0.4 V. When VBCB comes up near the end of the
+20 ns ramp, Q1 leaves saturation and N jumps by about 0.8 V in 0.25 ns while VREF,
+from the dummy, is still low. The driver pair then swings fully to one side, D1
+dips and the output follower turns off for a moment with its collector at VCC:
+1.76 V at ff_cold, 2.75 V and -40 C. Diodes from VCC now clamp D1 and D2 one Vbe
+under VCC (1.89 V before them); 300 or 400 Ohm above the follower makes no
+difference, because it carries almost no current at that instant. A smaller VREF
+capacitor does not move the figure either. A fix would have to hold X down, or
+bring VBCB up, before VCC reaches 2 Vbe. The largest input
+alone stays at or under 1.33 V at every corner.

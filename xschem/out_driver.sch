@@ -86,3 +86,15 @@ C {sg13g2_pr/rppd.sym} 800 -500 0 0 {name=RC7 w=10e-6 l=11.3e-6 model=rppd body=
 T {300 Ohm: 0.45 V off the follower Vce, under 1.5 V at 2.75 V and in the supply ramp} 830 -460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -530 0 1 {name=p50 lab=VCC}
 C {lab_pin.sym} 800 -470 0 1 {name=p51 lab=C7}
+C {sg13g2_pr/npn13G2.sym} 0 1000 0 0 {name=Qcl1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 970 0 1 {name=l101 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} -20 1000 0 0 {name=l102 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 20 1030 0 1 {name=l103 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 20 1000 0 1 {name=l104 sig_type=std_logic lab=GND}
+T {clamps D1 one Vbe under VCC at power-up; off in use, where D1 only rises with light} 90 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 360 1000 0 0 {name=Qcl2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 380 970 0 1 {name=l105 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 340 1000 0 0 {name=l106 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 380 1030 0 1 {name=l107 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 380 1000 0 1 {name=l108 sig_type=std_logic lab=GND}
+T {the same clamp on D2} 450 1040 0 0 0.2 0.2 {}

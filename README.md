@@ -29,7 +29,7 @@ range of bondwires is given.
 | figure | limit | at tt | testbench |
 |---|---|---|---|
 | transimpedance at 100 MHz | at least 58 dBOhm | 61.7 dBOhm | ac |
-| -3 dB bandwidth, 0.6 to 1.0 nH | at least 6.0 GHz | 9.6 to 10.2 GHz | ac |
+| -3 dB bandwidth, 0.6 to 1.0 nH | at least 6.0 GHz | 9.5 to 10.2 GHz | ac |
 | group-delay variation, 100 MHz to 5 GHz, 0.6 to 1.0 nH | at most 20 ps | 14.7 to 16.2 ps | ac |
 | input-referred noise, average to 7 GHz, 0.6 and 1.0 nH | at most 25 pA/rtHz | 20.4 and 21.0 pA/rtHz | noise |
 | 127-bit PRBS eye height, 100 uA | at least 80 % | 99.7 % | eye |
@@ -48,25 +48,25 @@ temperature ends. The worst figures of the same run:
 | row | limit | worst | where | state |
 |---|---|---|---|---|
 | zt_100mhz | at least 58 dBOhm | 61.3 dBOhm | ss_hot | met |
-| bw | at least 6.0 GHz | 7.36 GHz | ss_hot, 0.6 nH | met |
+| bw | at least 6.0 GHz | 7.32 GHz | ss_hot, 0.6 nH | met |
 | gd_var | at most 20 ps | 17.0 ps | ff_cold, 0.6 nH | met |
 | noise | at most 25 pA/rtHz | 24.0 pA/rtHz | ss_hot, 0.6 nH | met |
-| mm_bw, 30 samples | at least 6.0 GHz | 6.04 GHz | ss_hot, 0.6 nH | met |
-| mm_dc, 30 samples | within 250 mV | -115 mV | ss_hot, 0.6 nH | met |
-| vce_max | at most 1.5 V | 1.89 V | ff_cold, 2.75 V, -40 C | open |
-| pattern | at least 70 % | 96.0 % | ss_cold, 0.6 nH | met |
+| mm_bw, 30 samples | at least 6.0 GHz | 6.47 GHz | ss_hot, 0.6 nH | met |
+| mm_dc, 30 samples | within 250 mV | 131 mV | ss_hot, 0.6 nH | met |
+| vce_max | at most 1.5 V | 1.76 V | ff_cold, 2.75 V, -40 C | open |
+| pattern | at least 70 % | 95.9 % | ss_cold, 0.6 nH | met |
 | overshoot | at most 5 % | 3.1 % | ff_cold, 1.0 nH | met |
 | ringing | at most 1 % | 0.53 % | ff_cold, 1.0 nH | met |
 | startup | at most 500 ns | 78 ns | ss_cold | met |
-| vce_noiref (project row) | at most 1.5 V | 1.79 V | ff_cold, 2.75 V, -40 C | open |
+| vce_noiref (project row) | at most 1.5 V | 1.73 V | ff_cold, 2.75 V, -40 C | open |
 | vce_iref_late (project row) | at most 1.5 V | 1.35 V | ff_cold, 2.75 V, -40 C | met |
 
-The vce rows miss only during the 20 ns supply ramp; at DC the highest Vce is 1.33 V
-with IREF and 1.35 V without it. The stretch rows (7.5 GHz at every corner, 15
-pA/rtHz) are printed and missed: 7.36 GHz and 24.0 pA/rtHz at worst. The open rows
+The vce rows miss only in a snap at the end of the 20 ns supply ramp (doc/failures.rst
+explains it); at DC the highest Vce is 1.33 V with IREF and 1.35 V without it, and
+through the largest input (300 uA peak) 1.33 V. The stretch rows (7.5 GHz at every
+corner, 15 pA/rtHz) are printed and missed: 7.32 GHz and 24.0 pA/rtHz at worst. The open rows
 and their reasons are listed in signoff/pending. The Verilog-A model and the layout
-are later work. The margins that are thin are noise at ss_hot (1.0 pA/rtHz) and the
-bandwidth of the worst mismatch sample at ss_hot with 0.6 nH (0.04 GHz).
+are later work. The thinnest margin is noise at ss_hot (1.0 pA/rtHz).
 
 ## DC levels
 
