@@ -108,4 +108,6 @@ under VCC (1.89 V before them); 300 or 400 Ohm above the follower makes no
 difference, because it carries almost no current at that instant. A smaller VREF
 capacitor does not move the figure either. A fix would have to hold X down, or
 bring VBCB up, before VCC reaches 2 Vbe. The largest input
-alone stays at or under 1.33 V at every corner.
+alone stays at or under 1.33 V at every corner. Larger capacitors on VBCB (80 pF)
+and VTAIL (40 pF) took the noise at ss_hot from 24.0 to 23.7 pA/rtHz but raised the
+ramp's highest Vce at tt from 1.47 to 1.75 V, so they were not kept.

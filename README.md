@@ -19,6 +19,29 @@ bias network holds the bases at low impedance.
  IREF ---> bias_net: VBCB VBCAS VCOR VTOP VREF VTAIL
 ```
 
+## Blocks
+
+Leaf blocks are xschem schematics in xschem/, one block a file, with the reason for
+each size beside the device. spice/biessa_core.spice joins cb_input and gain_stage
+into the core, and spice/biessa.spice is the top level. The cells that sign-off lists
+are biessa_core, out_driver and bias_net.
+
+| block | ports | what it does |
+|---|---|---|
+| cb_input | IN VBCB VCOR OUT VCC GND | CB (Nx=4, about 1.3 mA, PTAT), RQ 47 Ohm, RE 208 Ohm, pull-up RC 850 Ohm and a correction sink on VCOR; 40 fF pad load until drawn |
+| gain_stage | IN VBCAS VTOP OUT VCC GND | cascoded CE with RL 303 Ohm, a follower cascoded from VTOP, Rf 1.5 kOhm with 3.6 fF across it |
+| out_driver | IN VREF VTAIL VTOP OUT VCC GND | Nx=8 pair with one sink under each emitter and 96 Ohm between the emitters, cascodes on VTOP, 140 Ohm loads, a follower into OUT |
+| bias_net | IREF VBCB VBCAS VCOR VTOP VREF VTAIL VCC GND | bandgap shunt reference fed by IREF and an 18 kOhm floor from VCC, followers for VBCB and VTAIL, VBCAS on two diodes, the VCOR replica, the 3 Vbe VTOP clamp, and the quarter-scale dummy behind VREF |
+| biessa | IN OUT IREF VCC GND | the core, out_driver, bias_net and 60 pF of supply decoupling |
+
+Some budgets moved from the first plan. The supply current is 15.5 mA at tt (38.8 mW,
+against 40 mW), a little over the planned 15 mA. The bias outputs come from a bandgap
+level near 1.1 V that is flat in temperature, which makes the CB current close to
+PTAT. VBCAS sits on two diodes rather than being derived from IREF, so it follows VCC
+at power-up, and the driver uses two sinks instead of one tail, because one tail had
+no headroom at 125 C. doc/design_review.rst keeps the review findings and how each
+is covered, and doc/failures.rst the failures met on the way.
+
 ## Results at typical
 
 Every figure below comes from the schematic (no layout is drawn yet), from the
