@@ -1,9 +1,8 @@
 """Write the levels testbench: its template with a Vce line for every npn13G2 of the IP."""
 
-import argparse
 from pathlib import Path
 
-from vce_deck import TOP, subcircuits, transistors, voltage
+from vce_deck import TOP, command_line, ip_transistors, transistors, voltage
 from waves import MeasureError, run
 
 MARKER = "* @levels vce@"
@@ -48,22 +47,8 @@ def vce_lines(devices, diodes, instance):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("template", help="testbench with the marker line")
-    parser.add_argument("top", help="netlist of the top level, spice/biessa.spice")
-    parser.add_argument("cells", nargs="+", help="netlists of the cells")
-    parser.add_argument("--output", "-o", required=True)
-    parser.add_argument("--instance", default="xdut", help="the top level's instance in the testbench")
-    arguments = parser.parse_args()
-
-    circuits = subcircuits([arguments.top, *arguments.cells])
-    if TOP not in circuits:
-        raise MeasureError(f"no .subckt {TOP} in {arguments.top}")
-    top_ports = circuits[TOP][0]
-    bench_nets = {port: ("0" if port.upper() == "GND" else port.lower()) for port in top_ports}
-    devices = transistors(circuits, TOP, bench_nets, arguments.instance.lower())
-    if not devices:
-        raise MeasureError("no npn13G2 found below the top level")
+    arguments = command_line(__doc__, "testbench with the marker line")
+    circuits, bench_nets, devices = ip_transistors(arguments.top, arguments.cells, arguments.instance)
     bases = transistors(base_first(circuits), TOP, bench_nets, arguments.instance.lower())
     diodes = {device for device, base, collector in bases if base == collector}
 

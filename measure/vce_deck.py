@@ -95,23 +95,31 @@ def maxima_lines(devices):
     return lines
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("template", help="testbench with the probe marker lines")
+def command_line(description, template_help):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("template", help=template_help)
     parser.add_argument("top", help="netlist of the top level, spice/biessa.spice")
     parser.add_argument("cells", nargs="+", help="netlists of the cells")
     parser.add_argument("--output", "-o", required=True)
     parser.add_argument("--instance", default="xdut", help="the top level's instance in the testbench")
-    arguments = parser.parse_args()
+    return parser.parse_args()
 
-    circuits = subcircuits([arguments.top, *arguments.cells])
+
+def ip_transistors(top, cells, instance):
+    """(subcircuits, testbench nets of the top ports, npn13G2 list) for the IP below instance."""
+    circuits = subcircuits([top, *cells])
     if TOP not in circuits:
-        raise MeasureError(f"no .subckt {TOP} in {arguments.top}")
-    top_ports = circuits[TOP][0]
-    bench_nets = {port: ("0" if port.upper() == "GND" else port.lower()) for port in top_ports}
-    devices = transistors(circuits, TOP, bench_nets, arguments.instance)
+        raise MeasureError(f"no .subckt {TOP} in {top}")
+    bench_nets = {port: ("0" if port.upper() == "GND" else port.lower()) for port in circuits[TOP][0]}
+    devices = transistors(circuits, TOP, bench_nets, instance.lower())
     if not devices:
         raise MeasureError("no npn13G2 found below the top level")
+    return circuits, bench_nets, devices
+
+
+def main():
+    arguments = command_line(__doc__, "testbench with the probe marker lines")
+    _, _, devices = ip_transistors(arguments.top, arguments.cells, arguments.instance)
 
     template = Path(arguments.template).read_text().splitlines()
     if PROBES not in template or "* @vce maxima@" not in template:
