@@ -59,6 +59,9 @@ build/benches/levels.spice: benches/levels.spice spice/biessa.spice $(CELLS:%=$(
 # the ac runs go on regardless, and datasheet.py refuses a run without figures.
 SHEET := build/signoff/datasheet
 BONDWIRES := 0.6 0.8 1.0
+# what moves the bandwidth, one condition at a time from tt at 0.8 nH: name:corner:vdd:temp
+SPREAD := ss-models:ss_cold:2.5:27 ff-models:ff_cold:2.5:27 2.25V:tt:2.25:27 2.75V:tt:2.75:27 T=-40C:tt:2.5:-40 T=125C:tt:2.5:125
+TAIL_CORNERS := tt ss_hot ss_cold ff_cold
 # name:vdd:temp
 CONDITIONS := cold-low:2.25:-40 tt:2.5:27 hot-high:2.75:125 low-hot:2.25:125 high-cold:2.75:-40
 
@@ -67,6 +70,14 @@ sim: venv netlists
 	  signoff sim signoff/biessa.toml ac --corner tt --at lbond=$${wire}e-9 --out $(SHEET)/ac_$$wire \
 	    || echo "== ac at $$wire nH: signoff sim exited $$?"; \
 	done
+	@for condition in $(SPREAD); do \
+	  set -- $$(echo $$condition | tr : ' '); \
+	  signoff sim signoff/biessa.toml ac --corner $$2 --at vdd=$$3 --at temp=$$4 --at lbond=0.8e-9 --out $(SHEET)/spread_$$1 \
+	    || echo "== ac at $$1: signoff sim exited $$?"; \
+	done
+	@for corner in $(TAIL_CORNERS); do \
+	  signoff sim signoff/biessa.toml thermal_tail --corner $$corner --out $(SHEET)/tail_$$corner || exit 1; \
+	done
 	signoff sim signoff/biessa.toml eye noise_split --corner tt --out $(SHEET)/tt
 	@for condition in $(CONDITIONS); do \
 	  set -- $$(echo $$condition | tr : ' '); \
@@ -74,6 +85,10 @@ sim: venv netlists
 	done
 	$(VPY) measure/datasheet.py --doc doc \
 	  $(foreach wire,$(BONDWIRES),--ac "$(wire) nH" $(SHEET)/ac_$(wire)) \
+	  --spread tt $(SHEET)/ac_0.8 \
+	  $(foreach condition,$(SPREAD),--spread $(word 1,$(subst :, ,$(condition))) $(SHEET)/spread_$(word 1,$(subst :, ,$(condition)))) \
+	  --spread 0.6nH $(SHEET)/ac_0.6 --spread 1.0nH $(SHEET)/ac_1.0 \
+	  $(foreach corner,$(TAIL_CORNERS),--tail $(corner) $(SHEET)/tail_$(corner)) \
 	  --eye $(SHEET)/tt --noise $(SHEET)/tt \
 	  $(foreach condition,$(CONDITIONS),--levels $(word 1,$(subst :, ,$(condition))) $(SHEET)/levels_$(word 1,$(subst :, ,$(condition))))
 

@@ -5,8 +5,8 @@ The plan was reviewed twice before any circuit existed, by reading and hand
 calculation. The table keeps each finding with its failing case, its severity, what
 the design does about it, and the run or test that covers it. Where a row of that run
 misses, it stands in signoff/pending. The DC node table at the supply and temperature
-ends, which several findings name, is not in the README yet, so those items are open
-until it is.
+ends, which several findings name, is in the README and in doc/datasheet_tables.md.
+Findings 19 to 23 come from the review of the first transistor chain.
 
 .. list-table::
    :header-rows: 1
@@ -130,3 +130,31 @@ until it is.
      - The floor sets the reference itself, so VBCB and VCOR keep their full
        values.
      - vce_noiref row (open: it misses during the supply ramp).
+   * - 20
+     - The README opened with a 7 GHz Bessel response, while the built bandwidth
+       is 10.0 GHz at tt and 7.3 to 11.8 GHz over corners and bondwires.
+     - low
+     - The README states the built figures and names the 7 GHz Bessel only as
+       the reference. The ac bench is run one condition at a time from tt
+       (process, supply, temperature, bondwire): the process corner moves the
+       bandwidth by -1.4 and +1.4 GHz, the supply by -0.5 and +0.3 GHz,
+       temperature and bondwire by 0.3 GHz or less.
+     - "What moves the bandwidth" in doc/datasheet_tables.md, written by
+       `make sim`.
+   * - 21
+     - Most of gd_var is the npn13G2 thermal doublet near 30 MHz, and ngspice's
+       .ac gives that term the wrong sign, so the row does not show the real
+       thermal tail.
+     - medium
+     - The row stays judged from .ac as ngspice computes it. The thermal_tail
+       bench holds a 100 uA step for 100 ns in a transient and prints the
+       output's drift 1, 10, 50 and 100 ns after the step against its value
+       0.5 ns after it. At tt the output keeps growing by 0.25, 2.2 and 2.4 %
+       of the step at 1, 10 and 50 ns, and 3.5 % at 50 ns at ff_cold.
+     - "Thermal tail" in doc/datasheet_tables.md, written by `make sim`
+       (`signoff sim signoff/biessa.toml thermal_tail --corner CORNER`).
+   * - 23
+     - This page still said that the DC table was not in the README.
+     - low
+     - The opening paragraph now says where the DC table is.
+     - This page.

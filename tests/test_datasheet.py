@@ -105,3 +105,31 @@ def test_cli_fails_on_a_missing_run(tmp_path):
     assert done.returncode == 1
     assert "no such folder" in done.stderr
     assert not (tmp_path / "datasheet_tables.md").exists()
+
+
+def test_spread_table_against_the_reference():
+    runs = [datasheet.Run(CASES / "spread" / name, "ac") for name in ("tt", "hot")]
+    lines = datasheet.spread_table(["tt", "T=125C"], runs)
+    assert "| tt | 61.70 | 9.80 | 15.1 | 0.02 | +0.00 |" in lines
+    assert "| T=125C | 61.20 | 8.30 | 16.4 | 0.00 | -1.50 |" in lines
+
+
+def test_spread_without_a_second_condition_fails():
+    runs = [datasheet.Run(CASES / "spread" / "tt", "ac")]
+    with pytest.raises(MeasureError, match="at least one other"):
+        datasheet.spread_table(["tt"], runs)
+
+
+def test_tail_table_one_column_a_corner():
+    runs = [datasheet.Run(CASES / "tail", "thermal_tail")]
+    lines = datasheet.tail_table(["tt"], runs)
+    assert "| figure | tt |" in lines
+    assert "| Drift 50 ns after the step (%) | 2.42 |" in lines
+
+
+def test_tail_without_a_drift_fails(tmp_path):
+    folder = copy(tmp_path, "tail")
+    log = folder / "spec" / "thermal_tail" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("drift_10ns_pct", "drift_ten_pct"))
+    with pytest.raises(MeasureError, match="no figure drift_10ns_pct"):
+        datasheet.tail_table(["tt"], [datasheet.Run(folder, "thermal_tail")])

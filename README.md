@@ -1,14 +1,21 @@
 # Biessa
 
 Biessa is a 10 Gb/s optical receiver front end on IHP SG13G2. It turns a photodiode's
-current into a single-ended voltage for a limiting amplifier, with 1 kOhm of
-transimpedance and a fourth-order Bessel response of 7 GHz.
+current into a single-ended voltage for a limiting amplifier, with about 61 dBOhm
+(1.2 kOhm) of transimpedance. Its bandwidth is 10.0 GHz at tt with a 0.8 nH
+bondwire, and 7.3 to 11.8 GHz over the corners and bondwires of the specification
+(schematic, `signoff run signoff/biessa.toml`). The reference the response is
+compared with is the ideal fourth-order Bessel of 7 GHz, whose pole pairs are 11 GHz
+with Q 0.81 and 9.9 GHz with Q 0.52 (Adeyemi, "The Design of GaAs HEMT and HBT
+Bessel-Type Transimpedance Amplifiers", Table 4.1). The built response is
+faster than that reference, with the shunt-feedback pair near 15 GHz, so that the
+slow corner still keeps the 6 GHz limit. The process corner moves the bandwidth most
+(doc/datasheet_tables.md, "What moves the bandwidth").
 
 The photodiode's bondwire is part of the filter rather than a parasitic. A common-base
 input with a series damping resistor makes one Bessel pole pair with the bondwire and the
 photodiode capacitance, and a cascoded shunt-feedback stage makes the other (Adeyemi,
-"The Design of GaAs HEMT and HBT Bessel-Type Transimpedance Amplifiers", sections 4.2 and
-4.3). A degenerated pair on a replica reference and a follower drive the output, and a
+sections 4.2 and 4.3). A degenerated pair on a replica reference and a follower drive the output, and a
 bias network holds the bases at low impedance.
 
 ```
