@@ -13,7 +13,7 @@ CELLS := biessa_core out_driver bias_net
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlists sim test clean
+.PHONY: all venv netlists layout layout-plot sim test clean
 
 .SECONDARY:
 
@@ -54,6 +54,26 @@ build/benches/vce.spice: benches/vce.spice spice/biessa.spice $(CELLS:%=$(NETLIS
 build/benches/levels.spice: benches/levels.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice) measure/levels_deck.py measure/vce_deck.py | venv
 	$(VPY) measure/levels_deck.py -o $@ benches/levels.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice)
 
+# biessa_core's layout: the kit's PCells into a device GDS, then Magic places
+# and wires them
+LAYOUT := build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+$(LAYOUT)/devices.gds: layout/devices.py
+	@mkdir -p $(LAYOUT)
+	DEVICES_GDS=$@ klayout -b -r layout/devices.py > $(LAYOUT)/devices.log 2>&1 || { cat $(LAYOUT)/devices.log; exit 1; }
+
+$(LAYOUT)/biessa_core.gds: layout/biessa_core.tcl $(LAYOUT)/devices.gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/biessa_core.tcl > $(LAYOUT)/biessa_core.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(LAYOUT)/biessa_core.log; echo "Magic wrote no $@"; exit 1; }
+
+layout: $(LAYOUT)/biessa_core.gds
+
+# the picture in doc/plots, written on request only
+layout-plot: $(LAYOUT)/biessa_core.gds
+	klayout -b -r layout/plot.py
+
 # Datasheet runs at the typical corner, one signoff folder for each, then the
 # tables and plots. signoff sim exits 1 while a row such as gd_var misses, so
 # the ac runs go on regardless, and datasheet.py refuses a run without figures.
@@ -77,7 +97,7 @@ sim: venv netlists
 	  --eye $(SHEET)/tt --noise $(SHEET)/tt \
 	  $(foreach condition,$(CONDITIONS),--levels $(word 1,$(subst :, ,$(condition))) $(SHEET)/levels_$(word 1,$(subst :, ,$(condition))))
 
-test: venv netlists
+test: venv netlists layout
 	$(VPY) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

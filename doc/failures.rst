@@ -111,3 +111,22 @@ bring VBCB up, before VCC reaches 2 Vbe. The largest input
 alone stays at or under 1.33 V at every corner. Larger capacitors on VBCB (80 pF)
 and VTAIL (40 pF) took the noise at ss_hot from 24.0 to 23.7 pA/rtHz but raised the
 ramp's highest Vce at tt from 1.47 to 1.75 V, so they were not kept.
+
+Rq under the rppd minimum length
+--------------------------------
+cb_input had Rq at 4 um by 0.45 um, but the kit's rppd PCell draws no less than
+0.5 um, so the drawn resistor would never match the schematic. Rq is now 4.28 um by
+0.5 um, which keeps 47 Ohm with the kit's 260 Ohm per square and 35 Ohm um at each end.
+
+TopMetal1 at the MIM top plate
+------------------------------
+The 1.5 um cap_cmim has a TopMetal1 plate 1.26 um wide, under the 1.64 um minimum
+(TM1.a), and a TopVia1 stack drawn as wide as its wire kept 0.12 um of TopMetal1
+around its cuts against 0.42 um (TV1.d). The plate is now covered by a 1.64 um square
+of TopMetal1, and the wire from F is 2.6 um wide over the stack.
+
+Pad metal exit
+--------------
+A 40 um opening in 46 um of TopMetal2 left 3 um of metal around the opening, where
+the kit's pad rules ask for 7 um (Pad.fR). The opening is now 32 um in the same
+metal, which keeps the pad's load as drawn.

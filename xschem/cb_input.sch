@@ -16,10 +16,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=VBCB}
 C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=E}
 C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=GND}
 T {Nx=4 halves rb noise and self-heating at 1.3 mA} 90 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=Rq w=4u l=0.45u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=Rq w=4.28u l=0.5u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 -30 0 1 {name=l10 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 360 30 0 1 {name=l11 sig_type=std_logic lab=E}
-T {RQ 47 Ohm: with 1/gm damps the bondwire pair} 450 40 0 0 0.2 0.2 {}
+T {RQ 47 Ohm: with 1/gm damps the bondwire pair, l at the 0.5u minimum} 450 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=Re w=2u l=1.34u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -30 0 1 {name=l12 sig_type=std_logic lab=E}
 C {lab_pin.sym} 720 30 0 1 {name=l13 sig_type=std_logic lab=GND}
@@ -38,7 +38,3 @@ C {sg13g2_pr/rppd.sym} 360 200 0 0 {name=Rsink w=2u l=2.95u model=rppd body=GND 
 C {lab_pin.sym} 360 170 0 1 {name=l20 sig_type=std_logic lab=S}
 C {lab_pin.sym} 360 230 0 1 {name=l21 sig_type=std_logic lab=GND}
 T {417 Ohm: quiet sink, Vce above 0.35 V cold} 450 240 0 0 0.2 0.2 {}
-C {capa.sym} 720 200 0 0 {name=Cpad m=1 value=40f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 170 0 1 {name=l22 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 720 230 0 1 {name=l23 sig_type=std_logic lab=GND}
-T {pad wire load until drawn} 810 240 0 0 0.2 0.2 {}

@@ -54,11 +54,3 @@ C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=Cf model=cap_cmim w=1.5u l=1.5u m=1 s
 C {lab_pin.sym} 0 370 0 1 {name=l30 sig_type=std_logic lab=F}
 C {lab_pin.sym} 0 430 0 1 {name=l31 sig_type=std_logic lab=IN}
 T {3.6 fF: damps pair 2 to Q near 0.6} 90 440 0 0 0.2 0.2 {}
-C {capa.sym} 360 400 0 0 {name=Cin m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 360 370 0 1 {name=l32 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 360 430 0 1 {name=l33 sig_type=std_logic lab=GND}
-T {wire load until drawn} 450 440 0 0 0.2 0.2 {}
-C {capa.sym} 720 400 0 0 {name=Cout m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 370 0 1 {name=l34 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 720 430 0 1 {name=l35 sig_type=std_logic lab=GND}
-T {wire load to out_driver until drawn} 810 440 0 0 0.2 0.2 {}

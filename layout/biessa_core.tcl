@@ -1,0 +1,186 @@
+# biessa_core: cb_input, gain_stage and the IN pad, placed and wired by hand.
+# Device sizes are set in devices.py only. This file holds places and wires in
+# um, and it finds each resistor's contacts from the sizes that devices.py
+# writes next to the device GDS, so a resistor can change length in place.
+
+# placements: cell, origin x, origin y, orientation
+set placements {
+    rq      52   18    0
+    re      58   12    0
+    qcb     66   20    0
+    qsink   80   20    0
+    rc      75.5 25.5  0
+    rsink   89.5  8    0
+    q1      96   20    v
+    q2      96   12    v
+    rl     103    7.6  0
+    rf     111   13    0
+    q3     120   12    0
+    q4     120   20    0
+    rc4    118   25    0
+    rfe    125    9    0
+    cf     111   21    0
+    tap     70    0.5  0
+    tap     85    0.5  0
+    tap    100    0.5  0
+    tap    115    0.5  0
+}
+
+# pad: metal stack and opening
+set pad {0 -5 46 41}
+set pad_opening {7 2 39 34}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc stack {layers x1 y1 x2 y2} {
+    foreach layer $layers {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+}
+
+# Metal1 contact of an upright rppd at its bottom or top end
+proc contact {name end} {
+    global origin size
+    lassign $origin($name) x y
+    lassign $size($name) width length
+    if {$end eq "bottom"} {
+        set y1 [expr {$y - 0.43}]
+    } else {
+        set y1 [expr {$y + $length + 0.13}]
+    }
+    return [list [expr {$x + 0.02}] $y1 [expr {$x + $width - 0.02}] [expr {$y1 + 0.3}]]
+}
+
+# Metal1 from a resistor's contact to the wire at height y
+proc reach {name end y} {
+    lassign [contact $name $end] x1 y1 x2 y2
+    rect metal1 $x1 [expr {min($y1, $y)}] $x2 [expr {max($y2, $y)}]
+}
+
+proc port {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+set out_dir build/layout
+source $out_dir/devices.tcl
+gds readonly true
+gds read $out_dir/devices.gds
+load biessa_core
+units microns
+snap internal
+
+foreach {cell x y orientation} $placements {
+    set origin($cell) [list $x $y]
+    if {$orientation eq "0"} {
+        getcell $cell child 0 0 parent $x $y
+    } else {
+        getcell $cell $orientation child 0 0 parent $x $y
+    }
+}
+
+# IN pad, brought down to Metal1 beside Rq
+rect metal7 {*}$pad
+rect glass {*}$pad_opening
+rect metal7 46 16.5 50 19.5
+stack {via6 via5 via4 via3 via2 via1} 47 16.5 50 19.5
+lassign [contact rq bottom] x1 y1 x2 y2
+rect metal1 47 [expr {$y1 - 0.27}] $x2 $y2
+
+# E: Rq, Re and the CB emitter
+lassign [contact rq top] x1 y1 x2 y2
+rect metal1 [expr {$x2 - 0.26}] $y1 59.98 [expr {$y1 + 0.57}]
+reach re top 20.7
+rect metal2 58 19.3 65.2 20.7
+rect via1 58.2 19.4 59.8 20.6
+
+# X: CB and sink collectors, Q1 base, Rc, Rf and the Cf bottom plate
+rect metal1 65.1 24.2 111.98 24.8
+rect metal1 65.1 21.1 72.4 24.8
+rect metal1 79.1 21.1 86.4 24.8
+rect metal1 95.1 21.05 102.4 24.8
+reach rc bottom 24.8
+reach rf top 24.8
+rect metal5 110.4 20.4 113.1 24.3
+stack {via1 via2 via3 via4} 111.1 23.3 111.9 24.1
+
+# S: sink emitter to Rsink
+rect metal2 86.4 19.3 91.4 20.7
+rect via1 89.7 19.4 91.3 20.6
+reach rsink top 20.7
+
+# C1: Q1 collector to the Q2 emitter
+rect metal1 100.5 11.3 102.4 18.98
+rect metal2 98.7 11.3 102.4 12.7
+rect via1 100.6 11.4 102.3 12.6
+
+# OUT: Q2 collector, Rl, Q3 base
+rect metal1 95.1 6.5 120.9 7.1
+rect metal1 95.1 6.5 98.7 10.98
+reach rl bottom 6.5
+rect metal1 119.1 6.5 120.9 10.98
+
+# F: follower emitter, Rf, Rfe and the Cf top plate
+rect metal2 111 11.3 127 12.7
+reach rf bottom 11.4
+rect via1 111.1 11.5 111.9 12.3
+reach rfe top 11.3
+rect via1 125.2 11.45 126.8 12.35
+stack {via2 via3 via4 via5} 113.9 11.3 115.3 12.7
+rect metal6 113.3 10.7 115.9 22.57
+rect metal6 110.93 20.93 115.9 22.57
+
+# C3: follower collector to the Q4 emitter
+rect metal1 119.1 13.05 119.7 15.4
+rect metal1 117 14.8 119.7 15.4
+rect via1 117 14.6 117.8 15.4
+rect metal2 117 14.6 117.8 20.6
+rect metal2 117 19.3 119.2 20.6
+
+# C4: Q4 collector to Rc4
+rect metal1 119.1 21.05 120.9 22
+reach rc4 bottom 22
+
+# bases to their ports
+rect metal1 65.1 14 66.9 18.98
+rect metal1 79.1 14 80.9 18.98
+rect metal1 95.1 13.05 96.5 15.9
+rect metal1 120.2 16 120.9 18.98
+rect metal1 120.2 16 124 16.6
+
+# GND: rail, Re, Rsink, Rfe, and Q1's emitter on Metal3
+rect metal1 56 0 128 2
+rect metal2 56 0 128 2
+reach re bottom 1
+reach rsink bottom 1
+reach rfe bottom 1
+rect metal3 96 0 98 20.6
+rect via2 96.1 19.4 97.9 20.6
+stack {via1 via2} 96.1 0.2 97.9 1.8
+
+# VCC: rail, Rc, Rc4, and Rl on Metal3
+rect metal1 74 31.9 123 33.9
+reach rc top 33.9
+reach rc4 top 33.9
+reach rl top 13.7
+stack {via1 via2} 103.6 12.3 106.4 13.5
+rect metal3 103.5 12.2 106.5 33.9
+stack {via1 via2} 103.6 32.1 106.4 33.7
+
+# ports
+port IN metal7 10 10 36 30
+port VBCB metal1 65.1 14 66.9 15
+port VBCAS metal1 95.1 14.5 96.5 15.5
+port VCOR metal1 79.1 14 80.9 15
+port VTOP metal1 122 16 124 16.6
+port OUT metal1 108 6.5 112 7.1
+port VCC metal1 80 31.9 90 33.9
+port GND metal1 60 0 70 2
+
+select top cell
+gds write $out_dir/biessa_core.gds
+save $out_dir/biessa_core.mag
+quit -noprompt

@@ -28,7 +28,7 @@ are biessa_core, out_driver and bias_net.
 
 | block | ports | what it does |
 |---|---|---|
-| cb_input | IN VBCB VCOR OUT VCC GND | CB (Nx=4, about 1.3 mA, PTAT), RQ 47 Ohm, RE 208 Ohm, pull-up RC 850 Ohm and a correction sink on VCOR; 40 fF pad load until drawn |
+| cb_input | IN VBCB VCOR OUT VCC GND | CB (Nx=4, about 1.3 mA, PTAT), RQ 47 Ohm, RE 208 Ohm, pull-up RC 850 Ohm and a correction sink on VCOR; its pad is drawn with the core (doc/layout.md) |
 | gain_stage | IN VBCAS VTOP OUT VCC GND | cascoded CE with RL 303 Ohm, a follower cascoded from VTOP, Rf 1.5 kOhm with 3.6 fF across it |
 | out_driver | IN VREF VTAIL VTOP OUT VCC GND | Nx=8 pair with one sink under each emitter and 96 Ohm between the emitters, cascodes on VTOP, 140 Ohm loads, a follower into OUT |
 | bias_net | IREF VBCB VBCAS VCOR VTOP VREF VTAIL VCC GND | bandgap shunt reference fed by IREF and an 18 kOhm floor from VCC, followers for VBCB and VTAIL, VBCAS on two diodes, the VCOR replica, the 3 Vbe VTOP clamp, and the quarter-scale dummy behind VREF |
@@ -143,14 +143,16 @@ In cb_input the CB transistor, RE, RQ and the pull-up dominate.
 | command | what it does |
 |---|---|
 | `make netlists` | writes the cells' netlists from the xschem schematics into build/netlists |
+| `make layout` | writes biessa_core's device GDS and the drawn core into build/layout (doc/layout.md) |
+| `make layout-plot` | redraws doc/plots/biessa_core_layout.png from the built layout |
 | `make sim` | the typical-corner datasheet runs, doc/datasheet_tables.md and the plots in doc/plots |
-| `make test` | the test command: the measurement tests, the sign-off run on each configuration in signoff/, then the open list |
+| `make test` | the test command: the layout, the measurement tests, the sign-off run on each configuration in signoff/, then the open list |
 
 `make test` is what CI runs (`.ci/run` installs what it needs first).
 
 ## Tools
 
-The project needs ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`,
+The project needs ngspice, xschem, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`,
 the sign-off command that judges every row of the specification over corners. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 miss is on the open list in signoff/pending, which `make test` prints.
