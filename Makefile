@@ -13,7 +13,7 @@ CELLS := biessa_core out_driver bias_net
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlists sim test clean
+.PHONY: all venv netlists sim test crossings clean
 
 .SECONDARY:
 
@@ -44,11 +44,14 @@ $(NETLISTS)/cells/%.spice: $(NETLISTS)/%.spice
 	@mkdir -p $(dir $@)
 	cp $< $@
 
-netlists: $(CELLS:%=$(NETLISTS)/cells/%.spice) build/benches/vce.spice build/benches/levels.spice
+netlists: $(CELLS:%=$(NETLISTS)/cells/%.spice) build/benches/vce.spice build/benches/levels.spice build/benches/startup_vce.spice
 
 # the vce testbench probes every npn13G2 that the cells hold
 build/benches/vce.spice: benches/vce.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice) measure/vce_deck.py | venv
 	$(VPY) measure/vce_deck.py -o $@ benches/vce.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice)
+
+build/benches/startup_vce.spice: benches/startup_vce.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice) measure/vce_deck.py | venv
+	$(VPY) measure/vce_deck.py -o $@ benches/startup_vce.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice)
 
 # and the levels testbench prints the Vce of each of them
 build/benches/levels.spice: benches/levels.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice) measure/levels_deck.py measure/vce_deck.py | venv
@@ -85,6 +88,44 @@ test: venv netlists
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Crossing runs, outside make test and CI. Each run leaves its command in NAME.cmd
+# and signoff's output in NAME.log beside its folder. signoff sim exits 1 when a
+# row misses, so the exit code goes into the log and crossings.py judges the runs.
+CROSSINGS := build/crossings
+, := ,
+CROSSINGS_CONFIG := signoff/crossings/biessa_crossings.toml
+# case:corner
+CROSSING_CORNERS := slow-cold:ss_cold fast-hot-low:ff_hot_low \
+  hbt-slow:hbt_slow_hot hbt-slow:hbt_slow_cold hbt-fast:hbt_fast_hot hbt-fast:hbt_fast_cold
+RAMP_CORNERS := ss_cold ff_cold
+crossing_case = $(word 1,$(subst :, ,$(1)))
+crossing_corner = $(word 2,$(subst :, ,$(1)))
+CROSSING_RUNS := $(foreach pair,$(CROSSING_CORNERS),\
+    --run $(call crossing_case,$(pair)) $(CROSSINGS)/response_$(call crossing_corner,$(pair)) \
+    --run $(call crossing_case,$(pair)) $(CROSSINGS)/startup_$(call crossing_corner,$(pair))) \
+  $(foreach corner,$(RAMP_CORNERS),--run slow-ramp $(CROSSINGS)/ramp_$(corner))
+
+define crossing_run
+@mkdir -p $(CROSSINGS)
+@echo '$(1) -j 1 --out $(basename $@)' > $(basename $@).cmd
+@echo "== $(notdir $(basename $@))"
+@$(1) -j 1 --out $(basename $@) > $@ 2>&1; echo "signoff sim exited $$?" >> $@
+endef
+
+$(CROSSINGS)/response_%.log:
+	$(call crossing_run,signoff sim $(CROSSINGS_CONFIG) ac step --corner $* --at lbond=0.6e-9$(,)1.0e-9)
+
+$(CROSSINGS)/startup_%.log:
+	$(call crossing_run,signoff sim $(CROSSINGS_CONFIG) startup --corner $*)
+
+$(CROSSINGS)/ramp_%.log:
+	$(call crossing_run,signoff sim $(CROSSINGS_CONFIG) startup_vce --corner $* --at ramp=10e-6)
+
+crossings: venv netlists
+	rm -rf $(CROSSINGS)
+	$(MAKE) --no-print-directory -j3 $(addsuffix .log,$(filter $(CROSSINGS)/%,$(CROSSING_RUNS)))
+	$(VPY) measure/crossings.py --config $(CROSSINGS_CONFIG) --doc doc/crossings.rst $(CROSSING_RUNS)
 
 clean:
 	rm -rf build

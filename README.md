@@ -145,6 +145,7 @@ In cb_input the CB transistor, RE, RQ and the pull-up dominate.
 | `make netlists` | writes the cells' netlists from the xschem schematics into build/netlists |
 | `make sim` | the typical-corner datasheet runs, doc/datasheet_tables.md and the plots in doc/plots |
 | `make test` | the test command: the measurement tests, the sign-off run on each configuration in signoff/, then the open list |
+| `make crossings` | the ac, step and start-up benches at crossings of process, supply, temperature and passives, and a slow supply ramp, into doc/crossings.rst (not part of `make test`) |
 
 `make test` is what CI runs (`.ci/run` installs what it needs first).
 
