@@ -96,8 +96,8 @@ degeneration resistor between the emitters. Larger sinks (Nx=8) put capacitance
 on the emitters that bypassed the degeneration and peaked the response by 1.9 dB,
 so the sinks stay at Nx=2.
 
-Snap at the end of the supply ramp (open)
------------------------------------------
+Snap at the end of the supply ramp
+----------------------------------
 While VCC is under about 2 V the CB has no bias yet, the pull-up lifts X, and the
 gain stage's Q1 saturates with N near 0.4 V. When VBCB comes up near the end of the
 20 ns ramp, Q1 leaves saturation and N jumps by about 0.8 V in 0.25 ns while VREF,
@@ -111,3 +111,49 @@ bring VBCB up, before VCC reaches 2 Vbe. The largest input
 alone stays at or under 1.33 V at every corner. Larger capacitors on VBCB (80 pF)
 and VTAIL (40 pF) took the noise at ss_hot from 24.0 to 23.7 pA/rtHz but raised the
 ramp's highest Vce at tt from 1.47 to 1.75 V, so they were not kept.
+
+The third attempt brings VBCB up earlier. While VCC ramps, the 40 pF on VBCB and the
+10 pF on VTAIL draw about 7 mA through the CF diode and the followers. With Nx=1
+devices the diode dropped 1.0 V at -40 C and the VBCB follower saturated, so VBCB
+trailed VCC by 1.4 V. Qcf went to Nx=8, Qfb and Qft to Nx=4, and the level-shift
+diode Qdl to Nx=4 as well, so that VBCB and VTAIL keep their DC levels. At ff_cold,
+2.75 V and -40 C, VBCB now trails VCC by about 1.05 V, the CB pulls X down when VCC
+is at 2.15 V instead of 2.46 V, and the output follower's peak falls from 1.75 to
+1.45 V. VBCB cannot rise above VCC - Vbe, so Q1 still saturates for a few
+nanoseconds and the snap is smaller rather than gone. As a diagnosis only, 10 pF on
+VBCB gave 1.49 V and 2 pF 1.39 V, which confirmed that VBCB's lag sets the peak.
+
+This left the gain stage's follower cascode Q4 at 1.51 V at the ss corners, 2.75 V
+and -40 C. Early in the ramp N falls as Q1 saturates while VTOP still trails VCC
+through Rtop and Ctop (800 Ohm and 5.5 pF), and Q4's emitter sits one Vbe under
+VTOP. A faster VTOP (Ctop of 2.6 to 3.7 pF, or Rtop of 600 Ohm) put the driver pair
+at 1.59 to 1.77 V instead, because the pair's collectors then rise before its
+emitters. Q4 went to Nx=4, whose lower Vbe holds its emitter higher, and its peak
+is 1.48 V. With both changes, `signoff run signoff/biessa.toml` on the schematic
+gives 1.49 V as the highest Vce (ss, 2.75 V, -40 C, driver cascode Q5), 1.47 V at
+ff_cold, 1.49 V with IREF absent and 1.35 V with IREF arriving late, so vce_max and
+vce_noiref are met with 13 mV to spare.
+
+Noise margin at ss_hot
+----------------------
+Worst input-referred noise was 24.0 pA/rtHz (ss_hot, 0.6 nH) against the 25 pA/rtHz
+limit. cb_input carried 81 % of the output noise power at tt. Inside it the CB
+accounted for 27 % (most of it base resistance, then shot noise), RE for 20 %, the
+sink's resistor for 12 %, RQ for 12 % and RC for 8 %. RE went from 208 to 300 Ohm,
+which takes the CB from 1.3 to about 1.0 mA at tt, and RQ from 47 to 40 Ohm, which
+keeps RQ + 1/gm and so the bondwire pair's damping. RC went from 850 Ohm to
+1.1 kOhm, so the sink keeps the current it had rather than taking up the CB's
+share. The VCOR replica follows: Rrep1 equals RC, Rrep2 stays about 1.15 RC, Res1
+and Res2 each equal the new RE, and Rcr is 2 Rsink RC/(RC - Rsink), now 1.35 kOhm.
+The dummy's RC and RE copies went to the new values as well. N - VREF stays between
+-14 and 26 mV at the four corners, as before.
+
+The old RQ, 0.45 um long, was also under the kit's 0.50 um minimum salicide-block
+length for rppd (rule Rppd.e), so the new RQ is 5 um wide and 0.5 um long.
+
+With this change alone, worst noise was 22.1 pA/rtHz (ss_hot, 0.6 nH) and
+19.2 pA/rtHz at tt, and power at tt fell from 38.8 to 37.0 mW (`signoff sim
+signoff/biessa.toml noise --corner CORNER --at lbond=0.6e-9` and `startup --corner
+tt`, schematic). The change was kept. It costs a little bandwidth, 7.20 GHz instead
+of 7.32 GHz at ss_hot and 0.6 nH. With the start-up changes above as well, `signoff
+run signoff/biessa.toml` gives 22.1 pA/rtHz, 37.1 mW and 7.22 GHz on the schematic.

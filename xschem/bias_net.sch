@@ -67,25 +67,25 @@ C {sg13g2_pr/cap_cmim.sym} 360 600 0 0 {name=Ccas model=cap_cmim w=25u l=25u m=1
 C {lab_pin.sym} 360 570 0 1 {name=l41 sig_type=std_logic lab=VBCAS}
 C {lab_pin.sym} 360 630 0 1 {name=l42 sig_type=std_logic lab=GND}
 T {1 pF: VBCAS must rise with VCC at power-up} 450 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 600 0 0 {name=Rrep1 w=2u l=6.3u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 600 0 0 {name=Rrep1 w=2u l=8.2u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 570 0 1 {name=l43 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 720 630 0 1 {name=l44 sig_type=std_logic lab=RR}
 T {pull-up replica, twice RC} 810 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 600 0 0 {name=Rrep2 w=2u l=7.3u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 600 0 0 {name=Rrep2 w=2u l=9.48u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 570 0 1 {name=l45 sig_type=std_logic lab=RR}
 C {lab_pin.sym} 1080 630 0 1 {name=l46 sig_type=std_logic lab=VCOR}
-T {a little over RC, leaves the standing surplus} 1170 640 0 0 0.2 0.2 {}
+T {1.15 RC, leaves the standing surplus} 1170 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=Qs model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 20 770 0 1 {name=l47 sig_type=std_logic lab=VCOR}
 C {lab_pin.sym} -20 800 0 0 {name=l48 sig_type=std_logic lab=VBCB}
 C {lab_pin.sym} 20 830 0 1 {name=l49 sig_type=std_logic lab=ES}
 C {lab_pin.sym} 20 800 0 1 {name=l50 sig_type=std_logic lab=GND}
 T {half-scale CB replica at the CB's density} 90 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 800 0 0 {name=Res1 w=2u l=1.34u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 800 0 0 {name=Res1 w=2u l=2.05u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 770 0 1 {name=l51 sig_type=std_logic lab=ES}
 C {lab_pin.sym} 360 830 0 1 {name=l52 sig_type=std_logic lab=ES2}
 T {twice RE} 450 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 800 0 0 {name=Res2 w=2u l=1.34u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 800 0 0 {name=Res2 w=2u l=2.05u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 770 0 1 {name=l53 sig_type=std_logic lab=ES2}
 C {lab_pin.sym} 720 830 0 1 {name=l54 sig_type=std_logic lab=GND}
 T {twice RE} 810 840 0 0 0.2 0.2 {}
@@ -95,10 +95,10 @@ C {lab_pin.sym} 1060 800 0 0 {name=l56 sig_type=std_logic lab=VCOR}
 C {lab_pin.sym} 1100 830 0 1 {name=l57 sig_type=std_logic lab=ECR}
 C {lab_pin.sym} 1100 800 0 1 {name=l58 sig_type=std_logic lab=GND}
 T {sink mirror diode} 1170 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=Rcr w=2u l=12.3u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=Rcr w=2u l=10.1u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 970 0 1 {name=l59 sig_type=std_logic lab=ECR}
 C {lab_pin.sym} 0 1030 0 1 {name=l60 sig_type=std_logic lab=GND}
-T {1.6 kOhm: 2 Rsink RC/(RC - Rsink), undoes the VCOR offset} 90 1040 0 0 0.2 0.2 {}
+T {1.35 kOhm: 2 Rsink RC/(RC - Rsink), undoes the VCOR offset} 90 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 1000 0 0 {name=Ccor model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 360 970 0 1 {name=l61 sig_type=std_logic lab=VCOR}
 C {lab_pin.sym} 360 1030 0 1 {name=l62 sig_type=std_logic lab=GND}
@@ -129,19 +129,19 @@ C {sg13g2_pr/cap_cmim.sym} 720 1200 0 0 {name=Ctop model=cap_cmim w=60u l=60u m=
 C {lab_pin.sym} 720 1170 0 1 {name=l77 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 720 1230 0 1 {name=l78 sig_type=std_logic lab=GND}
 T {5.5 pF cascode base decoupling} 810 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 1200 0 0 {name=Rd1 w=2u l=6.3u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 1200 0 0 {name=Rd1 w=2u l=8.2u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 1170 0 1 {name=l79 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1080 1230 0 1 {name=l80 sig_type=std_logic lab=D1}
 T {dummy pull-up, 4 RC} 1170 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=Rd2 w=2u l=6.3u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=Rd2 w=2u l=8.2u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1370 0 1 {name=l81 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 0 1430 0 1 {name=l82 sig_type=std_logic lab=D2}
 T {dummy pull-up} 90 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 1400 0 0 {name=Rd3 w=2u l=6.3u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 1400 0 0 {name=Rd3 w=2u l=8.2u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 1370 0 1 {name=l83 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 360 1430 0 1 {name=l84 sig_type=std_logic lab=D3}
 T {dummy pull-up} 450 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 1400 0 0 {name=Rd4 w=2u l=6.3u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 1400 0 0 {name=Rd4 w=2u l=8.2u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1370 0 1 {name=l85 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 720 1430 0 1 {name=l86 sig_type=std_logic lab=DX}
 T {dummy pull-up} 810 1440 0 0 0.2 0.2 {}
@@ -151,19 +151,19 @@ C {lab_pin.sym} 1060 1400 0 0 {name=l88 sig_type=std_logic lab=VBCB}
 C {lab_pin.sym} 1100 1430 0 1 {name=l89 sig_type=std_logic lab=DE}
 C {lab_pin.sym} 1100 1400 0 1 {name=l90 sig_type=std_logic lab=GND}
 T {quarter-scale CB} 1170 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=Rde1 w=2u l=1.34u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=Rde1 w=2u l=2.05u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1570 0 1 {name=l91 sig_type=std_logic lab=DE}
 C {lab_pin.sym} 0 1630 0 1 {name=l92 sig_type=std_logic lab=DE1}
 T {dummy RE, 4 RE} 90 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 1600 0 0 {name=Rde2 w=2u l=1.34u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 1600 0 0 {name=Rde2 w=2u l=2.05u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 1570 0 1 {name=l93 sig_type=std_logic lab=DE1}
 C {lab_pin.sym} 360 1630 0 1 {name=l94 sig_type=std_logic lab=DE2}
 T {dummy RE} 450 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 1600 0 0 {name=Rde3 w=2u l=1.34u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 1600 0 0 {name=Rde3 w=2u l=2.05u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1570 0 1 {name=l95 sig_type=std_logic lab=DE2}
 C {lab_pin.sym} 720 1630 0 1 {name=l96 sig_type=std_logic lab=DE3}
 T {dummy RE} 810 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 1600 0 0 {name=Rde4 w=2u l=1.34u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 1600 0 0 {name=Rde4 w=2u l=2.05u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 1570 0 1 {name=l97 sig_type=std_logic lab=DE3}
 C {lab_pin.sym} 1080 1630 0 1 {name=l98 sig_type=std_logic lab=GND}
 T {dummy RE} 1170 1640 0 0 0.2 0.2 {}
@@ -281,34 +281,34 @@ C {sg13g2_pr/rppd.sym} 0 3400 0 0 {name=Rt w=1u l=38.4u model=rppd body=GND spic
 C {lab_pin.sym} 0 3370 0 1 {name=l161 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 0 3430 0 1 {name=l162 sig_type=std_logic lab=T}
 T {10 kOhm feeds the level-shift diode from VCC} 90 3440 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 360 3400 0 0 {name=Qdl model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 360 3400 0 0 {name=Qdl model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 380 3370 0 1 {name=l163 sig_type=std_logic lab=T}
 C {lab_pin.sym} 340 3400 0 0 {name=l164 sig_type=std_logic lab=T}
 C {lab_pin.sym} 380 3430 0 1 {name=l165 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 380 3400 0 1 {name=l166 sig_type=std_logic lab=GND}
-T {diode lifts the reference one Vbe for the followers} 450 3440 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 3600 0 0 {name=Qfb model=npn13G2 spiceprefix=X Nx=1}
+T {diode lifts the reference one Vbe for the followers, Nx=4 as they are, so VBCB and VTAIL keep their levels} 450 3440 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 3600 0 0 {name=Qfb model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 20 3570 0 1 {name=l171 sig_type=std_logic lab=CF}
 C {lab_pin.sym} -20 3600 0 0 {name=l172 sig_type=std_logic lab=T}
 C {lab_pin.sym} 20 3630 0 1 {name=l173 sig_type=std_logic lab=VBCB}
 C {lab_pin.sym} 20 3600 0 1 {name=l174 sig_type=std_logic lab=GND}
-T {VBCB follower charges its 40 pF within the supply ramp} 90 3640 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 360 3600 0 0 {name=Qft model=npn13G2 spiceprefix=X Nx=1}
+T {VBCB follower, Nx=4 charges its 40 pF early in the supply ramp at 5 mA} 90 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 360 3600 0 0 {name=Qft model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 380 3570 0 1 {name=l175 sig_type=std_logic lab=CF}
 C {lab_pin.sym} 340 3600 0 0 {name=l176 sig_type=std_logic lab=T}
 C {lab_pin.sym} 380 3630 0 1 {name=l177 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 380 3600 0 1 {name=l178 sig_type=std_logic lab=GND}
-T {VTAIL follower, the tail sinks' base} 450 3640 0 0 0.2 0.2 {}
+T {VTAIL follower, the tail sinks' base, Nx=4 as Qfb} 450 3640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 3600 0 0 {name=Rft w=1u l=84.9u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 3570 0 1 {name=l179 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 720 3630 0 1 {name=l180 sig_type=std_logic lab=GND}
 T {22 kOhm: 50 uA in the VTAIL follower} 810 3640 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 3800 0 0 {name=Qcf model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 3800 0 0 {name=Qcf model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 20 3770 0 1 {name=l201 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} -20 3800 0 0 {name=l202 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 20 3830 0 1 {name=l203 sig_type=std_logic lab=CF}
 C {lab_pin.sym} 20 3800 0 1 {name=l204 sig_type=std_logic lab=GND}
-T {diode limits the drop to one Vbe while the followers charge their capacitors at power-up} 90 3840 0 0 0.2 0.2 {}
+T {diode limits the drop to one Vbe while the followers charge their capacitors at power-up, Nx=8 for 7 mA at -40 C} 90 3840 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 720 3800 0 0 {name=Qsr model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 740 3770 0 1 {name=l209 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 700 3800 0 0 {name=l210 sig_type=std_logic lab=DN}

@@ -16,18 +16,18 @@ C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=VBCB}
 C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=E}
 C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=GND}
 T {Nx=4 halves rb noise and self-heating at 1.3 mA} 90 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=Rq w=4u l=0.45u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=Rq w=5u l=0.5u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 -30 0 1 {name=l10 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 360 30 0 1 {name=l11 sig_type=std_logic lab=E}
-T {RQ 47 Ohm: with 1/gm damps the bondwire pair} 450 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=Re w=2u l=1.34u model=rppd body=GND spiceprefix=X b=0 m=1}
+T {RQ 40 Ohm: with 1/gm damps the bondwire pair, l at the 0.5 um minimum} 450 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=Re w=2u l=2.05u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -30 0 1 {name=l12 sig_type=std_logic lab=E}
 C {lab_pin.sym} 720 30 0 1 {name=l13 sig_type=std_logic lab=GND}
-T {RE 208 Ohm: 0.27 V at tt, CB Vce 0.44 V hot} 810 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 0 0 0 {name=Rc w=2u l=6.3u model=rppd body=GND spiceprefix=X b=0 m=1}
+T {RE 300 Ohm: 1 mA CB, quieter than 208 Ohm, CB Vce 0.41 V hot} 810 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 0 0 0 {name=Rc w=2u l=8.2u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 -30 0 1 {name=l14 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1080 30 0 1 {name=l15 sig_type=std_logic lab=OUT}
-T {RC 850 Ohm: pull-up above CB current at every corner} 1170 40 0 0 0.2 0.2 {}
+T {RC 1.1 kOhm: pull-up above CB current at every corner, less noise than 850 Ohm} 1170 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Qsink model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 20 170 0 1 {name=l16 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -20 200 0 0 {name=l17 sig_type=std_logic lab=VCOR}

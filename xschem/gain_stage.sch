@@ -32,12 +32,12 @@ C {lab_pin.sym} 1060 0 0 0 {name=l17 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1100 30 0 1 {name=l18 sig_type=std_logic lab=F}
 C {lab_pin.sym} 1100 0 0 1 {name=l19 sig_type=std_logic lab=GND}
 T {Nx=1 keeps the load on N light} 1170 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 20 170 0 1 {name=l20 sig_type=std_logic lab=C4}
 C {lab_pin.sym} -20 200 0 0 {name=l21 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 20 230 0 1 {name=l22 sig_type=std_logic lab=C3}
 C {lab_pin.sym} 20 200 0 1 {name=l23 sig_type=std_logic lab=GND}
-T {cascode from VTOP holds Q3 under 1.5 V} 90 240 0 0 0.2 0.2 {}
+T {cascode from VTOP holds Q3 under 1.5 V, Nx=4 for its lower Vbe while VTOP lags the supply ramp} 90 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 360 200 0 0 {name=Rc4 w=4u l=2.0u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 170 0 1 {name=l24 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 360 230 0 1 {name=l25 sig_type=std_logic lab=C4}

@@ -28,14 +28,14 @@ are biessa_core, out_driver and bias_net.
 
 | block | ports | what it does |
 |---|---|---|
-| cb_input | IN VBCB VCOR OUT VCC GND | CB (Nx=4, about 1.3 mA, PTAT), RQ 47 Ohm, RE 208 Ohm, pull-up RC 850 Ohm and a correction sink on VCOR; 40 fF pad load until drawn |
+| cb_input | IN VBCB VCOR OUT VCC GND | CB (Nx=4, about 1.0 mA, PTAT), RQ 40 Ohm, RE 300 Ohm, pull-up RC 1.1 kOhm and a correction sink on VCOR; 40 fF pad load until drawn |
 | gain_stage | IN VBCAS VTOP OUT VCC GND | cascoded CE with RL 303 Ohm, a follower cascoded from VTOP, Rf 1.5 kOhm with 3.6 fF across it |
 | out_driver | IN VREF VTAIL VTOP OUT VCC GND | Nx=8 pair with one sink under each emitter and 96 Ohm between the emitters, cascodes on VTOP, 140 Ohm loads, a follower into OUT |
 | bias_net | IREF VBCB VBCAS VCOR VTOP VREF VTAIL VCC GND | bandgap shunt reference fed by IREF and an 18 kOhm floor from VCC, followers for VBCB and VTAIL, VBCAS on two diodes, the VCOR replica, the 3 Vbe VTOP clamp, and the quarter-scale dummy behind VREF |
 | biessa | IN OUT IREF VCC GND | the core, out_driver, bias_net and 60 pF of supply decoupling |
 
-Some budgets moved from the first plan. The supply current is 15.5 mA at tt (38.8 mW,
-against 40 mW), a little over the planned 15 mA. The bias outputs come from a bandgap
+Some budgets moved from the first plan. The supply current is 14.8 mA at tt (37.1 mW with
+IREF, against 40 mW), just under the planned 15 mA. The bias outputs come from a bandgap
 level near 1.1 V that is flat in temperature, which makes the CB current close to
 PTAT. VBCAS sits on two diodes rather than being derived from IREF, so it follows VCC
 at power-up, and the driver uses two sinks instead of one tail, because one tail had
@@ -51,16 +51,16 @@ range of bondwires is given.
 
 | figure | limit | at tt | testbench |
 |---|---|---|---|
-| transimpedance at 100 MHz | at least 58 dBOhm | 61.7 dBOhm | ac |
+| transimpedance at 100 MHz | at least 58 dBOhm | 62.0 dBOhm | ac |
 | -3 dB bandwidth, 0.6 to 1.0 nH | at least 6.0 GHz | 9.5 to 10.2 GHz | ac |
-| group-delay variation, 100 MHz to 5 GHz, 0.6 to 1.0 nH | at most 20 ps | 14.7 to 16.2 ps | ac |
-| input-referred noise, average to 7 GHz, 0.6 and 1.0 nH | at most 25 pA/rtHz | 20.4 and 21.0 pA/rtHz | noise |
+| group-delay variation, 100 MHz to 5 GHz, 0.6 to 1.0 nH | at most 20 ps | 13.0 to 14.6 ps | ac |
+| input-referred noise, average to 7 GHz, 0.6 and 1.0 nH | at most 25 pA/rtHz | 19.2 and 18.6 pA/rtHz | noise |
 | 127-bit PRBS eye height, 100 uA | at least 80 % | 99.7 % | eye |
-| 31-bit PRBS eye height, 0.6 and 1.0 nH | at least 70 % | 98.4 and 99.9 % | pattern |
-| overshoot on a 100 uA step, 0.6 and 1.0 nH | at most 5 % | 0.1 and 2.1 % | step |
-| ripple 1.5 to 2.5 ns after the step | at most 1 % | 0.39 % | step |
-| settling after a 20 ns supply ramp | at most 500 ns | 48 ns | startup |
-| power, VCC and IREF | at most 40 mW | 38.8 mW | startup |
+| 31-bit PRBS eye height, 0.6 and 1.0 nH | at least 70 % | 98.2 and 99.9 % | pattern |
+| overshoot on a 100 uA step, 0.6 and 1.0 nH | at most 5 % | 0.1 and 1.9 % | step |
+| ripple 1.5 to 2.5 ns after the step | at most 1 % | 0.33 % | step |
+| settling after a 20 ns supply ramp | at most 500 ns | 50 ns | startup |
+| power, VCC and IREF | at most 40 mW | 37.1 mW | startup |
 
 ## Over corners
 
@@ -70,26 +70,28 @@ temperature ends. The worst figures of the same run:
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| zt_100mhz | at least 58 dBOhm | 61.3 dBOhm | ss_hot | met |
-| bw | at least 6.0 GHz | 7.32 GHz | ss_hot, 0.6 nH | met |
-| gd_var | at most 20 ps | 17.0 ps | ff_cold, 0.6 nH | met |
-| noise | at most 25 pA/rtHz | 24.0 pA/rtHz | ss_hot, 0.6 nH | met |
-| mm_bw, 30 samples | at least 6.0 GHz | 6.47 GHz | ss_hot, 0.6 nH | met |
-| mm_dc, 30 samples | within 250 mV | 131 mV | ss_hot, 0.6 nH | met |
-| vce_max | at most 1.5 V | 1.76 V | ff_cold, 2.75 V, -40 C | open |
-| pattern | at least 70 % | 95.9 % | ss_cold, 0.6 nH | met |
-| overshoot | at most 5 % | 3.1 % | ff_cold, 1.0 nH | met |
-| ringing | at most 1 % | 0.53 % | ff_cold, 1.0 nH | met |
+| zt_100mhz | at least 58 dBOhm | 61.8 dBOhm | ss_hot | met |
+| bw | at least 6.0 GHz | 7.22 GHz | ss_hot, 0.6 nH | met |
+| gd_var | at most 20 ps | 14.8 ps | ff_cold, 0.6 nH | met |
+| noise | at most 25 pA/rtHz | 22.1 pA/rtHz | ss_hot, 0.6 nH | met |
+| mm_bw, 30 samples | at least 6.0 GHz | 6.89 GHz | ss_hot, 0.6 nH | met |
+| mm_dc, 30 samples | within 250 mV | 99 mV | ss_hot, 0.6 nH | met |
+| vce_max | at most 1.5 V | 1.49 V | ss, 2.75 V, -40 C | met |
+| pattern | at least 70 % | 95.6 % | ss_cold, 0.6 nH | met |
+| overshoot | at most 5 % | 3.4 % | ff_cold, 1.0 nH | met |
+| ringing | at most 1 % | 0.46 % | ff_cold, 0.6 nH | met |
 | startup | at most 500 ns | 78 ns | ss_cold | met |
-| vce_noiref (project row) | at most 1.5 V | 1.73 V | ff_cold, 2.75 V, -40 C | open |
+| vce_noiref (project row) | at most 1.5 V | 1.49 V | ss, 2.75 V, -40 C | met |
 | vce_iref_late (project row) | at most 1.5 V | 1.35 V | ff_cold, 2.75 V, -40 C | met |
 
-The vce rows miss only in a snap at the end of the 20 ns supply ramp (doc/failures.rst
-explains it); at DC the highest Vce is 1.33 V with IREF and 1.35 V without it, and
-through the largest input (300 uA peak) 1.33 V. The stretch rows (7.5 GHz at every
-corner, 15 pA/rtHz) are printed and missed: 7.32 GHz and 24.0 pA/rtHz at worst. The open rows
-and their reasons are listed in signoff/pending. The Verilog-A model and the layout
-are later work. The thinnest margin is noise at ss_hot (1.0 pA/rtHz).
+The ss rows of the vce testbench are the same at ss_hot and ss_cold, since each
+corner runs both supply ends and both temperature ends. The highest Vce comes in the
+20 ns supply ramp, on the driver cascode at the ss corners (doc/failures.rst explains
+the snap and its fix). At DC the highest is 1.33 V with IREF and 1.35 V without it,
+and through the largest input (300 uA peak) 1.33 V. The stretch rows (7.5 GHz at every corner, 15 pA/rtHz) are printed and missed:
+7.22 GHz and 22.1 pA/rtHz at worst. The open rows and their reasons are listed in
+signoff/pending. The Verilog-A model and the layout are later work. The thinnest
+margin is vce_max and vce_noiref in the supply ramp (13 mV).
 
 ## DC levels
 
@@ -99,22 +101,22 @@ tables, including the Vce of every npn13G2 at each condition).
 
 | node (V) | level | 2.25 V, -40 C | 2.5 V, 27 C | 2.75 V, 125 C | 2.25 V, 125 C | 2.75 V, -40 C |
 |---|---|---|---|---|---|---|
-| CB emitter | PTAT current x RE | 0.206 | 0.279 | 0.379 | 0.333 | 0.237 |
-| X, the CE base | 1 Vbe | 0.891 | 0.858 | 0.796 | 0.761 | 0.919 |
-| F, follower emitter | 1 Vbe - surplus x Rf | 0.791 | 0.775 | 0.757 | 0.774 | 0.794 |
-| N | 2 Vbe - surplus x Rf | 1.761 | 1.692 | 1.598 | 1.622 | 1.758 |
-| VTOP | min(VCC, 3 Vbe) | 2.246 | 2.391 | 2.290 | 2.114 | 2.604 |
-| pair emitters (E1, E2) | N - Vbe, VREF - Vbe | 0.887, 0.887 | 0.866, 0.861 | 0.848, 0.832 | 0.878, 0.864 | 0.881, 0.883 |
-| driver collectors (D1, D2) | VCC - tail/2 x Rc | 2.004, 2.004 | 2.158, 2.172 | 2.275, 2.321 | 1.838, 1.879 | 2.466, 2.460 |
-| OUT | D1 - Vbe | 1.098 | 1.298 | 1.492 | 1.073 | 1.546 |
-| VBCB | bandgap level | 1.082 | 1.109 | 1.135 | 1.082 | 1.117 |
-| VBCAS | 2 Vbe | 1.697 | 1.595 | 1.424 | 1.392 | 1.726 |
-| VCOR | sink mirror | 1.093 | 1.023 | 0.867 | 0.707 | 1.271 |
-| VREF | dummy N | 1.761 | 1.685 | 1.577 | 1.603 | 1.761 |
-| VTAIL | bandgap level | 1.082 | 1.107 | 1.127 | 1.076 | 1.116 |
-| VCC current (mA) | | 11.96 | 15.48 | 19.72 | 14.99 | 16.31 |
-| lowest Vce | | 0.46 | 0.58 | 0.42 | 0.37 | 0.52 |
-| highest Vce | | 1.09 | 1.11 | 1.23 | 1.09 | 1.32 |
+| CB emitter | PTAT current x RE | 0.217 | 0.293 | 0.398 | 0.354 | 0.246 |
+| X, the CE base | 1 Vbe | 0.889 | 0.856 | 0.794 | 0.761 | 0.916 |
+| F, follower emitter | 1 Vbe - surplus x Rf | 0.822 | 0.805 | 0.781 | 0.775 | 0.833 |
+| N | 2 Vbe - surplus x Rf | 1.795 | 1.726 | 1.625 | 1.621 | 1.801 |
+| VTOP | min(VCC, 3 Vbe) | 2.246 | 2.392 | 2.291 | 2.115 | 2.604 |
+| pair emitters (E1, E2) | N - Vbe, VREF - Vbe | 0.921, 0.922 | 0.900, 0.897 | 0.874, 0.861 | 0.876, 0.863 | 0.924, 0.929 |
+| driver collectors (D1, D2) | VCC - tail/2 x Rc | 2.003, 1.998 | 2.158, 2.166 | 2.275, 2.315 | 1.833, 1.872 | 2.469, 2.455 |
+| OUT | D1 - Vbe | 1.098 | 1.298 | 1.491 | 1.068 | 1.548 |
+| VBCB | bandgap level | 1.085 | 1.112 | 1.138 | 1.089 | 1.118 |
+| VBCAS | 2 Vbe | 1.697 | 1.595 | 1.425 | 1.392 | 1.726 |
+| VCOR | sink mirror | 1.059 | 1.000 | 0.870 | 0.730 | 1.207 |
+| VREF | dummy N | 1.797 | 1.722 | 1.607 | 1.603 | 1.808 |
+| VTAIL | bandgap level | 1.084 | 1.109 | 1.130 | 1.081 | 1.117 |
+| VCC current (mA) | | 11.41 | 14.79 | 18.89 | 14.40 | 15.54 |
+| lowest Vce | | 0.43 | 0.56 | 0.40 | 0.38 | 0.58 |
+| highest Vce | | 1.09 | 1.11 | 1.24 | 1.09 | 1.32 |
 
 ## Noise by block
 
@@ -125,12 +127,12 @@ response weights each block's spectrum differently.
 
 | block | share of output noise power | input-referred |
 |---|---|---|
-| cb_input | 80.8 % | 18.6 pA/rtHz |
-| gain_stage | 6.5 % | 5.3 pA/rtHz |
-| bias_net | 6.8 % | 5.4 pA/rtHz |
-| out_driver | 1.6 % | 2.6 pA/rtHz |
-| bench photodiode shunt and bondwire | 4.3 % | 4.3 pA/rtHz |
-| total | 100 % | 20.7 pA/rtHz |
+| cb_input | 79.2 % | 16.8 pA/rtHz |
+| gain_stage | 7.2 % | 5.1 pA/rtHz |
+| bias_net | 6.5 % | 4.8 pA/rtHz |
+| out_driver | 1.8 % | 2.6 pA/rtHz |
+| bench photodiode shunt and bondwire | 5.2 % | 4.3 pA/rtHz |
+| total | 100 % | 18.9 pA/rtHz |
 
 In cb_input the CB transistor, RE, RQ and the pull-up dominate.
 
