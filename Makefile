@@ -6,6 +6,7 @@ VENV := .venv
 VPY := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := build/netlists
+EXTRACTED := build/extracted
 
 # leaf schematics, and the cells that signoff lists
 CORE_LEAVES := cb_input gain_stage
@@ -13,11 +14,11 @@ CELLS := biessa_core out_driver bias_net
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlists layout layout-plot sim test crossings clean
+.PHONY: all venv netlists layout decks layout-plot sim test crossings clean
 
 .SECONDARY:
 
-all: netlists
+all: netlists layout decks
 
 venv: $(VENV)/.done
 
@@ -44,18 +45,25 @@ $(NETLISTS)/cells/%.spice: $(NETLISTS)/%.spice
 	@mkdir -p $(dir $@)
 	cp $< $@
 
-netlists: $(CELLS:%=$(NETLISTS)/cells/%.spice) build/benches/vce.spice build/benches/levels.spice build/benches/startup_vce.spice
+netlists: $(CELLS:%=$(NETLISTS)/cells/%.spice)
+
+# The Vce decks probe every npn13G2 by its net names in the netlist that the rows
+# simulate, which for the drawn core is its extraction (x1/n becomes x1_n).
+DECK_CELLS := $(EXTRACTED)/biessa_core.spice $(NETLISTS)/cells/out_driver.spice $(NETLISTS)/cells/bias_net.spice
+DECKS := build/benches/vce.spice build/benches/levels.spice build/benches/startup_vce.spice
+
+decks: $(DECKS)
 
 # the vce testbench probes every npn13G2 that the cells hold
-build/benches/vce.spice: benches/vce.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice) measure/vce_deck.py | venv
-	$(VPY) measure/vce_deck.py -o $@ benches/vce.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice)
+build/benches/vce.spice: benches/vce.spice spice/biessa.spice $(DECK_CELLS) measure/vce_deck.py | venv
+	$(VPY) measure/vce_deck.py -o $@ benches/vce.spice spice/biessa.spice $(DECK_CELLS)
 
-build/benches/startup_vce.spice: benches/startup_vce.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice) measure/vce_deck.py | venv
-	$(VPY) measure/vce_deck.py -o $@ benches/startup_vce.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice)
+build/benches/startup_vce.spice: benches/startup_vce.spice spice/biessa.spice $(DECK_CELLS) measure/vce_deck.py | venv
+	$(VPY) measure/vce_deck.py -o $@ benches/startup_vce.spice spice/biessa.spice $(DECK_CELLS)
 
 # and the levels testbench prints the Vce of each of them
-build/benches/levels.spice: benches/levels.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice) measure/levels_deck.py measure/vce_deck.py | venv
-	$(VPY) measure/levels_deck.py -o $@ benches/levels.spice spice/biessa.spice $(CELLS:%=$(NETLISTS)/cells/%.spice)
+build/benches/levels.spice: benches/levels.spice spice/biessa.spice $(DECK_CELLS) measure/levels_deck.py measure/vce_deck.py | venv
+	$(VPY) measure/levels_deck.py -o $@ benches/levels.spice spice/biessa.spice $(DECK_CELLS)
 
 # biessa_core's layout: the kit's PCells into a device GDS, then Magic places
 # and wires them
@@ -73,6 +81,9 @@ $(LAYOUT)/biessa_core.gds: layout/biessa_core.tcl $(LAYOUT)/devices.gds
 
 layout: $(LAYOUT)/biessa_core.gds
 
+$(EXTRACTED)/biessa_core.spice: $(LAYOUT)/biessa_core.gds $(NETLISTS)/cells/biessa_core.spice signoff/biessa.toml
+	signoff extract signoff/biessa.toml biessa_core
+
 # the picture in doc/plots, written on request only
 layout-plot: $(LAYOUT)/biessa_core.gds
 	klayout -b -r layout/plot.py
@@ -88,7 +99,7 @@ TAIL_CORNERS := tt ss_hot ss_cold ff_cold
 # name:vdd:temp
 CONDITIONS := cold-low:2.25:-40 tt:2.5:27 hot-high:2.75:125 low-hot:2.25:125 high-cold:2.75:-40
 
-sim: venv netlists
+sim: venv netlists decks
 	@for wire in $(BONDWIRES); do \
 	  signoff sim signoff/biessa.toml ac --corner tt --at lbond=$${wire}e-9 --out $(SHEET)/ac_$$wire \
 	    || echo "== ac at $$wire nH: signoff sim exited $$?"; \
@@ -115,7 +126,7 @@ sim: venv netlists
 	  --eye $(SHEET)/tt --noise $(SHEET)/tt \
 	  $(foreach condition,$(CONDITIONS),--levels $(word 1,$(subst :, ,$(condition))) $(SHEET)/levels_$(word 1,$(subst :, ,$(condition))))
 
-test: venv netlists layout
+test: venv netlists layout decks
 	$(VPY) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -157,7 +168,7 @@ $(CROSSINGS)/startup_%.log:
 $(CROSSINGS)/ramp_%.log:
 	$(call crossing_run,signoff sim $(CROSSINGS_CONFIG) startup_vce --corner $* --at ramp=10e-6)
 
-crossings: venv netlists
+crossings: venv netlists decks
 	rm -rf $(CROSSINGS)
 	$(MAKE) --no-print-directory -j3 $(addsuffix .log,$(filter $(CROSSINGS)/%,$(CROSSING_RUNS)))
 	$(VPY) measure/crossings.py --config $(CROSSINGS_CONFIG) --doc doc/crossings.rst $(CROSSING_RUNS)

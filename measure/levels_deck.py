@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from vce_deck import TOP, command_line, ip_transistors, transistors, voltage
+from vce_deck import TOP, command_line, ip_transistors, is_npn, transistors, voltage
 from waves import MeasureError, run
 
 MARKER = "* @levels vce@"
@@ -18,7 +18,7 @@ def base_first(circuits):
     for name, (ports, instances) in circuits.items():
         moved = []
         for instance, nodes, model in instances:
-            if model == "npn13G2":
+            if is_npn(model):
                 nodes = [nodes[1], nodes[0], nodes[0], *nodes[3:]]
             moved.append((instance, nodes, model))
         swapped[name] = (ports, moved)

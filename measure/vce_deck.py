@@ -45,6 +45,11 @@ def subcircuits(paths):
     return found
 
 
+def is_npn(model):
+    """Magic's extraction writes the kit's model name in lower case."""
+    return model.lower() == "npn13g2"
+
+
 def transistors(circuits, name, nets, path):
     """(instance path, collector net, emitter net) of every npn13G2 below subcircuit name."""
     ports, instances = circuits[name]
@@ -55,7 +60,7 @@ def transistors(circuits, name, nets, path):
             if node in nets:
                 return nets[node]
             return f"{path}.{node}".lower()
-        if model == "npn13G2":
+        if is_npn(model):
             found.append((here, net(nodes[0]), net(nodes[2])))
         elif model in circuits:
             inner_ports = circuits[model][0]

@@ -54,3 +54,12 @@ def test_template_without_markers_fails(tmp_path):
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode != 0
     assert not output.exists()
+
+
+def test_extracted_core_is_probed_by_its_flat_net_names():
+    circuits = vce_deck.subcircuits([CASES / "vce_top.spice", CASES / "vce_cells_extracted.spice"])
+    nets = {"IN": "in", "OUT": "out", "IREF": "iref", "VCC": "vcc", "GND": "0"}
+    found = vce_deck.transistors(circuits, "biessa", nets, "xdut")
+    assert found == [("xdut.xcore.xinput_xq1", "xdut.n", "xdut.xcore.xinput_e"),
+                     ("xdut.xcore.xinput_xq2", "xdut.xcore.xinput_c2", "0"),
+                     ("xdut.xqout", "vcc", "out")]
