@@ -112,7 +112,10 @@ sim: venv netlists decks
 	@for corner in $(TAIL_CORNERS); do \
 	  signoff sim signoff/biessa.toml thermal_tail --corner $$corner --out $(SHEET)/tail_$$corner || exit 1; \
 	done
-	signoff sim signoff/biessa.toml eye noise_split --corner tt --out $(SHEET)/tt
+	signoff sim signoff/biessa.toml eye --corner tt --out $(SHEET)/tt
+	@# Magic's extraction keeps no block names on the core's passives, so the
+	@# split by block is taken on the schematic.
+	signoff sim signoff/biessa.toml noise_split --corner tt --schematic --out $(SHEET)/noise
 	@for condition in $(CONDITIONS); do \
 	  set -- $$(echo $$condition | tr : ' '); \
 	  signoff sim signoff/biessa.toml levels --corner tt --at vdd=$$2 --at temp=$$3 --out $(SHEET)/levels_$$1 || exit 1; \
@@ -123,7 +126,7 @@ sim: venv netlists decks
 	  $(foreach condition,$(SPREAD),--spread $(word 1,$(subst :, ,$(condition))) $(SHEET)/spread_$(word 1,$(subst :, ,$(condition)))) \
 	  --spread 0.6nH $(SHEET)/ac_0.6 --spread 1.0nH $(SHEET)/ac_1.0 \
 	  $(foreach corner,$(TAIL_CORNERS),--tail $(corner) $(SHEET)/tail_$(corner)) \
-	  --eye $(SHEET)/tt --noise $(SHEET)/tt \
+	  --eye $(SHEET)/tt --noise $(SHEET)/noise \
 	  $(foreach condition,$(CONDITIONS),--levels $(word 1,$(subst :, ,$(condition))) $(SHEET)/levels_$(word 1,$(subst :, ,$(condition))))
 
 test: venv netlists layout decks

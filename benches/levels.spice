@@ -25,11 +25,11 @@ let vdd_v = v(vcc)
 let temp_c = v(tempc)
 print vdd_v temp_c
 
-* levels of the table
+* levels of the table, inside the core by the extraction's net names
 let in_v = v(in)
-let cb_emitter_v = v(xdut.xcore.xinput.e)
+let cb_emitter_v = v(xdut.xcore.xinput_e)
 let x_v = v(xdut.xcore.x)
-let follower_v = v(xdut.xcore.xgain.f)
+let follower_v = v(xdut.xcore.xgain_f)
 let n_v = v(xdut.n)
 let vtop_v = v(xdut.vtop)
 let pair_signal_v = v(xdut.xdriver.e1)

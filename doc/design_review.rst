@@ -31,8 +31,8 @@ Findings 19 to 23 come from the review of the first transistor chain.
        largest input defined as 300 uA peak. The LA load has its own collector
        resistor and is a bench device outside the vce row.
      - vce_max at every corner, both supply ends and both temperature ends; the
-       vce bench prints input_max_v, 1.33 V at worst through the largest input. The
-       row is open because of a snap at the end of the supply ramp.
+       vce bench prints input_max_v, the highest Vce through the largest input.
+       The row is met, 1.49 V at worst in the supply ramp (finding 12).
    * - 3
      - Ramped benches started the photodiode's hold capacitor at 0 V, so OUT sat
        0.4 V off and settle_ns passed on a false level.
@@ -94,14 +94,18 @@ Findings 19 to 23 come from the review of the first transistor chain.
      - high
      - The bandgap shunt reference in bias_net is fed by an 18 kOhm floor from VCC
        as well as IREF, so every base level is at its full value without IREF.
-     - vce bench: vce_noiref (open) and vce_iref_late rows.
+     - vce bench: vce_noiref and vce_iref_late rows, both met. The snap at the
+       end of the 20 ns supply ramp took three recorded attempts
+       (doc/failures.rst); the third brings VBCB up early in the ramp.
    * - 13
      - Rows were judged on the schematic core after drawing.
      - high
      - biessa_core is the listed cell and its netlist file holds both leaves; no
        testbench includes a cell's netlist.
-     - Open until the core is drawn: the run's cells.spice is to be read once
-       after extraction.
+     - biessa_core has its layout key in signoff/biessa.toml, so every row runs
+       on the extracted core with out_driver and bias_net from their schematics.
+       The run's cells.spice holds the extraction (Magic's Cw capacitors and the
+       flat device names), and the Vce decks probe the extraction's net names.
    * - 14
      - The CB saturated when hot with 0.45 V across RE.
      - high
@@ -129,16 +133,33 @@ Findings 19 to 23 come from the review of the first transistor chain.
      - medium
      - The floor sets the reference itself, so VBCB and VCOR keep their full
        values.
-     - vce_noiref row (open: it misses during the supply ramp).
+     - vce_noiref row.
+   * - 19
+     - Noise was 24.0 pA/rtHz at ss_hot with 0.6 nH, 1.0 under the limit, on a
+       schematic whose wire loads were estimates, and cb_input carried 81 % of
+       the noise power at tt.
+     - medium
+     - RE from 208 to 300 Ohm takes the CB from 1.3 to 1.0 mA, RQ from 47 to
+       40 Ohm keeps RQ + 1/gm, and RC from 850 Ohm to 1.1 kOhm keeps the sink's
+       current, with the VCOR replica and the dummy following (RQ later went to
+       43.5 Ohm for the crossing in finding 22). Before drawing,
+       on the schematic with its wire loads, the worst noise was 22.1 pA/rtHz
+       and power at tt 37.1 mW (`signoff run signoff/biessa.toml`). On the
+       extracted core with RQ at 43.5 Ohm the worst noise is 21.8 pA/rtHz at
+       ss_hot and 22.7 pA/rtHz at hbt_slow_hot (0.6 nH), since
+       the drawn pad and wiring load IN with 16.6 fF rather than the 40 fF
+       estimate.
+     - noise row on the extracted core; doc/failures.rst, "Noise margin at
+       ss_hot".
    * - 20
      - The README opened with a 7 GHz Bessel response, while the built bandwidth
        is 10.0 GHz at tt and 7.3 to 11.8 GHz over corners and bondwires.
      - low
      - The README states the built figures and names the 7 GHz Bessel only as
        the reference. The ac bench is run one condition at a time from tt
-       (process, supply, temperature, bondwire): the process corner moves the
-       bandwidth by -1.4 and +1.4 GHz, the supply by -0.5 and +0.3 GHz,
-       temperature and bondwire by 0.3 GHz or less.
+       (process, supply, temperature, bondwire). On the extracted core the
+       process corner moves the bandwidth by -1.2 and +1.3 GHz from 9.3 GHz, the
+       supply by -0.4 and +0.3 GHz, temperature and bondwire by 0.4 GHz or less.
      - "What moves the bandwidth" in doc/datasheet_tables.md, written by
        `make sim`.
    * - 21
@@ -149,10 +170,27 @@ Findings 19 to 23 come from the review of the first transistor chain.
      - The row stays judged from .ac as ngspice computes it. The thermal_tail
        bench holds a 100 uA step for 100 ns in a transient and prints the
        output's drift 1, 10, 50 and 100 ns after the step against its value
-       0.5 ns after it. At tt the output keeps growing by 0.25, 2.2 and 2.4 %
-       of the step at 1, 10 and 50 ns, and 3.5 % at 50 ns at ff_cold.
+       0.5 ns after it. On the extracted core at tt the output keeps growing by
+       0.2, 1.9 and 2.0 % of the step at 1, 10 and 50 ns, by 2.9 % at 50 ns at
+       ff_cold, and at ss_hot it falls back by 0.3 %.
      - "Thermal tail" in doc/datasheet_tables.md, written by `make sim`
        (`signoff sim signoff/biessa.toml thermal_tail --corner CORNER`).
+   * - 22
+     - The startup and vce benches ramp VCC in 20 ns only, and a self-biased
+       block must also start on a slow ramp.
+     - medium
+     - The startup bench takes its ramp time as a parameter (20 ns by default),
+       and settling is counted from the ramp's end. The crossing runs ramp VCC
+       and IREF over 10 us at ss_cold and ff_cold with a Vce probe on every
+       npn13G2. OUT is inside its 5 mV band before the ramp ends, and the
+       highest Vce is 1.13 V at ss_cold and 1.33 V at ff_cold (extracted core).
+       The crossings themselves found the overshoot at 5.4 % with slow HBTs and
+       fast passives, hot at 2.25 V. RQ went to 43.5 Ohm and that crossing became
+       the corner hbt_slow_hot of signoff/biessa.toml (doc/failures.rst). Power
+       passes 40 mW at 2.75 V and -40 C with fast resistors (46.0 mW), outside
+       the power row, which the specification sets at tt.
+     - doc/crossings.rst, case slow-ramp and the other cases (`make crossings`);
+       every row at hbt_slow_hot in `signoff run signoff/biessa.toml`.
    * - 23
      - This page still said that the DC table was not in the README.
      - low

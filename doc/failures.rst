@@ -170,3 +170,16 @@ Pad metal exit
 A 40 um opening in 46 um of TopMetal2 left 3 um of metal around the opening, where
 the kit's pad rules ask for 7 um (Pad.fR). The opening is now 32 um in the same
 metal, which keeps the pad's load as drawn.
+
+Overshoot at the slow-HBT crossing
+----------------------------------
+With the core drawn, IN carries 16.6 fF of pad and wiring rather than the 40 fF the
+schematic assumed, and the bondwire pair is damped less. The crossing runs then put
+the overshoot at 5.38 % with 1.0 nH at slow HBTs with fast resistors and capacitors,
+2.25 V and 125 C (hbt_slow_hot), against the 5 % limit, and at 4.38 % at ff_cold.
+RQ went from 40 to 43.5 Ohm (4.6 um wide). At hbt_slow_hot the overshoot is then
+4.42 %, at ff_cold 3.27 %, the worst noise 21.8 pA/rtHz and the bandwidth at ss_hot
+with 0.6 nH 6.99 GHz instead of 7.26 GHz (`signoff sim signoff/crossings/biessa_crossings.toml
+step --corner hbt_slow_hot --at lbond=1.0e-9`, and the noise and ac benches at ss_hot,
+extracted core). RQ of 46.8 Ohm gave 3.59 % but 6.75 GHz, so the smaller step was
+kept. hbt_slow_hot is now a corner of signoff/biessa.toml, so every row runs there.

@@ -7,6 +7,7 @@ import shlex
 import tomllib
 from pathlib import Path
 
+import waves
 from waves import MeasureError, run
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -277,10 +278,8 @@ def grid(header, lines):
 def netlist_kinds(folders):
     kinds = set()
     for folder in folders:
-        for path in (Path(folder) / "netlists").glob("*.spice"):
-            parts = path.name.split(".")
-            if len(parts) == 3:
-                kinds.add(f"{parts[0]} {parts[1]}")
+        if (Path(folder) / "netlists").is_dir():
+            kinds.update(f"{cell} {kind}" for cell, kind in waves.netlist_kinds(folder).items())
     return sorted(kinds)
 
 

@@ -88,7 +88,7 @@ class Run:
 
 
 def one_run(folder, bench):
-    """The single run folder of bench below a signoff sim output folder, and the netlists it used."""
+    """The single run folder of bench below a signoff sim output folder, and cell -> netlist kind."""
     folder = Path(folder)
     spec = folder / "spec" / bench
     if not spec.is_dir():
@@ -96,10 +96,7 @@ def one_run(folder, bench):
     runs = sorted(path for path in spec.iterdir() if path.is_dir())
     if len(runs) != 1:
         raise MeasureError(f"{spec}: {len(runs)} runs, exactly one was expected")
-    netlists = sorted(path.name for path in (folder / "netlists").glob("*.spice"))
-    if not netlists:
-        raise MeasureError(f"{folder / 'netlists'}: no netlists, so the run's source is unknown")
-    return runs[0], netlists
+    return runs[0], waves.netlist_kinds(folder)
 
 
 def read_figures(folder):
@@ -132,17 +129,14 @@ def read_figures(folder):
 
 
 def kinds(run):
-    """schematic, extracted or the like, from the names of the netlists that signoff wrote."""
-    found = sorted({name.split(".")[-2] for name in run.netlists if name.count(".") >= 2})
-    if not found:
-        raise MeasureError(f"{run.folder}: netlist names {', '.join(run.netlists)} give no kind")
-    return found
+    """schematic, extracted or the like, of the run's netlists."""
+    return sorted(set(run.netlists.values()))
 
 
 def source(run):
-    """Where a table's figures come from: the run folder and its netlists."""
-    cells = ", ".join(name.split(".")[0] for name in run.netlists)
-    return f"`{run.folder}` ({' and '.join(kinds(run))} netlists of {cells})"
+    """Where a table's figures come from: the run folder and each cell's netlist."""
+    cells = ", ".join(f"{cell} {kind}" for cell, kind in sorted(run.netlists.items()))
+    return f"`{run.folder}` ({cells})"
 
 
 def number(value, digits):

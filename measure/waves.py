@@ -132,3 +132,23 @@ def write(path, names, columns):
     lines = [" " + " ".join(f"{name:<15}" for name in header)]
     lines += [" " + " ".join(f"{value:.8e}" for value in row) for row in np.column_stack(data)]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def netlist_kinds(folder):
+    """cell -> schematic, extracted or the like, from the netlists/ folder of a signoff run.
+
+    signoff names a schematic CELL.schematic.spice and an extraction CELL.spice,
+    so a name without a kind is taken as extracted only when its title says so.
+    """
+    kinds = {}
+    for path in sorted((Path(folder) / "netlists").glob("*.spice")):
+        parts = path.name.split(".")
+        if len(parts) == 3:
+            kinds[parts[0]] = parts[1]
+        elif len(parts) == 2 and "extracted" in path.read_text(errors="replace").split("\n", 1)[0].lower():
+            kinds[parts[0]] = "extracted"
+        else:
+            raise MeasureError(f"{path}: the netlist's kind is unknown")
+    if not kinds:
+        raise MeasureError(f"{Path(folder) / 'netlists'}: no netlists, so the run's source is unknown")
+    return kinds

@@ -133,3 +133,18 @@ def test_tail_without_a_drift_fails(tmp_path):
     log.write_text(log.read_text().replace("drift_10ns_pct", "drift_ten_pct"))
     with pytest.raises(MeasureError, match="no figure drift_10ns_pct"):
         datasheet.tail_table(["tt"], [datasheet.Run(folder, "thermal_tail")])
+
+
+def test_extracted_netlist_is_named_so(tmp_path):
+    folder = copy(tmp_path, "tail")
+    (folder / "netlists" / "biessa_core.schematic.spice").unlink()
+    (folder / "netlists" / "biessa_core.spice").write_text("* biessa_core, extracted by Magic\n.subckt biessa_core\n.ends\n")
+    run = datasheet.Run(folder, "thermal_tail")
+    assert datasheet.source(run).endswith("(bias_net schematic, biessa_core extracted, out_driver schematic)")
+
+
+def test_netlist_of_unknown_kind_fails(tmp_path):
+    folder = copy(tmp_path, "tail")
+    (folder / "netlists" / "biessa_core.spice").write_text(".subckt biessa_core\n.ends\n")
+    with pytest.raises(MeasureError, match="kind is unknown"):
+        datasheet.Run(folder, "thermal_tail")

@@ -16,10 +16,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=VBCB}
 C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=E}
 C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=GND}
 T {Nx=4 halves rb noise and self-heating at 1.3 mA} 90 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=Rq w=5u l=0.5u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=Rq w=4.6u l=0.5u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 -30 0 1 {name=l10 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 360 30 0 1 {name=l11 sig_type=std_logic lab=E}
-T {RQ 40 Ohm: with 1/gm damps the bondwire pair, l at the 0.5 um minimum} 450 40 0 0 0.2 0.2 {}
+T {RQ 43.5 Ohm: with 1/gm damps the bondwire pair, drawn pad and slow HBT with low R, l at the 0.5 um minimum} 450 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=Re w=2u l=2.05u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -30 0 1 {name=l12 sig_type=std_logic lab=E}
 C {lab_pin.sym} 720 30 0 1 {name=l13 sig_type=std_logic lab=GND}

@@ -2,9 +2,9 @@
 
 Biessa is a 10 Gb/s optical receiver front end on IHP SG13G2. It turns a photodiode's
 current into a single-ended voltage for a limiting amplifier, with about 61 dBOhm
-(1.2 kOhm) of transimpedance. Its bandwidth is 10.0 GHz at tt with a 0.8 nH
-bondwire, and 7.3 to 11.8 GHz over the corners and bondwires of the specification
-(schematic, `signoff run signoff/biessa.toml`). The reference the response is
+(1.2 kOhm) of transimpedance. Its bandwidth is 9.3 GHz at tt with a 0.8 nH
+bondwire, and 7.0 to 10.8 GHz over the corners and bondwires of the specification
+(extracted core, `signoff run signoff/biessa.toml`). The reference the response is
 compared with is the ideal fourth-order Bessel of 7 GHz, whose pole pairs are 11 GHz
 with Q 0.81 and 9.9 GHz with Q 0.52 (Adeyemi, "The Design of GaAs HEMT and HBT
 Bessel-Type Transimpedance Amplifiers", Table 4.1). The built response is
@@ -35,11 +35,7 @@ are biessa_core, out_driver and bias_net.
 
 | block | ports | what it does |
 |---|---|---|
-<<<<<<< HEAD
-| cb_input | IN VBCB VCOR OUT VCC GND | CB (Nx=4, about 1.3 mA, PTAT), RQ 47 Ohm, RE 208 Ohm, pull-up RC 850 Ohm and a correction sink on VCOR; its pad is drawn with the core (doc/layout.md) |
-=======
-| cb_input | IN VBCB VCOR OUT VCC GND | CB (Nx=4, about 1.0 mA, PTAT), RQ 40 Ohm, RE 300 Ohm, pull-up RC 1.1 kOhm and a correction sink on VCOR; 40 fF pad load until drawn |
->>>>>>> wt-design
+| cb_input | IN VBCB VCOR OUT VCC GND | CB (Nx=4, about 1.0 mA, PTAT), RQ 43.5 Ohm, RE 300 Ohm, pull-up RC 1.1 kOhm and a correction sink on VCOR; its pad is drawn with the core (doc/layout.md) |
 | gain_stage | IN VBCAS VTOP OUT VCC GND | cascoded CE with RL 303 Ohm, a follower cascoded from VTOP, Rf 1.5 kOhm with 3.6 fF across it |
 | out_driver | IN VREF VTAIL VTOP OUT VCC GND | Nx=8 pair with one sink under each emitter and 96 Ohm between the emitters, cascodes on VTOP, 140 Ohm loads, a follower into OUT |
 | bias_net | IREF VBCB VBCAS VCOR VTOP VREF VTAIL VCC GND | bandgap shunt reference fed by IREF and an 18 kOhm floor from VCC, followers for VBCB and VTAIL, VBCAS on two diodes, the VCOR replica, the 3 Vbe VTOP clamp, and the quarter-scale dummy behind VREF |
@@ -55,43 +51,46 @@ is covered, and doc/failures.rst the failures met on the way.
 
 ## Results at typical
 
-Every figure below comes from the schematic (no layout is drawn yet), from the
-sign-off run `signoff run signoff/biessa.toml` that `make test` makes on this
-commit, at tt (2.5 V, 27 C) with the bench photodiode and a 0.8 nH bondwire unless a
-range of bondwires is given.
+Every figure below comes from the sign-off run `signoff run signoff/biessa.toml` that
+`make test` makes on this commit, with biessa_core extracted from its layout
+(doc/layout.md) and out_driver and bias_net from their schematics. It is taken at tt
+(2.5 V, 27 C) with the bench photodiode and a 0.8 nH bondwire unless a range of
+bondwires is given.
 
 | figure | limit | at tt | testbench |
 |---|---|---|---|
 | transimpedance at 100 MHz | at least 58 dBOhm | 62.0 dBOhm | ac |
-| -3 dB bandwidth, 0.6 to 1.0 nH | at least 6.0 GHz | 9.5 to 10.2 GHz | ac |
-| group-delay variation, 100 MHz to 5 GHz, 0.6 to 1.0 nH | at most 20 ps | 13.0 to 14.6 ps | ac |
-| input-referred noise, average to 7 GHz, 0.6 and 1.0 nH | at most 25 pA/rtHz | 19.2 and 18.6 pA/rtHz | noise |
+| -3 dB bandwidth, 0.6 to 1.0 nH | at least 6.0 GHz | 8.9 to 9.4 GHz | ac |
+| group-delay variation, 100 MHz to 5 GHz, 0.6 to 1.0 nH | at most 20 ps | 13.0 to 14.1 ps | ac |
+| input-referred noise, average to 7 GHz, 0.6 and 1.0 nH | at most 25 pA/rtHz | 19.0 and 18.5 pA/rtHz | noise |
 | 127-bit PRBS eye height, 100 uA | at least 80 % | 99.7 % | eye |
-| 31-bit PRBS eye height, 0.6 and 1.0 nH | at least 70 % | 98.2 and 99.9 % | pattern |
-| overshoot on a 100 uA step, 0.6 and 1.0 nH | at most 5 % | 0.1 and 1.9 % | step |
+| 31-bit PRBS eye height, 0.6 and 1.0 nH | at least 70 % | 98.7 and 99.9 % | pattern |
+| overshoot on a 100 uA step, 0.6 and 1.0 nH | at most 5 % | 0.1 and 2.0 % | step |
 | ripple 1.5 to 2.5 ns after the step | at most 1 % | 0.33 % | step |
 | settling after a 20 ns supply ramp | at most 500 ns | 50 ns | startup |
 | power, VCC and IREF | at most 40 mW | 37.1 mW | startup |
 
 ## Over corners
 
-The corners are tt, ss_hot (2.25 V, 125 C), ss_cold (2.25 V, -40 C) and ff_cold
-(2.75 V, -40 C), and the vce rows also run each corner at both supply ends and both
-temperature ends. The worst figures of the same run:
+The corners are tt, ss_hot (2.25 V, 125 C), ss_cold (2.25 V, -40 C), ff_cold
+(2.75 V, -40 C) and the project's hbt_slow_hot (slow HBTs with fast resistors and
+capacitors, 2.25 V, 125 C), which the crossing runs showed to damp the bondwire pair
+least (doc/crossings.rst). The vce rows also run each corner at both supply ends and
+both temperature ends. The worst figures of the same run:
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| zt_100mhz | at least 58 dBOhm | 61.8 dBOhm | ss_hot | met |
-| bw | at least 6.0 GHz | 7.22 GHz | ss_hot, 0.6 nH | met |
-| gd_var | at most 20 ps | 14.8 ps | ff_cold, 0.6 nH | met |
-| noise | at most 25 pA/rtHz | 22.1 pA/rtHz | ss_hot, 0.6 nH | met |
-| mm_bw, 30 samples | at least 6.0 GHz | 6.89 GHz | ss_hot, 0.6 nH | met |
+| zt_100mhz | at least 58 dBOhm | 59.7 dBOhm | hbt_slow_hot | met |
+| bw | at least 6.0 GHz | 6.99 GHz | ss_hot, 0.6 nH | met |
+| gd_var | at most 20 ps | 15.9 ps | hbt_slow_hot, 0.6 nH | met |
+| noise | at most 25 pA/rtHz | 22.7 pA/rtHz | hbt_slow_hot, 0.6 nH | met |
+| mm_bw, 30 samples | at least 6.0 GHz | 6.69 GHz | ss_hot, 0.6 nH | met |
 | mm_dc, 30 samples | within 250 mV | 99 mV | ss_hot, 0.6 nH | met |
 | vce_max | at most 1.5 V | 1.49 V | ss, 2.75 V, -40 C | met |
-| pattern | at least 70 % | 95.6 % | ss_cold, 0.6 nH | met |
-| overshoot | at most 5 % | 3.4 % | ff_cold, 1.0 nH | met |
-| ringing | at most 1 % | 0.46 % | ff_cold, 0.6 nH | met |
-| startup | at most 500 ns | 78 ns | ss_cold | met |
+| pattern | at least 70 % | 95.5 % | ss_cold, 0.6 nH | met |
+| overshoot | at most 5 % | 4.4 % | hbt_slow_hot, 1.0 nH | met |
+| ringing | at most 1 % | 0.46 % | ff_cold, 1.0 nH | met |
+| startup | at most 500 ns | 79 ns | ss_cold | met |
 | vce_noiref (project row) | at most 1.5 V | 1.49 V | ss, 2.75 V, -40 C | met |
 | vce_iref_late (project row) | at most 1.5 V | 1.35 V | ff_cold, 2.75 V, -40 C | met |
 
@@ -99,16 +98,24 @@ The ss rows of the vce testbench are the same at ss_hot and ss_cold, since each
 corner runs both supply ends and both temperature ends. The highest Vce comes in the
 20 ns supply ramp, on the driver cascode at the ss corners (doc/failures.rst explains
 the snap and its fix). At DC the highest is 1.33 V with IREF and 1.35 V without it,
-and through the largest input (300 uA peak) 1.33 V. The stretch rows (7.5 GHz at every corner, 15 pA/rtHz) are printed and missed:
-7.22 GHz and 22.1 pA/rtHz at worst. The open rows and their reasons are listed in
-signoff/pending. The Verilog-A model and the layout are later work. The thinnest
-margin is vce_max and vce_noiref in the supply ramp (13 mV).
+and through the largest input (300 uA peak) 1.33 V. The stretch rows (7.5 GHz at every
+corner, 15 pA/rtHz) are printed and missed: 6.99 GHz and 22.7 pA/rtHz at worst. The
+thinnest margins are vce_max and vce_noiref in the supply ramp (12 mV) and the
+overshoot at hbt_slow_hot (0.6 %). The open rows and their reasons are listed in
+signoff/pending. The Verilog-A model and its row are later work.
+
+On the schematic with its former wire loads (40 fF on IN), before the core was drawn,
+the worst noise was 22.1 pA/rtHz at ss_hot with 0.6 nH (doc/design_review.rst,
+finding 19). The extracted core's own row, core_bw, is met at 7.01 GHz at worst
+(`signoff run signoff/biessa_core.toml`, which also runs DRC, LVS and the layout's
+planted fault). The same chain at crossings of process, supply, temperature and
+passives, and on a 10 us supply ramp, is in doc/crossings.rst (`make crossings`).
 
 ## DC levels
 
 The operating point with a dark input and IREF at 100 uA, typical models, from the
-datasheet runs of `make sim` on the schematic (doc/datasheet_tables.md holds the full
-tables, including the Vce of every npn13G2 at each condition).
+datasheet runs of `make sim` with the extracted core (doc/datasheet_tables.md holds the
+full tables, including the Vce of every npn13G2 at each condition).
 
 | node (V) | level | 2.25 V, -40 C | 2.5 V, 27 C | 2.75 V, 125 C | 2.25 V, 125 C | 2.75 V, -40 C |
 |---|---|---|---|---|---|---|
@@ -134,22 +141,29 @@ tables, including the Vce of every npn13G2 at each condition).
 From the same datasheet runs, tt with 0.8 nH. ngspice's integrated output noise of
 each device is summed by block, and each block's share of the output noise power is
 applied to the input-referred average. This is an approximation, because the
-response weights each block's spectrum differently.
+response weights each block's spectrum differently. The split is run on the
+schematic (without the drawn pad), because Magic's extraction keeps no block names on
+the core's resistors. Its total of 18.4 pA/rtHz at 0.8 nH is a little below the
+extracted core's 19.0 and 18.5 pA/rtHz at 0.6 and 1.0 nH.
 
 | block | share of output noise power | input-referred |
 |---|---|---|
-| cb_input | 79.2 % | 16.8 pA/rtHz |
-| gain_stage | 7.2 % | 5.1 pA/rtHz |
-| bias_net | 6.5 % | 4.8 pA/rtHz |
-| out_driver | 1.8 % | 2.6 pA/rtHz |
-| bench photodiode shunt and bondwire | 5.2 % | 4.3 pA/rtHz |
-| total | 100 % | 18.9 pA/rtHz |
+| cb_input | 78.4 % | 16.3 pA/rtHz |
+| gain_stage | 7.4 % | 5.0 pA/rtHz |
+| bias_net | 6.8 % | 4.8 pA/rtHz |
+| out_driver | 1.9 % | 2.5 pA/rtHz |
+| bench photodiode shunt and bondwire | 5.5 % | 4.3 pA/rtHz |
+| total | 100 % | 18.4 pA/rtHz |
 
 In cb_input the CB transistor, RE, RQ and the pull-up dominate.
 
 ![transimpedance](doc/plots/response.png)
 ![group delay](doc/plots/group_delay.png)
 ![eye](doc/plots/eye.png)
+
+The drawn core (doc/layout.md, `make layout-plot`):
+
+![biessa_core layout](doc/plots/biessa_core_layout.png)
 
 ## Commands
 
@@ -158,7 +172,7 @@ In cb_input the CB transistor, RE, RQ and the pull-up dominate.
 | `make netlists` | writes the cells' netlists from the xschem schematics into build/netlists |
 | `make layout` | writes biessa_core's device GDS and the drawn core into build/layout (doc/layout.md) |
 | `make layout-plot` | redraws doc/plots/biessa_core_layout.png from the built layout |
-| `make sim` | the typical-corner datasheet runs, doc/datasheet_tables.md and the plots in doc/plots |
+| `make sim` | the datasheet runs (response, what moves the bandwidth, thermal tail, eye, noise by block, DC levels), doc/datasheet_tables.md and the plots in doc/plots |
 | `make test` | the test command: the layout, the measurement tests, the sign-off run on each configuration in signoff/, then the open list |
 | `make crossings` | the ac, step and start-up benches at crossings of process, supply, temperature and passives, and a slow supply ramp, into doc/crossings.rst (not part of `make test`) |
 

@@ -1,6 +1,6 @@
 # biessa_core layout
 
-biessa_core is drawn as one cell of 128 um by 46 um (5888 um²): cb_input, gain_stage
+biessa_core is drawn as one cell of 129 um by 46 um (5929 um²): cb_input, gain_stage
 and the IN pad. Every device comes from the kit's KLayout PCells, which
 layout/devices.py writes into build/layout/devices.gds. layout/biessa_core.tcl reads
 that file into Magic with `gds readonly true`, so the devices keep the kit's layers,
@@ -41,7 +41,7 @@ each resistor's contacts from them, so a resistor of cb_input can change length
 without moving any other wire. A resistor that grows past the room around it will
 show up as a DRC or LVS failure.
 
-Rq is 4.28 um by 0.5 um, since the rppd PCell draws no shorter body than 0.5 um.
+Rq is 4.6 um by 0.5 um (43.5 Ohm), since the rppd PCell draws no shorter body than 0.5 um.
 
 ## Ports
 
@@ -62,13 +62,17 @@ The ports are labelled in the top cell, in the order of the .subckt line.
 
 `signoff extract signoff/biessa_core.toml biessa_core` writes the extracted netlist
 to build/extracted/biessa_core.spice (Magic, capacitance only). The wire loads that
-the schematics carried until the layout was drawn are given for comparison.
+the schematics carried until the layout was drawn are given for comparison. The
+whole core carries 78.0 fF of wiring (biessa_core.wiring_fF of `signoff run
+signoff/biessa_core.toml`).
 
 | node | to GND | with coupling | former schematic load |
 |---|---|---|---|
-| IN (pad) | 16.2 fF | 16.5 fF | 40 fF |
+| IN (pad) | 16.2 fF | 16.6 fF | 40 fF |
 | X (x in the netlist, the gain stage's input) | 8.9 fF | 11.6 fF | 5 fF |
 | N (OUT) | 4.3 fF | 5.1 fF | 10 fF |
+| E (xinput_e, the CB's emitter) | 3.2 fF | 5.0 fF | none |
+| F (xgain_f, the follower's emitter) | 3.6 fF | 4.9 fF | none |
 
 X carries more than its old 5 fF because the X bar spans the CB, the sink, Q1 and Rf.
 Its coupling is mostly to the CB's emitter node and the sink's emitter (0.7 fF each),
@@ -81,8 +85,8 @@ driver's input as the load on N). The limit is 6.0 GHz.
 
 | corner | 0.6 nH | 1.0 nH |
 |---|---|---|
-| tt | 9.40 GHz | 9.77 GHz |
-| ss_hot | 7.40 GHz | 7.98 GHz |
-| ff_cold | 11.02 GHz | 10.82 GHz |
+| tt | 8.87 GHz | 9.38 GHz |
+| ss_hot | 7.01 GHz | 7.60 GHz |
+| ff_cold | 10.52 GHz | 10.54 GHz |
 
 The same run reports zero DRC errors in the kit's KLayout deck and an LVS match.
