@@ -10,7 +10,6 @@ from pathlib import Path
 import waves
 from waves import MeasureError, run
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 LOGS = ("run.log", "post.log")
 ERROR = re.compile(r"\berror\b|timestep too small|singular|abort|not converge|no convergence", re.IGNORECASE)
 
@@ -157,24 +156,7 @@ def run_folder(spec, corner, point):
 
 def read_figures(folder):
     """name -> value of every 'name = number' line in a run's logs; nan stays nan."""
-    figures = {}
-    for log in LOGS:
-        path = folder / log
-        if not path.is_file():
-            continue
-        for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-            match = FIGURE.match(line)
-            if not match:
-                continue
-            name, text = match.groups()
-            try:
-                value = float(text)
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: {name} is not a number: {text}") from None
-            if name in figures:
-                raise MeasureError(f"{path}:{number}: {name} is printed twice")
-            figures[name] = value
-    return figures
+    return waves.log_figures(folder, LOGS, finite=False)
 
 
 def failure_reason(folder, log_lines, figure):

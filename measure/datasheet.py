@@ -1,8 +1,6 @@
 """Datasheet tables and plots from the runs that signoff sim left behind."""
 
 import argparse
-import math
-import re
 import shlex
 import tomllib
 from pathlib import Path
@@ -13,7 +11,6 @@ import response
 import waves
 from waves import MeasureError
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 LOGS = ("run.log", "post.log")
 SHARE_TOLERANCE = 0.5
 
@@ -104,25 +101,7 @@ def read_figures(folder):
     folder = Path(folder)
     if not (folder / LOGS[0]).is_file():
         raise MeasureError(f"{folder / LOGS[0]}: no such file")
-    figures = {}
-    for log in LOGS:
-        path = folder / log
-        if not path.is_file():
-            continue
-        for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-            match = FIGURE.match(line)
-            if not match:
-                continue
-            name, text = match.groups()
-            try:
-                value = float(text)
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: {name} is not a number: {text}") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}:{number}: {name} is {text}")
-            if name in figures:
-                raise MeasureError(f"{path}:{number}: {name} is printed twice")
-            figures[name] = value
+    figures = waves.log_figures(folder, LOGS)
     if not figures:
         raise MeasureError(f"{folder}: the run printed no figures")
     return figures

@@ -1,6 +1,7 @@
 """Reading ngspice wrdata files and printing figures, shared by the measure scripts."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -152,3 +153,34 @@ def netlist_kinds(folder):
     if not kinds:
         raise MeasureError(f"{Path(folder) / 'netlists'}: no netlists, so the run's source is unknown")
     return kinds
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def log_figures(folder, logs, finite=True):
+    """name -> value of every 'name = number' line in the logs of a run folder that exist.
+
+    With finite, a nan or inf figure is an error; otherwise it is kept for the
+    caller to judge.
+    """
+    figures = {}
+    for log in logs:
+        path = Path(folder) / log
+        if not path.is_file():
+            continue
+        for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+            match = FIGURE.match(line)
+            if not match:
+                continue
+            name, text = match.groups()
+            try:
+                value = float(text)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: {name} is not a number: {text}") from None
+            if finite and not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: {name} is {text}")
+            if name in figures:
+                raise MeasureError(f"{path}:{number}: {name} is printed twice")
+            figures[name] = value
+    return figures
