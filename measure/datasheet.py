@@ -118,6 +118,11 @@ def source(run):
     return f"`{run.folder}` ({cells})"
 
 
+def run_list(titles, runs):
+    """The closing 'Runs:' list of a table, one line a column or row."""
+    return ["", "Runs:", ""] + [f"- {title}: {source(run)}" for title, run in zip(titles, runs)]
+
+
 def number(value, digits):
     return f"{value:.{digits}f}"
 
@@ -197,8 +202,7 @@ def level_tables(labels, runs):
         rows = [[f"`{device(name)}`"] + [number(run[name], 3) for run in runs] for name in diodes]
         lines += table(["diode-connected device (V)"] + titles, rows)
 
-    lines += ["", "Runs:", ""]
-    lines += [f"- {title}: {source(run)}" for title, run in zip(titles, runs)]
+    lines += run_list(titles, runs)
     return lines
 
 
@@ -240,8 +244,7 @@ def response_table(labels, runs):
     rows = [[f"{label} ({unit})"] + [number(run[figure], digits) for run in runs]
             for label, figure, unit, digits in RESPONSE]
     lines += table(["figure"] + [f"Lbond {label}" for label in labels], rows)
-    lines += ["", "Runs:", ""]
-    lines += [f"- Lbond {label}: {source(run)}" for label, run in zip(labels, runs)]
+    lines += run_list([f"Lbond {label}" for label in labels], runs)
     return lines
 
 
@@ -259,8 +262,7 @@ def spread_table(labels, runs):
             + [f"{run['bw_ghz'] - reference:+.2f}"] for label, run in zip(labels, runs)]
     lines += table(["condition"] + [f"{label} ({unit})" for label, _, unit, _ in RESPONSE]
                    + ["bandwidth change (GHz)"], rows)
-    lines += ["", "Runs:", ""]
-    lines += [f"- {label}: {source(run)}" for label, run in zip(labels, runs)]
+    lines += run_list(labels, runs)
     return lines
 
 
@@ -273,8 +275,7 @@ def tail_table(labels, runs):
     rows = [[f"{label} ({unit})"] + [number(run[figure], digits) for run in runs]
             for label, figure, unit, digits in TAIL]
     lines += table(["figure"] + labels, rows)
-    lines += ["", "Runs:", ""]
-    lines += [f"- {label}: {source(run)}" for label, run in zip(labels, runs)]
+    lines += run_list(labels, runs)
     return lines
 
 

@@ -135,6 +135,11 @@ def write(path, names, columns):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def title_line(path):
+    with open(path, errors="replace") as file:
+        return file.readline()
+
+
 def netlist_kinds(folder):
     """cell -> schematic, extracted or the like, from the netlists/ folder of a signoff run.
 
@@ -146,7 +151,7 @@ def netlist_kinds(folder):
         parts = path.name.split(".")
         if len(parts) == 3:
             kinds[parts[0]] = parts[1]
-        elif len(parts) == 2 and "extracted" in path.read_text(errors="replace").split("\n", 1)[0].lower():
+        elif len(parts) == 2 and "extracted" in title_line(path).lower():
             kinds[parts[0]] = "extracted"
         else:
             raise MeasureError(f"{path}: the netlist's kind is unknown")
