@@ -183,3 +183,18 @@ with 0.6 nH 6.99 GHz instead of 7.26 GHz (`signoff sim signoff/crossings/biessa_
 step --corner hbt_slow_hot --at lbond=1.0e-9`, and the noise and ac benches at ss_hot,
 extracted core). RQ of 46.8 Ohm gave 3.59 % but 6.75 GHz, so the smaller step was
 kept. hbt_slow_hot is now a corner of signoff/biessa.toml, so every row runs there.
+
+Schematic probe names on the extracted core
+-------------------------------------------
+Once biessa_core ran from its extraction, the vce and levels testbenches stopped
+with "RHS v(xdut.xcore.xinput.e) invalid", because Magic's netlist is flat and names
+that net xinput_e. make now writes the Vce decks from build/extracted/biessa_core.spice
+(`signoff extract`), measure/vce_deck.py takes the extraction's lower-case npn13g2,
+and the levels testbench names the core's inner nets as the extraction does.
+
+Noise split on the extracted core
+---------------------------------
+noise_split.py gives each device to a block by its instance path, and the extracted
+core's resistors lose theirs (xdut.xcore.x0), so the split stopped. It now runs on the
+schematic (`signoff sim ... noise_split --schematic`), and the datasheet names that
+run's netlists.
