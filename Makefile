@@ -14,11 +14,11 @@ CELLS := biessa_core out_driver bias_net
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlists layout decks layout-plot sim test crossings clean
+.PHONY: all venv netlists layout decks model layout-plot sim test crossings clean
 
 .SECONDARY:
 
-all: netlists layout decks
+all: netlists layout decks model
 
 venv: $(VENV)/.done
 
@@ -64,6 +64,13 @@ build/benches/startup_vce.spice: benches/startup_vce.spice spice/biessa.spice $(
 # and the levels testbench prints the Vce of each of them
 build/benches/levels.spice: benches/levels.spice spice/biessa.spice $(DECK_CELLS) measure/levels_deck.py measure/vce_deck.py | venv
 	$(VPY) measure/levels_deck.py -o $@ benches/levels.spice spice/biessa.spice $(DECK_CELLS)
+
+# the Verilog-A model, compiled for ngspice
+build/model/biessa.osdi: model/biessa.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: build/model/biessa.osdi
 
 # biessa_core's layout: the kit's PCells into a device GDS, then Magic places
 # and wires them
@@ -129,7 +136,7 @@ sim: venv netlists decks
 	  --eye $(SHEET)/tt --noise $(SHEET)/noise \
 	  $(foreach condition,$(CONDITIONS),--levels $(word 1,$(subst :, ,$(condition))) $(SHEET)/levels_$(word 1,$(subst :, ,$(condition))))
 
-test: venv netlists layout decks
+test: venv netlists layout decks model
 	$(VPY) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

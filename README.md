@@ -102,7 +102,9 @@ and through the largest input (300 uA peak) 1.33 V. The stretch rows (7.5 GHz at
 corner, 15 pA/rtHz) are printed and missed: 6.99 GHz and 22.7 pA/rtHz at worst. The
 thinnest margins are vce_max and vce_noiref in the supply ramp (12 mV) and the
 overshoot at hbt_slow_hot (0.6 %). The open rows and their reasons are listed in
-signoff/pending. The Verilog-A model and its row are later work.
+signoff/pending. The Verilog-A model (model/biessa.va) is fitted at each corner from
+block runs by the model testbench, and its row model_bw compares its bandwidth with
+the transistors' at 0.6, 0.8 and 1.0 nH.
 
 On the schematic with its former wire loads (40 fF on IN), before the core was drawn,
 the worst noise was 22.1 pA/rtHz at ss_hot with 0.6 nH (doc/design_review.rst,
