@@ -14,7 +14,7 @@ CELLS := biessa_core out_driver bias_net
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlists layout decks layout-plot sim test crossings clean
+.PHONY: all venv netlists layout decks layout-plot sim test crossings stability clean
 
 .SECONDARY:
 
@@ -50,7 +50,8 @@ netlists: $(CELLS:%=$(NETLISTS)/cells/%.spice)
 # The Vce decks probe every npn13G2 by its net names in the netlist that the rows
 # simulate, which for the drawn core is its extraction (x1/n becomes x1_n).
 DECK_CELLS := $(EXTRACTED)/biessa_core.spice $(NETLISTS)/cells/out_driver.spice $(NETLISTS)/cells/bias_net.spice
-DECKS := build/benches/vce.spice build/benches/levels.spice build/benches/startup_vce.spice
+DECKS := build/benches/vce.spice build/benches/levels.spice build/benches/startup_vce.spice \
+  build/benches/core_tian.spice build/benches/bias_net_tian.spice
 
 decks: $(DECKS)
 
@@ -175,6 +176,46 @@ crossings: venv netlists decks
 	rm -rf $(CROSSINGS)
 	$(MAKE) --no-print-directory -j3 $(addsuffix .log,$(filter $(CROSSINGS)/%,$(CROSSING_RUNS)))
 	$(VPY) measure/crossings.py --config $(CROSSINGS_CONFIG) --doc doc/crossings.rst $(CROSSING_RUNS)
+
+# Stability runs, outside make test and CI: the two loops opened by a Tian probe
+# and the bias followers' load steps, on the schematic at every corner. Each run
+# leaves its command in NAME.cmd beside its folder.
+STABILITY := build/stability
+STABILITY_CORNERS := tt ss_hot ss_cold ff_cold hbt_slow_hot
+STABILITY_BENCHES := loop_gain loop_bias follower_step
+
+# the gain stage opened between the follower's emitter F and Rf, Cf, beside cb_input
+build/benches/core_tian.spice: $(NETLISTS)/cb_input.spice $(NETLISTS)/gain_stage.spice
+	@mkdir -p $(dir $@)
+	{ cat $(NETLISTS)/cb_input.spice; \
+	  sed -e '/^\.subckt gain_stage /{s/^\.subckt gain_stage /.subckt gain_stage_tian /;s/$$/ F FB/}' \
+	      -e 's/^\(XRf\|XCf\) F IN /\1 FB IN /' $(NETLISTS)/gain_stage.spice; } > $@.tmp
+	@test $$(grep -c -e '^\.subckt gain_stage_tian ' -e '^XRf FB IN ' -e '^XCf FB IN ' $@.tmp) = 3 \
+	  || { echo "gain_stage's F, Rf or Cf moved, so the probe can't be placed"; rm $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+# the bias network opened between C2 and the base of the shunt Qr3
+build/benches/bias_net_tian.spice: $(NETLISTS)/bias_net.spice
+	@mkdir -p $(dir $@)
+	sed -e '/^\.subckt bias_net /{s/^\.subckt bias_net /.subckt bias_net_tian /;s/$$/ C2 C2B/}' \
+	    -e 's/^XQr3 IREF C2 GND GND /XQr3 IREF C2B GND GND /' $< > $@.tmp
+	@test $$(grep -c -e '^\.subckt bias_net_tian ' -e '^XQr3 IREF C2B GND GND ' $@.tmp) = 2 \
+	  || { echo "bias_net's Qr3 moved, so the probe can't be placed"; rm $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+stability: venv netlists build/benches/core_tian.spice build/benches/bias_net_tian.spice
+	rm -rf $(STABILITY)
+	@mkdir -p $(STABILITY)
+	@for bench in $(STABILITY_BENCHES); do \
+	  for corner in $(STABILITY_CORNERS); do \
+	    command="signoff sim signoff/biessa.toml $$bench --corner $$corner --schematic --out $(STABILITY)/$${bench}_$$corner"; \
+	    echo "$$command" > $(STABILITY)/$${bench}_$$corner.cmd; \
+	    echo "== $$command"; \
+	    $$command || exit 1; \
+	  done; \
+	done
+	$(VPY) measure/stability.py --doc doc/stability.md \
+	  $(foreach bench,$(STABILITY_BENCHES),$(foreach corner,$(STABILITY_CORNERS),--$(bench) $(corner) $(STABILITY)/$(bench)_$(corner)))
 
 clean:
 	rm -rf build

@@ -109,7 +109,10 @@ the worst noise was 22.1 pA/rtHz at ss_hot with 0.6 nH (doc/design_review.rst,
 finding 19). The extracted core's own row, core_bw, is met at 7.01 GHz at worst
 (`signoff run signoff/biessa_core.toml`, which also runs DRC, LVS and the layout's
 planted fault). The same chain at crossings of process, supply, temperature and
-passives, and on a 10 us supply ramp, is in doc/crossings.rst (`make crossings`).
+passives, and on a 10 us supply ramp, is in doc/crossings.rst (`make crossings`). The
+gain stage's shunt-feedback loop and the bias reference's shunt loop, each opened by a
+Tian probe on the schematic, keep at least 75.9 and 96.9 degrees of phase margin at
+every corner (doc/stability.md, `make stability`).
 
 ## DC levels
 
@@ -175,6 +178,7 @@ The drawn core (doc/layout.md, `make layout-plot`):
 | `make sim` | the datasheet runs (response, what moves the bandwidth, thermal tail, eye, noise by block, DC levels), doc/datasheet_tables.md and the plots in doc/plots |
 | `make test` | the test command: the layout, the measurement tests, the sign-off run on each configuration in signoff/, then the open list |
 | `make crossings` | the ac, step and start-up benches at crossings of process, supply, temperature and passives, and a slow supply ramp, into doc/crossings.rst (not part of `make test`) |
+| `make stability` | the gain stage's and the bias reference's loop gain through a Tian probe, and the bias followers' load steps, at every corner on the schematic, into doc/stability.md (not part of `make test`) |
 
 `make test` is what CI runs (`.ci/run` installs what it needs first).
 
