@@ -196,3 +196,32 @@ Findings 19 to 23 come from the review of the first transistor chain.
      - low
      - The opening paragraph now says where the DC table is.
      - This page.
+   * - 24
+     - The specification asks for a model whose parameters come from the
+       same corner's block runs and whose bandwidth agrees with the
+       transistors within 10 %.
+     - medium
+     - model/biessa.va holds the input impedance, the shunt-feedback pole
+       pair, the driver pole, an excess delay as a first-order all-pass, the
+       output level with a soft limit, and the input noise as ddt states and
+       noise sources. measure/model.py fits every parameter at each corner
+       from a current driven into IN (.ac and a DC sweep) and the chain's
+       .noise, and compares the model's bandwidth at 0.6, 0.8 and 1.0 nH.
+     - Row model_bw at every corner in `signoff run signoff/biessa.toml`;
+       tests/test_model.py (a known Bessel returns its own pole pairs, and the
+       compiled model is run against its equations).
+   * - 25
+     - Two planted circuit faults are asked for, one of which must move a
+       figure of the model, and one in the layout.
+     - medium
+     - tests/faults/driver_pair_nx1.patch leaves the driver pair at Nx=1 and
+       is caught by gd_var. tests/faults/rq_long.patch draws RQ 1.0 um long
+       in the schematic and the layout alike, which moves the model's r_in
+       from 76 to about 104 Ohm at tt and the bondwire pair with it, and is
+       caught by bw at ss_hot. Rf drawn 30 % long was tried first and left
+       bw at 5.99 GHz, too close to the limit to count on.
+       tests/faults/cb_emitter_open.patch drops the CB's emitter via and is
+       caught by LVS.
+     - The faults check of `signoff run` on signoff/biessa.toml and
+       signoff/biessa_core.toml.
+
