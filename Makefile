@@ -14,7 +14,7 @@ CELLS := biessa_core out_driver bias_net
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlists layout decks model layout-plot sim test crossings stability clean
+.PHONY: all venv netlists layout decks model layout-plot sim test crossings stability records clean
 
 .SECONDARY:
 
@@ -223,6 +223,24 @@ stability: venv netlists build/benches/core_tian.spice build/benches/bias_net_ti
 	done
 	$(VPY) measure/stability.py --doc doc/stability.md \
 	  $(foreach bench,$(STABILITY_BENCHES),$(foreach corner,$(STABILITY_CORNERS),--$(bench) $(corner) $(STABILITY)/$(bench)_$(corner)))
+
+# Eye records of the Verilog-A model, outside make test and CI: the model is fitted
+# and plays a 1023-bit PRBS at every corner. A corner that fails is still written
+# into the page with its reason, and records.py then exits 1.
+RECORDS := build/records
+RECORDS_CORNERS := tt ss_hot ss_cold ff_cold hbt_slow_hot
+
+records: venv netlists layout model
+	rm -rf $(RECORDS)
+	@mkdir -p $(RECORDS)
+	@for corner in $(RECORDS_CORNERS); do \
+	  command="signoff sim signoff/biessa.toml records --corner $$corner --out $(RECORDS)/$$corner"; \
+	  echo "$$command" > $(RECORDS)/$$corner.cmd; \
+	  echo "== $$command"; \
+	  $$command > $(RECORDS)/$$corner.log 2>&1; echo "signoff sim exited $$?" >> $(RECORDS)/$$corner.log; \
+	  tail -1 $(RECORDS)/$$corner.log; \
+	done
+	$(VPY) measure/records.py --doc doc $(foreach corner,$(RECORDS_CORNERS),--run $(corner) $(RECORDS)/$(corner))
 
 clean:
 	rm -rf build

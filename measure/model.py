@@ -227,10 +227,12 @@ class Runs:
         return self.work / name
 
 
-def measure():
-    runs = Runs()
+def fit(runs):
+    """The model's parameters at this corner from the transistor blocks, written as the card biessa_fit.lib.
 
-    # transistors: the blocks from a current into IN, then the chain at each bondwire
+    Returns the parameters and the transistor chain's input-referred noise (frequency, density).
+    """
+    # transistors: the blocks from a current into IN, then the chain's noise
     log = runs.transistors("blocks", "model_blocks.spice", ("blocks.txt", "transfer.txt", "output.txt"))
     folder = f"ngspice in {runs.work / 'blocks'}"
     levels = {"vin_dc": decks.echoed(log, "vin_dc", folder), "vout_dc": decks.echoed(log, "vout_dc", folder),
@@ -239,20 +241,13 @@ def measure():
     frequency = blocks.axis("frequency")
     sweep = waves.read(runs.work / "blocks/transfer.txt")
     output = waves.read(runs.work / "blocks/output.txt")
-
-    chain = {}
-    for wire in BONDWIRES:
-        name = f"chain_{wire_name(wire)}"
-        runs.transistors(name, "ac.spice", ("ac.txt",), f".param lbond={wire:g}")
-        chain[wire] = response.load(runs.work / name / "ac.txt")
     runs.transistors("chain_noise", "noise.spice", ("noise.txt",), f".param lbond={NOMINAL_WIRE:g}")
     noise_frequency, chain_noise = noise.load(runs.work / "chain_noise/noise.txt", "inoise_spectrum")
 
     # fit
     parameters = dict(vin_dc=levels["vin_dc"])
     parameters.update(fit_input(frequency, blocks.complex("v(in)")))
-    transfer_parameters = fit_transfer(frequency, blocks.complex("v(out)"))
-    parameters.update(transfer_parameters)
+    parameters.update(fit_transfer(frequency, blocks.complex("v(out)")))
     parameters.update(vout_dc=levels["vout_dc"])
     parameters.update(fit_swing(sweep.axis("i-sweep"), sweep.real("v(out)")))
     parameters.update(r_out=float(abs(output.complex("v(out)")[0])), i_supply=levels["i_supply"])
@@ -267,6 +262,20 @@ def measure():
         shapes[source] = noise.load(folder / "noise.txt", "inoise_spectrum")
     parameters.update(fit_noise(noise_frequency, chain_noise, bench, shapes))
     (runs.work / f"{CARD}.lib").write_text(card(parameters, f"{CARD}, written by measure/model.py at {runs.corner}"))
+    return parameters, (noise_frequency, chain_noise)
+
+
+def measure():
+    runs = Runs()
+    parameters, (noise_frequency, chain_noise) = fit(runs)
+    transfer_parameters = {name: parameters[name] for name in ("zt0", "f_pair", "q_pair", "f_driver", "delay")}
+
+    # the transistor chain at each bondwire
+    chain = {}
+    for wire in BONDWIRES:
+        name = f"chain_{wire_name(wire)}"
+        runs.transistors(name, "ac.spice", ("ac.txt",), f".param lbond={wire:g}")
+        chain[wire] = response.load(runs.work / name / "ac.txt")
 
     # model against transistors
     errors = {}

@@ -10,7 +10,7 @@ import numpy as np
 from waves import MeasureError, run, show
 
 # feedback taps (x^a + x^b + 1)
-TAPS = {5: (5, 3), 7: (7, 6), 9: (9, 5), 15: (15, 14)}
+TAPS = {5: (5, 3), 7: (7, 6), 9: (9, 5), 10: (10, 7), 15: (15, 14)}
 
 # a 20-80 % time of a linear edge is 0.6 of its whole length
 EDGE_SHARE = 0.6
@@ -105,7 +105,7 @@ def write_include(path, name, order, periods, rate, low, high, delay, rise, comm
 
 def main():
     parser = argparse.ArgumentParser(description="Write an ngspice subcircuit that plays a PRBS as a PWL current.")
-    parser.add_argument("--order", type=int, required=True, help="PRBS order (5, 7, 9, 15)")
+    parser.add_argument("--order", type=int, required=True, help="PRBS order (5, 7, 9, 10, 15)")
     parser.add_argument("--rate", type=float, default=10e9, help="bit rate in b/s")
     parser.add_argument("--low", type=float, default=0.0, help="current of a zero in A")
     parser.add_argument("--high", type=float, required=True, help="current of a one in A")

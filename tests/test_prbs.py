@@ -15,6 +15,7 @@ from waves import MeasureError
 @pytest.mark.parametrize("order, period, ones, longest_one, longest_zero", [
     (7, 127, 64, 7, 6),
     (5, 31, 16, 5, 4),
+    (10, 1023, 512, 10, 9),
 ])
 def test_sequence(order, period, ones, longest_one, longest_zero):
     bits = prbs.sequence(order)

@@ -1,0 +1,38 @@
+* Biessa records eye: the fitted model plays two periods of a 1023-bit PRBS, 0 and 100 uA
+
+* The script that runs this deck appends the .model card of biessa_fit, the pattern
+* subcircuit prbs10_100u and the noise parameters. Noise is an estimate: the model's
+* en_white and in_white as seeded Gaussian sources held for noise_step, both zero in
+* the noiseless run.
+.include benches/photodiode.spice
+.include benches/la_load.spice
+.param lbond=0.8n noise_step=5p sigma_en=0 sigma_in=0
+
+Xpd wire pd pdref photodiode
+Ven wire in dc 0 trrandom(2 {noise_step} 0 {sigma_en})
+Nbiessa in out vcc 0 biessa_fit
+Xla out vla 0 la_load
+
+* in_white drives IN through a 1 S transconductance, because ngspice-45 stops drawing
+* a trrandom current source that shares the deck with a trrandom voltage source
+Vshunt shunt 0 dc 0 trrandom(2 {noise_step} 0 {sigma_in})
+Gshunt in 0 shunt 0 1
+
+VCC vcc 0 {vdd}
+VLA vla 0 {vdd}
+Vpdref pdref 0 0.25
+Xpattern pdref pd prbs10_100u
+
+.control
+op
+alter vpdref dc = v(in)
+op
+alter vpdref dc = v(in)
+
+save v(out)
+tran 1p 206.1n 0 1p
+set wr_singlescale
+set wr_vecnames
+wrdata eye.txt v(out)
+.endc
+.end

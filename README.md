@@ -114,7 +114,10 @@ planted fault). The same chain at crossings of process, supply, temperature and
 passives, and on a 10 us supply ramp, is in doc/crossings.rst (`make crossings`). The
 gain stage's shunt-feedback loop and the bias reference's shunt loop, each opened by a
 Tian probe on the schematic, keep at least 75.9 and 96.9 degrees of phase margin at
-every corner (doc/stability.md, `make stability`).
+every corner (doc/stability.md, `make stability`). The fitted model also plays a
+1023-bit PRBS at every corner, noiseless and with its noise as seeded transient sources
+(an estimate from .noise), and keeps an inner eye of at least 98.5 % with a BER
+estimate under 1e-80 at 100 uA (doc/records.md, `make records`).
 
 ## DC levels
 
@@ -181,6 +184,7 @@ The drawn core (doc/layout.md, `make layout-plot`):
 | `make test` | the test command: the layout, the measurement tests, the sign-off run on each configuration in signoff/, then the open list |
 | `make crossings` | the ac, step and start-up benches at crossings of process, supply, temperature and passives, and a slow supply ramp, into doc/crossings.rst (not part of `make test`) |
 | `make stability` | the gain stage's and the bias reference's loop gain through a Tian probe, and the bias followers' load steps, at every corner on the schematic, into doc/stability.md (not part of `make test`) |
+| `make records` | fits the Verilog-A model at every corner and runs its 1023-bit PRBS eye, noiseless and with the noise estimate, into doc/records.md and doc/plots/eye_model_1023.png (not part of `make test`) |
 
 `make test` is what CI runs (`.ci/run` installs what it needs first).
 
