@@ -97,8 +97,10 @@ layout-plot: $(LAYOUT)/biessa_core.gds
 	klayout -b -r layout/plot.py
 
 # Datasheet runs at the typical corner, one signoff folder for each, then the
-# tables and plots. signoff sim exits 1 while a row such as gd_var misses, so
-# the ac runs go on regardless, and datasheet.py refuses a run without figures.
+# sign-off run for the tables over corners and the model, the stability and
+# record runs, and last doc/datasheet.md and its plots. signoff sim exits 1
+# while a row such as gd_var misses, so the ac runs go on regardless, and
+# datasheet.py refuses a run without figures.
 SHEET := build/signoff/datasheet
 BONDWIRES := 0.6 0.8 1.0
 # what moves the bandwidth, one condition at a time from tt at 0.8 nH: name:corner:vdd:temp
@@ -107,7 +109,7 @@ TAIL_CORNERS := tt ss_hot ss_cold ff_cold
 # name:vdd:temp
 CONDITIONS := cold-low:2.25:-40 tt:2.5:27 hot-high:2.75:125 low-hot:2.25:125 high-cold:2.75:-40
 
-sim: venv netlists decks
+sim: venv netlists layout decks model
 	@for wire in $(BONDWIRES); do \
 	  signoff sim signoff/biessa.toml ac --corner tt --at lbond=$${wire}e-9 --out $(SHEET)/ac_$$wire \
 	    || echo "== ac at $$wire nH: signoff sim exited $$?"; \
@@ -128,7 +130,9 @@ sim: venv netlists decks
 	  set -- $$(echo $$condition | tr : ' '); \
 	  signoff sim signoff/biessa.toml levels --corner tt --at vdd=$$2 --at temp=$$3 --out $(SHEET)/levels_$$1 || exit 1; \
 	done
-	$(VPY) measure/datasheet.py --doc doc \
+	signoff run signoff/biessa.toml > $(SHEET)/signoff.log 2>&1 || echo "== signoff run exited $$? (see $(SHEET)/signoff.log)"
+	$(MAKE) --no-print-directory stability records
+	$(VPY) measure/datasheet.py --doc doc --signoff build/signoff/biessa --stability $(STABILITY) --records $(RECORDS) \
 	  $(foreach wire,$(BONDWIRES),--ac "$(wire) nH" $(SHEET)/ac_$(wire)) \
 	  --spread tt $(SHEET)/ac_0.8 \
 	  $(foreach condition,$(SPREAD),--spread $(word 1,$(subst :, ,$(condition))) $(SHEET)/spread_$(word 1,$(subst :, ,$(condition)))) \

@@ -5,7 +5,7 @@ The plan was reviewed twice before any circuit existed, by reading and hand
 calculation. The table keeps each finding with its failing case, its severity, what
 the design does about it, and the run or test that covers it. Where a row of that run
 misses, it stands in signoff/pending. The DC node table at the supply and temperature
-ends, which several findings name, is in the README and in doc/datasheet_tables.md.
+ends, which several findings name, is in the README and in doc/datasheet.md.
 Findings 19 to 23 come from the review of the first transistor chain.
 
 .. list-table::
@@ -160,7 +160,7 @@ Findings 19 to 23 come from the review of the first transistor chain.
        (process, supply, temperature, bondwire). On the extracted core the
        process corner moves the bandwidth by -1.2 and +1.3 GHz from 9.3 GHz, the
        supply by -0.4 and +0.3 GHz, temperature and bondwire by 0.4 GHz or less.
-     - "What moves the bandwidth" in doc/datasheet_tables.md, written by
+     - "What moves the bandwidth" in doc/datasheet.md, written by
        `make sim`.
    * - 21
      - Most of gd_var is the npn13G2 thermal doublet near 30 MHz, and ngspice's
@@ -173,7 +173,7 @@ Findings 19 to 23 come from the review of the first transistor chain.
        0.5 ns after it. On the extracted core at tt the output keeps growing by
        0.2, 1.9 and 2.0 % of the step at 1, 10 and 50 ns, by 2.9 % at 50 ns at
        ff_cold, and at ss_hot it falls back by 0.3 %.
-     - "Thermal tail" in doc/datasheet_tables.md, written by `make sim`
+     - "Thermal tail" in doc/datasheet.md, written by `make sim`
        (`signoff sim signoff/biessa.toml thermal_tail --corner CORNER`).
    * - 22
      - The startup and vce benches ramp VCC in 20 ns only, and a self-biased
@@ -224,4 +224,15 @@ Findings 19 to 23 come from the review of the first transistor chain.
        caught by LVS.
      - The faults check of `signoff run` on signoff/biessa.toml and
        signoff/biessa_core.toml.
+   * - 26
+     - The overshoot and ringing rows show the closed loop only, and each
+       feedback amplifier's stability must be shown.
+     - medium
+     - The shunt-feedback stage and the bias reference's shunt loop are opened
+       by a Tian probe on the schematic, and the VBCB and VTAIL followers get a
+       5 uA load step. The least phase margins over the corners are 75.9
+       degrees (gain stage, ff_cold) and 96.9 degrees (bias reference, ff_cold),
+       and both followers settle without overshoot.
+     - doc/stability.md and the datasheet's "Stability" (`make stability`,
+       outside CI).
 

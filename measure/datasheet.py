@@ -1,12 +1,16 @@
 """Datasheet tables and plots from the runs that signoff sim left behind."""
 
 import argparse
+import csv
 import shlex
 import tomllib
 from pathlib import Path
 
+import crossings
 import eye
+import noise
 import plots
+import records
 import response
 import waves
 from waves import MeasureError
@@ -63,6 +67,47 @@ EYE = [
     ("Crossing jitter, peak to peak", "jitter_ps", "ps", 2),
     ("Settled swing", "swing_mv", "mV", 1),
 ]
+
+
+# the rows of the corner table, in order, and the digits of each
+CORNER_ROWS = [
+    ("zt_100mhz", 2), ("bw", 2), ("gd_var", 1), ("noise", 1), ("pattern", 1), ("eye_typical", 1),
+    ("overshoot", 2), ("ringing", 2), ("startup", 0), ("power", 1), ("vce_max", 3), ("vce_noiref", 3),
+    ("vce_iref_late", 3), ("mm_bw", 2), ("mm_dc", 0), ("model_bw", 2),
+]
+VALUES = ("row", "where", "value", "unit", "netlist")
+
+# the ideal 7 GHz fourth-order Bessel (Adeyemi, Table 4.1), lower Q first
+BESSEL = [(10.0, 0.52), (11.2, 0.81)]
+
+# model figure, label, digits
+MODEL = [
+    ("bw_transistors_ghz", "-3 dB bandwidth at 0.8 nH, transistors (GHz)", 2),
+    ("bw_model_ghz", "-3 dB bandwidth at 0.8 nH, model (GHz)", 2),
+    ("bw_err_pct", "largest bandwidth error at 0.6, 0.8 and 1.0 nH (%)", 2),
+    ("noise_transistors_pa", "input-referred noise to 7 GHz at 0.8 nH, transistors (pA/rtHz)", 1),
+    ("noise_model_pa", "input-referred noise to 7 GHz at 0.8 nH, model (pA/rtHz)", 1),
+    ("vin_dc_v", "vin_dc, IN dark level (V)", 3),
+    ("r_in_ohm", "r_in (Ohm)", 1),
+    ("l_in_ph", "l_in (pH)", 0),
+    ("c_in_ff", "c_in (fF)", 1),
+    ("zt0_ohm", "zt0 (Ohm)", 0),
+    ("f_pair_ghz", "f_pair (GHz)", 2),
+    ("q_pair", "q_pair", 3),
+    ("f_driver_ghz", "f_driver (GHz)", 1),
+    ("delay_ps", "delay (ps)", 2),
+    ("vout_dc_v", "vout_dc, OUT dark level (V)", 3),
+    ("swing_v", "swing (V)", 3),
+    ("knee", "knee", 2),
+    ("r_out_ohm", "r_out (Ohm)", 1),
+    ("i_supply_ma", "i_supply (mA)", 2),
+    ("en_white_nv", "en_white (nV/rtHz)", 3),
+    ("in_white_pa", "in_white (pA/rtHz)", 2),
+    ("f_input_pair_ghz", "bondwire pair at 0.8 nH, frequency (GHz)", 2),
+    ("q_input_pair", "bondwire pair at 0.8 nH, Q", 3),
+]
+
+STABILITY_BENCHES = ("loop_gain", "loop_bias", "follower_step")
 
 
 class Run:
@@ -307,7 +352,267 @@ def eye_table(run, options):
     return lines
 
 
-def make_plots(ac_labels, ac_runs, eye_run, options, folder):
+# the sign-off run: every row over corners, and the model at each corner
+
+class Signoff:
+    """The folder of `signoff run`: values.csv of every row, and the model's run at each corner."""
+
+    def __init__(self, folder, config):
+        self.folder = Path(folder)
+        self.netlists = waves.netlist_kinds(self.folder)
+        self.values = read_values(self.folder / "spec" / "values.csv")
+        _, self.rows = crossings.configuration(Path(config), Path("."))
+        self.corners = []
+        for row, where, _ in self.values:
+            corner = where.split()[0]
+            if corner not in self.corners:
+                self.corners.append(corner)
+
+    def model(self, corner):
+        folder = self.folder / "spec" / "model" / corner
+        figures = waves.log_figures(folder, ("command.log",)) if folder.is_dir() else {}
+        if not figures:
+            raise MeasureError(f"{folder}: no model figures")
+        return folder, figures
+
+
+def read_values(path):
+    """(row, where, value) of signoff's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file (run signoff run first)")
+    with open(path, newline="") as handle:
+        records = list(csv.reader(handle))
+    if not records or tuple(records[0]) != VALUES:
+        raise MeasureError(f"{path}: the header is not {','.join(VALUES)}")
+    values = []
+    for line, record in enumerate(records[1:], 2):
+        if len(record) != len(VALUES):
+            raise MeasureError(f"{path}:{line}: {len(record)} fields for {len(VALUES)}")
+        try:
+            value = float(record[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{line}: not a number '{record[2]}'") from None
+        values.append((record[0], record[1], value))
+    if not values:
+        raise MeasureError(f"{path}: no values")
+    return values
+
+
+def margin(row, value):
+    """Distance to the nearest bound of the row, negative when the value misses it."""
+    bounds = []
+    if "min" in row:
+        bounds.append(value - row["min"])
+    if "max" in row:
+        bounds.append(row["max"] - value)
+    if not bounds:
+        raise MeasureError(f"row {row['name']} has no bound")
+    return min(bounds)
+
+
+def worst(row, pairs):
+    """(where, value) of the pair closest to missing, ties going to the first."""
+    if not pairs:
+        raise MeasureError(f"row {row['name']}: no values")
+    return min(pairs, key=lambda pair: margin(row, pair[1]))
+
+
+def corner_table(signoff):
+    lines = ["## Performance over corners", "",
+             "Each cell is the worst value of the row at that corner, over the bondwires, supplies, "
+             "temperatures or mismatch samples that the row runs there. A dash marks a corner at which "
+             "the row is not run. The margin is the distance of the worst value from its limit.", ""]
+    header = ["row", "limit"] + signoff.corners + ["worst", "where", "margin"]
+    rows = []
+    for name, digits in CORNER_ROWS:
+        if name not in signoff.rows:
+            raise MeasureError(f"no row {name} in the configuration")
+        row = signoff.rows[name]
+        pairs = [(where, value) for each, where, value in signoff.values if each == name]
+        if not pairs:
+            raise MeasureError(f"{signoff.folder}: no values of row {name}")
+        cells = []
+        for corner in signoff.corners:
+            here = [pair for pair in pairs if pair[0].split()[0] == corner]
+            cells.append(number(worst(row, here)[1], digits) if here else "-")
+        where, value = worst(row, pairs)
+        state = "" if margin(row, value) >= 0 else " (missed)"
+        unit = row.get("unit", "")
+        rows.append([name, crossings.limit_words(row)] + cells
+                    + [number(value, digits) + state, where, f"{number(margin(row, value), digits)} {unit}"])
+    lines += table(header, rows)
+    lines += ["", f"Run: `signoff run signoff/biessa.toml`, folder `{signoff.folder}` ("
+              + ", ".join(f"{cell} {kind}" for cell, kind in sorted(signoff.netlists.items())) + ")"]
+    return lines
+
+
+def pole_table(signoff):
+    folder, figures = signoff.model("tt")
+    fitted = sorted([("bondwire, photodiode and IN", figures["f_input_pair_ghz"], figures["q_input_pair"]),
+                     ("shunt-feedback stage", figures["f_pair_ghz"], figures["q_pair"])], key=lambda pair: pair[2])
+    lines = ["## Pole pairs at tt", "",
+             "The model's fit at tt splits the response into the pair that the bondwire and the photodiode "
+             "form with the input resistance, the shunt-feedback stage's own pair, the driver's pole and a "
+             "small excess delay. The ideal 7 GHz fourth-order Bessel's pairs (Adeyemi, Table 4.1) are "
+             "set beside them by Q, the lower Q with the lower.", ""]
+    rows = [[label, number(frequency, 2), number(q, 3), number(ideal[0], 1), number(ideal[1], 2)]
+            for (label, frequency, q), ideal in zip(fitted, BESSEL)]
+    lines += table(["pole pair", "fitted (GHz)", "fitted Q", "Bessel (GHz)", "Bessel Q"], rows)
+    lines += ["", f"The driver's pole is at {figures['f_driver_ghz']:.1f} GHz and the excess delay is "
+              f"{figures['delay_ps']:.1f} ps. The built pairs are faster than the ideal Bessel's, so that "
+              "the slow corners still keep the 6 GHz limit.", "",
+              f"Run: the model testbench at tt in `signoff run signoff/biessa.toml`, folder `{folder}` "
+              f"(transistor runs with {model_cells(signoff)})"]
+    return lines
+
+
+def model_cells(signoff):
+    return ", ".join(f"{cell} {kind}" for cell, kind in sorted(signoff.netlists.items()))
+
+
+def model_table(signoff):
+    folders, runs = zip(*(signoff.model(corner) for corner in signoff.corners))
+    lines = ["## The model", "",
+             "model/biessa.va is a Verilog-A model of the whole IP, written as ddt state nodes and compiled "
+             "by OpenVAF (`make model` writes build/model/biessa.osdi). IN presents "
+             "(r_in + s l_in) || c_in at the level vin_dc, and the current into r_in drives",
+             "",
+             "    OUT = vout_dc + limit(Zt(s) i), Zt(s) = zt0 w^2 / (s^2 + s w / q_pair + w^2) "
+             "/ (1 + s / wd) (1 - s delay / 2) / (1 + s delay / 2)",
+             "",
+             "with w = 2 pi f_pair and wd = 2 pi f_driver. The limit is x / (1 + |x / swing|^knee)^(1 / knee), "
+             "and OUT is driven through r_out. The input noise is a series voltage en_white and a "
+             "shunt current in_white at IN, so that .noise on the model returns white noise plus the "
+             "part that rises with frequency behind the photodiode's capacitance. The bondwire pair is "
+             "not inside the model, since the bench's bondwire and photodiode form it with the input.",
+             "",
+             "The model testbench (`measure/model.py`, the bench model of signoff/biessa.toml) fits every "
+             "parameter at each corner from transistor runs at that corner: a current driven into IN "
+             "gives the input impedance and the transfer to OUT (.ac), and the output's swing (a DC "
+             "sweep to 1 mA), and the chain's own .noise gives the noise sources. It then runs the model "
+             "with the bench photodiode at 0.6, 0.8 and 1.0 nH and compares its bandwidth with the "
+             "transistors'. The row model_bw allows 10 %. Each run leaves the fitted card in "
+             "biessa_fit.lib, which an instance uses as",
+             "",
+             "    .model biessa_fit biessa (... the card ...)",
+             "    Nbiessa in out vcc 0 biessa_fit",
+             "",
+             "with `osdi build/model/biessa.osdi` in the simulator's .spiceinit.", ""]
+    rows = [[label] + [number(run[figure], digits) if figure in run else "-" for run in runs]
+            for figure, label, digits in MODEL]
+    for figure, _, _ in MODEL:
+        if any(figure not in run for run in runs):
+            raise MeasureError(f"the model run printed no {figure}")
+    lines += table(["figure"] + signoff.corners, rows)
+    lines += ["", "Runs: the model testbench in `signoff run signoff/biessa.toml`, folders "
+              + ", ".join(f"`{folder}`" for folder in folders) + f" (transistor runs with {model_cells(signoff)})"]
+    return lines
+
+
+def noise_curves(signoff):
+    folder, _ = signoff.model("tt")
+    return [("transistors", noise.load(folder / "chain_noise" / "noise.txt", "inoise_spectrum")),
+            ("model", noise.load(folder / "model_0p8nH" / "noise.txt", "inoise_spectrum"))], folder
+
+
+def noise_spectrum_text(curves, folder, figures):
+    (_, (frequency, density)), _ = curves
+    return ["", "The spectrum below is the input-referred noise at tt with 0.8 nH, from the transistors' own "
+            ".noise run and from .noise on the model fitted at tt, both of the model testbench in "
+            f"`signoff run signoff/biessa.toml` (folder `{folder}`). Below a few hundred MHz the transistors' "
+            f"noise rises, to {density[0] * 1e12:.0f} pA/rtHz at {frequency[0] / 1e6:g} MHz, which the "
+            "model's white sources leave out. Averaged to 7 GHz the model gives "
+            f"{figures['noise_model_pa']:.1f} pA/rtHz against the transistors' "
+            f"{figures['noise_transistors_pa']:.1f} pA/rtHz.", "", "![noise](plots/noise.png)"]
+
+
+# stability, from the runs of make stability
+
+def stability_table(folder, corners):
+    folder = Path(folder)
+    runs = {}
+    for bench in STABILITY_BENCHES:
+        for corner in corners:
+            path = folder / f"{bench}_{corner}"
+            command = Path(f"{path}.cmd")
+            if not command.is_file():
+                raise MeasureError(f"{command}: no such file, so the run's command is unknown")
+            runs[bench, corner] = (Run(path, bench), command.read_text().strip())
+    lines = ["## Stability", "",
+             "The overshoot and ringing rows judge the closed loop. Here the shunt-feedback stage's "
+             "loop and the bias reference's shunt loop are opened by a Tian probe, and the VBCB and "
+             "VTAIL followers get a 5 uA step of load current each. These runs are on the schematic and "
+             "outside CI. doc/stability.md says where each loop is opened.", ""]
+    rows = []
+    for corner in corners:
+        row = [corner]
+        for bench in ("loop_gain", "loop_bias"):
+            run, _ = runs[bench, corner]
+            row += [number(run["ugf_ghz"], 2) if run["gain_crossings"] > 0 else "none",
+                    number(run["pm_deg"], 1) if run["gain_crossings"] > 0 else "none",
+                    number(run["gm_db"], 1) if run["phase_crossings"] > 0 else "none"]
+        run, _ = runs["follower_step", corner]
+        row += [number(run["bcb_settle_ns"], 0), number(run["tail_settle_ns"], 0)]
+        rows.append(row)
+    lines += table(["corner", "gain loop UGF (GHz)", "gain loop PM (deg)", "gain loop GM (dB)",
+                    "bias loop UGF (GHz)", "bias loop PM (deg)", "bias loop GM (dB)",
+                    "VBCB settling to 1 % (ns)", "VTAIL settling to 1 % (ns)"], rows)
+    lines += ["", "Runs (`make stability`):", ""]
+    lines += [f"- `{command}` ({', '.join(f'{cell} {kind}' for cell, kind in sorted(run.netlists.items()))})"
+              for (run, command) in runs.values()]
+    return lines
+
+
+# the model's 1023-bit records, from the runs of make records
+
+def records_section(folder, corners):
+    lines = ["## Sensitivity and the 1023-bit eye on the model", "",
+             "The model fitted at each corner plays two periods of a 1023-bit PRBS at 10 Gb/s, 0 to 100 uA, "
+             "through the bench photodiode and a 0.8 nH bondwire. Every figure here comes from the model, "
+             "and the noise figures are estimates from .noise, because ngspice's devices are silent in "
+             "transient. Q is half the noiseless inner eye over the rms output noise (1 MHz to 40 GHz), and "
+             "the sensitivity is the peak-to-peak photocurrent at which the eye would be 2 x 7.03 times the "
+             "rms noise high (a BER of 1e-12), scaled linearly from the 100 uA run. doc/records.md explains "
+             "how the noise enters the transient.", ""]
+    rows, folders = [], []
+    for corner in corners:
+        figures, work, reason = records.load_record(corner, Path(folder) / corner)
+        folders.append(f"`{work}`")
+        if figures is None:
+            rows.append([corner, f"failed: {reason}", "", "", "", "", ""])
+            continue
+        sense = figures.get("sensitivity_ua")
+        rows.append([corner, number(figures["eye_height_mv"], 1), number(figures["jitter_ps"], 2),
+                     number(figures["onoise_rms_mv"], 2), number(figures["q"], 1),
+                     records.ber_text(figures["log10_ber"]), "closed eye" if sense is None else number(sense, 1)])
+    lines += table(["corner", "inner eye (mV)", "crossing jitter (ps pp)", "output noise estimate (mV rms)", "Q",
+                    "BER estimate", "sensitivity at 1e-12 (uA pp)"], rows)
+    lines += ["", "Runs (`make records`, the model bench records of signoff/biessa.toml): " + ", ".join(folders),
+              "", f"![1023-bit eye on the model](plots/{records.DOC_PLOT})"]
+    return lines
+
+
+def fill(template, sections):
+    """The template with each line {{name}} replaced by its section; every marker and section must match."""
+    used, lines = set(), []
+    for line in template.splitlines():
+        key = line.strip()
+        if key.startswith("{{") and key.endswith("}}"):
+            name = key[2:-2].strip()
+            if name not in sections:
+                raise MeasureError(f"the template asks for a section {name} that was not made")
+            used.add(name)
+            lines += sections[name]
+        else:
+            lines.append(line)
+    unused = set(sections) - used
+    if unused:
+        raise MeasureError(f"the template has no place for {', '.join(sorted(unused))}")
+    return "\n".join(lines) + "\n"
+
+
+def make_plots(ac_labels, ac_runs, eye_run, options, noise_curves_, folder):
     """Read and measure every input before a plot is written."""
     curves = [(f"Lbond {label}", response.load(run.file("ac.txt"), "v(out)")) for label, run in
               zip(ac_labels, ac_runs)]
@@ -320,6 +625,7 @@ def make_plots(ac_labels, ac_runs, eye_run, options, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     return [plots.plot_response(curves, folder), plots.plot_group_delay(curves, folder),
+            plots.plot_noise(noise_curves_, folder),
             plots.plot_eye(time, options.polarity * wave, result, folder, f"tt, 0.8 nH, PRBS{options.order}")]
 
 
@@ -336,12 +642,16 @@ def main():
     parser.add_argument("--eye", required=True, metavar="FOLDER", help="signoff sim folder of the eye bench")
     parser.add_argument("--noise", required=True, metavar="FOLDER",
                         help="signoff sim folder of the noise_split bench")
+    parser.add_argument("--signoff", required=True, metavar="FOLDER", help="the folder of signoff run")
+    parser.add_argument("--stability", required=True, metavar="FOLDER", help="the run folders of make stability")
+    parser.add_argument("--records", required=True, metavar="FOLDER", help="the run folders of make records")
     parser.add_argument("--config", default="signoff/biessa.toml", help="configuration that holds the eye post")
-    parser.add_argument("--doc", required=True, help="folder for datasheet_tables.md and plots/")
+    parser.add_argument("--template", default="doc/datasheet.in.md", help="the datasheet's text with its markers")
+    parser.add_argument("--doc", required=True, help="folder for datasheet.md and plots/")
     parser.add_argument("--command", default="make sim", help="the command named in the generated file")
     arguments = parser.parse_args()
-    if not arguments.levels or not arguments.ac:
-        parser.error("give at least one --levels and one --ac")
+    if not arguments.levels or not arguments.ac or len(arguments.spread) < 2 or not arguments.tail:
+        parser.error("give --levels, --ac and --tail, and at least two --spread")
 
     # every input is read before anything is written
     level_labels = [label for label, _ in arguments.levels]
@@ -355,28 +665,33 @@ def main():
     eye_run = Run(arguments.eye, "eye")
     noise_run = Run(arguments.noise, "noise_split")
     options = eye_options(arguments.config)
+    signoff = Signoff(arguments.signoff, arguments.config)
+    template = Path(arguments.template).read_text()
+    curves, model_folder = noise_curves(signoff)
 
-    every_run = level_runs + ac_runs + spread_runs + tail_runs + [eye_run, noise_run]
-    netlists = " and ".join(sorted({kind for run in every_run for kind in kinds(run)}))
-    lines = [f"Generated by `{arguments.command}` (measure/datasheet.py) from signoff sim runs on the "
-             f"{netlists} netlists. Do not edit by hand.", "", "# Biessa datasheet tables", ""]
-    lines += response_table(ac_labels, ac_runs) + [""]
-    if spread_runs:
-        lines += spread_table(spread_labels, spread_runs) + [""]
-    if tail_runs:
-        lines += tail_table(tail_labels, tail_runs) + [""]
-    lines += eye_table(eye_run, options) + [""]
-    lines += noise_table(noise_run) + [""]
-    lines += level_tables(level_labels, level_runs) + [""]
+    sections = {
+        "corners": corner_table(signoff),
+        "response": response_table(ac_labels, ac_runs),
+        "spread": spread_table(spread_labels, spread_runs),
+        "poles": pole_table(signoff),
+        "model": model_table(signoff),
+        "noise": noise_table(noise_run) + noise_spectrum_text(curves, model_folder, signoff.model("tt")[1]),
+        "records": records_section(arguments.records, signoff.corners),
+        "eye": eye_table(eye_run, options) + ["", "![eye](plots/eye.png)"],
+        "tail": tail_table(tail_labels, tail_runs),
+        "stability": stability_table(arguments.stability, signoff.corners),
+        "levels": level_tables(level_labels, level_runs),
+    }
 
     doc = Path(arguments.doc)
-    written = make_plots(ac_labels, ac_runs, eye_run, options, doc / "plots")
-    lines += ["## Plots", "",
-              f"Transimpedance and group delay from the ac runs above, and the eye from the eye run, "
-              f"all on the {netlists} netlists.", ""]
-    lines += [f"![{path.stem}](plots/{path.name})" for path in written]
-    (doc / "datasheet_tables.md").write_text("\n".join(lines) + "\n")
-    for path in [doc / "datasheet_tables.md", *written]:
+    written = make_plots(ac_labels, ac_runs, eye_run, options, curves, doc / "plots")
+    sections["plots"] = ["## Response and group delay", "",
+                         "Transimpedance and group delay at tt from the ac runs of the response table.", "",
+                         "![response](plots/response.png)", "", "![group delay](plots/group_delay.png)"]
+    generated = (f"Generated by `{arguments.command}` (measure/datasheet.py) from {arguments.template} "
+                 "and the runs that each table names. Do not edit by hand.")
+    (doc / "datasheet.md").write_text(generated + "\n\n" + fill(template, sections))
+    for path in [doc / "datasheet.md", *written]:
         print(path)
 
 

@@ -51,6 +51,19 @@ def plot_group_delay(curves, folder):
     return _save(figure, Path(folder) / "group_delay.png")
 
 
+def plot_noise(curves, folder):
+    """Input-referred noise current density against frequency, one curve a source."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    for label, (frequency, density) in curves:
+        axes.semilogx(frequency, np.asarray(density) * 1e12, label=label)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Input-referred noise (pA/rtHz)")
+    axes.set_ylim(bottom=0)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    return _save(figure, Path(folder) / "noise.png")
+
+
 def plot_eye(time, wave, result, folder, label):
     """The last whole period, each bit drawn two unit intervals wide with the best phase in the middle."""
     unit = result.unit

@@ -100,11 +100,15 @@ def test_two_runs_in_one_folder_fail(tmp_path):
 def test_cli_fails_on_a_missing_run(tmp_path):
     done = subprocess.run([sys.executable, "measure/datasheet.py", "--doc", str(tmp_path),
                            "--levels", "cold-low", str(CASES / "cold"), "--ac", "0.8 nH", str(tmp_path / "none"),
-                           "--eye", str(tmp_path / "none"), "--noise", str(CASES / "noise")],
+                           "--spread", "tt", str(CASES / "spread" / "tt"), "--spread", "hot",
+                           str(CASES / "spread" / "hot"), "--tail", "tt", str(CASES / "tail"),
+                           "--eye", str(tmp_path / "none"), "--noise", str(CASES / "noise"),
+                           "--signoff", str(CASES / "signoff"), "--stability", str(tmp_path / "none"),
+                           "--records", str(tmp_path / "none")],
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 1
     assert "no such folder" in done.stderr
-    assert not (tmp_path / "datasheet_tables.md").exists()
+    assert not (tmp_path / "datasheet.md").exists()
 
 
 def test_spread_table_against_the_reference():
@@ -148,3 +152,73 @@ def test_netlist_of_unknown_kind_fails(tmp_path):
     (folder / "netlists" / "biessa_core.spice").write_text(".subckt biessa_core\n.ends\n")
     with pytest.raises(MeasureError, match="kind is unknown"):
         datasheet.Run(folder, "thermal_tail")
+
+
+# the sign-off run's values over corners
+
+SIGNOFF = CASES / "signoff"
+
+
+def test_values_by_corner_with_worst_and_margin():
+    signoff = datasheet.Signoff(SIGNOFF, ROOT / "signoff/biessa.toml")
+    assert signoff.corners == ["tt", "ss_hot"]
+    assert signoff.netlists["biessa_core"] == "extracted"
+    rows = {name: signoff.rows[name] for name in ("zt_100mhz", "bw", "mm_dc")}
+    pairs = [(where, value) for row, where, value in signoff.values if row == "bw"]
+    assert datasheet.worst(rows["bw"], pairs) == ("ss_hot lbond=1e-09", 5.8)
+    assert datasheet.worst(rows["bw"], pairs[::-1]) == ("ss_hot lbond=1e-09", 5.8)
+    assert datasheet.margin(rows["bw"], 5.8) == pytest.approx(-0.2)
+    assert datasheet.margin(rows["zt_100mhz"], 59.5) == pytest.approx(1.5)
+
+    # within 250 mV either way: the sample furthest from zero
+    pairs = [(where, value) for row, where, value in signoff.values if row == "mm_dc"]
+    assert datasheet.worst(rows["mm_dc"], pairs)[1] == -120
+    assert datasheet.worst(rows["mm_dc"], pairs[::-1])[1] == -120
+
+
+def test_corner_table_needs_every_row():
+    signoff = datasheet.Signoff(SIGNOFF, ROOT / "signoff/biessa.toml")
+    with pytest.raises(MeasureError, match="no values of row gd_var"):
+        datasheet.corner_table(signoff)
+
+
+def test_corner_table_marks_a_miss(monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNER_ROWS", [("zt_100mhz", 2), ("bw", 2)])
+    lines = datasheet.corner_table(datasheet.Signoff(SIGNOFF, ROOT / "signoff/biessa.toml"))
+    assert "| zt_100mhz | at least 58 dBOhm | 62.00 | 59.50 | 59.50 | ss_hot | 1.50 dBOhm |" in lines
+    assert "| bw | at least 6 GHz | 8.90 | 5.80 | 5.80 (missed) | ss_hot lbond=1e-09 | -0.20 GHz |" in lines
+
+
+@pytest.mark.parametrize("text, message", [
+    ("row,where,value\nbw,tt,8.9\n", "header"),
+    ("row,where,value,unit,netlist\nbw,tt,8.9x,GHz,schematic\n", "not a number"),
+    ("row,where,value,unit,netlist\nbw,tt,8.9,GHz\n", "4 fields"),
+    ("row,where,value,unit,netlist\n", "no values"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_template_markers_and_sections_must_match():
+    assert datasheet.fill("# title\n{{a}}\ntext", {"a": ["one", "two"]}) == "# title\none\ntwo\ntext\n"
+    with pytest.raises(MeasureError, match="section b"):
+        datasheet.fill("{{a}}\n{{b}}", {"a": []})
+    with pytest.raises(MeasureError, match="no place for b"):
+        datasheet.fill("{{a}}", {"a": [], "b": []})
+
+
+def test_records_section_keeps_a_failed_corner(tmp_path):
+    shutil.copytree(ROOT / "tests" / "cases" / "records" / "good", tmp_path / "tt")
+    shutil.copytree(ROOT / "tests" / "cases" / "records" / "failed", tmp_path / "ss_hot")
+    lines = datasheet.records_section(tmp_path, ["tt", "ss_hot"])
+    rows = [line for line in lines if line.startswith("| tt") or line.startswith("| ss_hot")]
+    assert len(rows) == 2
+    assert not rows[0].startswith("| tt | failed")
+    assert rows[1].startswith("| ss_hot | failed: ")

@@ -5,12 +5,14 @@ current into a single-ended voltage for a limiting amplifier, with about 61 dBOh
 (1.2 kOhm) of transimpedance. Its bandwidth is 9.3 GHz at tt with a 0.8 nH
 bondwire, and 7.0 to 10.8 GHz over the corners and bondwires of the specification
 (extracted core, `signoff run signoff/biessa.toml`). The reference the response is
-compared with is the ideal fourth-order Bessel of 7 GHz, whose pole pairs are 11 GHz
-with Q 0.81 and 9.9 GHz with Q 0.52 (Adeyemi, "The Design of GaAs HEMT and HBT
+compared with is the ideal fourth-order Bessel of 7 GHz, whose pole pairs are 11.2 GHz
+with Q 0.81 and 10.0 GHz with Q 0.52 (Adeyemi, "The Design of GaAs HEMT and HBT
 Bessel-Type Transimpedance Amplifiers", Table 4.1). The built response is
-faster than that reference, with the shunt-feedback pair near 15 GHz, so that the
-slow corner still keeps the 6 GHz limit. The process corner moves the bandwidth most
-(doc/datasheet_tables.md, "What moves the bandwidth").
+faster than that reference, so that the slow corner still keeps the 6 GHz limit. The
+model's fit at tt puts the bondwire pair at 11.4 GHz with Q 0.63 (0.8 nH) and the
+shunt-feedback pair at 18.9 GHz with Q 0.75 (model testbench of
+`signoff run signoff/biessa.toml`). The process corner moves the bandwidth most
+(doc/datasheet.md, "What moves the bandwidth"). doc/datasheet.md is the datasheet.
 
 The photodiode's bondwire is part of the filter rather than a parasitic. A common-base
 input with a series damping resistor makes one Bessel pole pair with the bondwire and the
@@ -93,6 +95,7 @@ both temperature ends. The worst figures of the same run:
 | startup | at most 500 ns | 79 ns | ss_cold | met |
 | vce_noiref (project row) | at most 1.5 V | 1.49 V | ss, 2.75 V, -40 C | met |
 | vce_iref_late (project row) | at most 1.5 V | 1.35 V | ff_cold, 2.75 V, -40 C | met |
+| model_bw | at most 10 % | 1.32 % | ss_hot | met |
 
 The ss rows of the vce testbench are the same at ss_hot and ss_cold, since each
 corner runs both supply ends and both temperature ends. The highest Vce comes in the
@@ -101,10 +104,8 @@ the snap and its fix). At DC the highest is 1.33 V with IREF and 1.35 V without 
 and through the largest input (300 uA peak) 1.33 V. The stretch rows (7.5 GHz at every
 corner, 15 pA/rtHz) are printed and missed: 6.99 GHz and 22.7 pA/rtHz at worst. The
 thinnest margins are vce_max and vce_noiref in the supply ramp (12 mV) and the
-overshoot at hbt_slow_hot (0.6 %). The open rows and their reasons are listed in
-signoff/pending. The Verilog-A model (model/biessa.va) is fitted at each corner from
-block runs by the model testbench, and its row model_bw compares its bandwidth with
-the transistors' at 0.6, 0.8 and 1.0 nH.
+overshoot at hbt_slow_hot (0.6 %). No row or part is open, so signoff/pending is
+empty on this commit and the run ends SIGNOFF PASS.
 
 On the schematic with its former wire loads (40 fF on IN), before the core was drawn,
 the worst noise was 22.1 pA/rtHz at ss_hot with 0.6 nH (doc/design_review.rst,
@@ -119,10 +120,24 @@ every corner (doc/stability.md, `make stability`). The fitted model also plays a
 (an estimate from .noise), and keeps an inner eye of at least 98.5 % with a BER
 estimate under 1e-80 at 100 uA (doc/records.md, `make records`).
 
+## The model
+
+model/biessa.va is a Verilog-A model of the IP, written as ddt state nodes and
+compiled by OpenVAF (`make model`). It presents the input impedance to the bondwire
+and carries the shunt-feedback pole pair, the driver's pole, a small excess delay, the
+output level with its soft limit, and the input noise. The model testbench
+(measure/model.py) fits its parameters at each corner from transistor runs at that
+corner, runs it with the bench photodiode at 0.6, 0.8 and 1.0 nH, and prints the
+largest bandwidth error against the transistors. In the sign-off run of this commit
+the error is 1.17 % at tt, 1.32 % at ss_hot, 1.26 % at ss_cold, 1.08 % at ff_cold and
+0.68 % at hbt_slow_hot, against the 10 % of row model_bw, and the model's .noise gives
+18.1 pA/rtHz at tt against the transistors' 18.7 pA/rtHz (0.8 nH). The fitted
+parameters of every corner, and how to instance the model, are in doc/datasheet.md.
+
 ## DC levels
 
 The operating point with a dark input and IREF at 100 uA, typical models, from the
-datasheet runs of `make sim` with the extracted core (doc/datasheet_tables.md holds the
+datasheet runs of `make sim` with the extracted core (doc/datasheet.md holds the
 full tables, including the Vce of every npn13G2 at each condition).
 
 | node (V) | level | 2.25 V, -40 C | 2.5 V, 27 C | 2.75 V, 125 C | 2.25 V, 125 C | 2.75 V, -40 C |
@@ -167,7 +182,9 @@ In cb_input the CB transistor, RE, RQ and the pull-up dominate.
 
 ![transimpedance](doc/plots/response.png)
 ![group delay](doc/plots/group_delay.png)
+![input-referred noise, transistors and model](doc/plots/noise.png)
 ![eye](doc/plots/eye.png)
+![1023-bit eye on the model](doc/plots/eye_model_1023.png)
 
 The drawn core (doc/layout.md, `make layout-plot`):
 
@@ -180,7 +197,8 @@ The drawn core (doc/layout.md, `make layout-plot`):
 | `make netlists` | writes the cells' netlists from the xschem schematics into build/netlists |
 | `make layout` | writes biessa_core's device GDS and the drawn core into build/layout (doc/layout.md) |
 | `make layout-plot` | redraws doc/plots/biessa_core_layout.png from the built layout |
-| `make sim` | the datasheet runs (response, what moves the bandwidth, thermal tail, eye, noise by block, DC levels), doc/datasheet_tables.md and the plots in doc/plots |
+| `make model` | compiles model/biessa.va with OpenVAF into build/model/biessa.osdi |
+| `make sim` | the datasheet runs (response, what moves the bandwidth, thermal tail, eye, noise by block, DC levels), the sign-off run, `make stability` and `make records`, then doc/datasheet.md and the plots in doc/plots |
 | `make test` | the test command: the layout, the measurement tests, the sign-off run on each configuration in signoff/, then the open list |
 | `make crossings` | the ac, step and start-up benches at crossings of process, supply, temperature and passives, and a slow supply ramp, into doc/crossings.rst (not part of `make test`) |
 | `make stability` | the gain stage's and the bias reference's loop gain through a Tian probe, and the bias followers' load steps, at every corner on the schematic, into doc/stability.md (not part of `make test`) |

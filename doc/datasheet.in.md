@@ -1,0 +1,96 @@
+# Biessa datasheet
+
+Biessa is the front end of a 10 Gb/s optical receiver on IHP SG13G2. It takes the
+current of a photodiode that is bonded to its IN pad and gives a single-ended voltage at
+OUT for a limiting amplifier, with about 1.3 kOhm of transimpedance and a response close
+to a fourth-order Bessel filter. It runs from one supply of 2.25 to 2.75 V, from -40 to
+125 C, and draws 14.8 mA at tt plus a 100 uA reference current (37.1 mW, see
+"Performance over corners").
+
+Every figure below names the run that made it and says whether the core was simulated
+from its extracted layout, from its schematic, or as the Verilog-A model. Most come from
+the sign-off run (`signoff run signoff/biessa.toml`), in which biessa_core is extracted
+from its layout and out_driver and bias_net are simulated from their schematics.
+
+## How it works
+
+The bondwire of the photodiode is part of the filter rather than a parasitic to fight.
+A common-base input presents about 76 Ohm at IN, most of it the series resistor RQ,
+and this resistance damps the bondwire against the photodiode's 0.3 pF. The bondwire,
+the photodiode and the input resistance thus form the first pole pair of the response,
+and the damping, not the bandwidth of a transistor, sets its Q. The CB passes the
+photocurrent at low impedance into the cascoded shunt-feedback stage, whose Rf sets
+the transimpedance and whose loop forms the second pole pair. The Bessel alignment and
+the way the two pairs share the work follow Adeyemi, "The Design of GaAs HEMT and HBT
+Bessel-Type Transimpedance Amplifiers", sections 4.2 and 4.3.
+
+The shunt-feedback stage drives node N. A degenerated pair compares N with VREF, the
+level of a quarter-scale dummy of the stage, so that the output's dark level tracks
+process and temperature, and a follower drives OUT into the limiting amplifier's input.
+The bias network is a bandgap shunt reference fed by IREF. Followers hold the CB's base
+(VBCB) and the driver's sinks (VTAIL) at low impedance, and the cascode bases, the CB's
+correction sink and the VTOP clamp come from the same network.
+
+The blocks are one file each, as xschem schematics in xschem/. The core (cb_input,
+gain_stage and the IN pad) is drawn in Magic, and doc/layout.md describes it.
+
+## Ports
+
+| port | direction | what it carries |
+|---|---|---|
+| IN | input | the photodiode's current through its bondwire; sits at about 0.29 V dark at tt, with about 76 Ohm in parallel with 27 fF into the core |
+| OUT | output | single-ended voltage, about 1.30 V dark at tt, rising by about 1.36 V/mA of photocurrent up to a soft limit about 0.33 V above the dark level |
+| IREF | input | reference current, 100 uA into the pin |
+| VCC | supply | 2.25 to 2.75 V |
+| GND | supply | ground and substrate |
+
+The IN and OUT figures above are the model's fit at tt (see "The model"), and their
+levels over supply and temperature are under "DC levels".
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 2.25 to 2.75 V |
+| temperature | -40 to 125 C |
+| reference current | 100 uA |
+| photodiode (bench) | 0.3 pF in parallel with 1 kOhm |
+| bondwire (bench) | 0.6 to 1.0 nH with Q 20 at 7 GHz |
+| load | the limiting amplifier's input follower (one npn13G2, Nx=2) and 20 fF |
+| bit rate | 10 Gb/s NRZ |
+
+The photodiode's shunt returns to a bench source held at the dark level of IN, so it
+carries no bias current.
+
+{{corners}}
+
+{{response}}
+
+{{spread}}
+
+{{poles}}
+
+{{model}}
+
+{{noise}}
+
+{{records}}
+
+{{eye}}
+
+{{tail}}
+
+{{stability}}
+
+{{levels}}
+
+## Area
+
+biessa_core is drawn as one cell of 129 um by 46 um (5929 um²) with the IN pad, and
+its extraction holds 78.0 fF of wiring capacitance, 16.6 fF of it on IN (doc/layout.md,
+from `make layout` and `signoff extract signoff/biessa.toml biessa_core`). out_driver
+and bias_net are not drawn yet, and neither is the 60 pF of supply decoupling.
+
+![biessa_core layout](plots/biessa_core_layout.png)
+
+{{plots}}
