@@ -2,7 +2,6 @@ import math
 import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -143,11 +142,8 @@ def test_card_lists_every_parameter():
     assert text.splitlines() == ["* fitted at tt", ".model biessa_fit biessa", "+ r_in=76", "+ zt0=1360"]
 
 
-def test_command_without_settings_fails(tmp_path):
-    settings = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    settings["SIGNOFF_DIR"] = str(tmp_path)
-    done = subprocess.run([sys.executable, "measure/model.py"], capture_output=True, text=True, cwd=ROOT,
-                          env=settings)
+def test_command_without_settings_fails(run_without_settings):
+    done = run_without_settings("measure/model.py")
     assert done.returncode != 0
     assert "SIGNOFF_HEADER" in done.stderr
     assert done.stdout == ""

@@ -2,7 +2,6 @@ import math
 import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -181,11 +180,8 @@ def test_page_without_tt_fails(tmp_path):
         records.write_doc([("ss_hot", CASES / "records/failed")], tmp_path)
 
 
-def test_command_without_settings_fails(tmp_path):
-    settings = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    settings["SIGNOFF_DIR"] = str(tmp_path)
-    done = subprocess.run([sys.executable, "measure/records.py"], capture_output=True, text=True, cwd=ROOT,
-                          env=settings)
+def test_command_without_settings_fails(tmp_path, run_without_settings):
+    done = run_without_settings("measure/records.py")
     assert done.returncode != 0
     assert "SIGNOFF_HEADER" in done.stderr
     assert done.stdout == ""
