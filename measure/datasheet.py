@@ -157,10 +157,14 @@ def kinds(run):
     return sorted(set(run.netlists.values()))
 
 
+def netlist_words(netlists):
+    """Each cell with its netlist's kind, as 'bias_net schematic, biessa_core extracted'."""
+    return ", ".join(f"{cell} {kind}" for cell, kind in sorted(netlists.items()))
+
+
 def source(run):
     """Where a table's figures come from: the run folder and each cell's netlist."""
-    cells = ", ".join(f"{cell} {kind}" for cell, kind in sorted(run.netlists.items()))
-    return f"`{run.folder}` ({cells})"
+    return f"`{run.folder}` ({netlist_words(run.netlists)})"
 
 
 def run_list(titles, runs):
@@ -443,7 +447,7 @@ def corner_table(signoff):
                     + [number(value, digits) + state, where, f"{number(margin(row, value), digits)} {unit}"])
     lines += table(header, rows)
     lines += ["", f"Run: `signoff run signoff/biessa.toml`, folder `{signoff.folder}` ("
-              + ", ".join(f"{cell} {kind}" for cell, kind in sorted(signoff.netlists.items())) + ")"]
+              + netlist_words(signoff.netlists) + ")"]
     return lines
 
 
@@ -463,12 +467,8 @@ def pole_table(signoff):
               f"{figures['delay_ps']:.1f} ps. The built pairs are faster than the ideal Bessel's, so that "
               "the slow corners still keep the 6 GHz limit.", "",
               f"Run: the model testbench at tt in `signoff run signoff/biessa.toml`, folder `{folder}` "
-              f"(transistor runs with {model_cells(signoff)})"]
+              f"(transistor runs with {netlist_words(signoff.netlists)})"]
     return lines
-
-
-def model_cells(signoff):
-    return ", ".join(f"{cell} {kind}" for cell, kind in sorted(signoff.netlists.items()))
 
 
 def model_table(signoff):
@@ -506,7 +506,7 @@ def model_table(signoff):
             raise MeasureError(f"the model run printed no {figure}")
     lines += table(["figure"] + signoff.corners, rows)
     lines += ["", "Runs: the model testbench in `signoff run signoff/biessa.toml`, folders "
-              + ", ".join(f"`{folder}`" for folder in folders) + f" (transistor runs with {model_cells(signoff)})"]
+              + ", ".join(f"`{folder}`" for folder in folders) + f" (transistor runs with {netlist_words(signoff.netlists)})"]
     return lines
 
 
@@ -559,8 +559,7 @@ def stability_table(folder, corners):
                     "bias loop UGF (GHz)", "bias loop PM (deg)", "bias loop GM (dB)",
                     "VBCB settling to 1 % (ns)", "VTAIL settling to 1 % (ns)"], rows)
     lines += ["", "Runs (`make stability`):", ""]
-    lines += [f"- `{command}` ({', '.join(f'{cell} {kind}' for cell, kind in sorted(run.netlists.items()))})"
-              for (run, command) in runs.values()]
+    lines += [f"- `{command}` ({netlist_words(run.netlists)})" for (run, command) in runs.values()]
     return lines
 
 

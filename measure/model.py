@@ -58,6 +58,13 @@ def _band(frequency, values, band):
     return frequency[inside], values[inside]
 
 
+def start_corner(frequency, values):
+    """First frequency 3 dB under the first point, or the last frequency: a fit's starting guess."""
+    level = response.magnitude_db(values)
+    below = np.nonzero(level < level[0] - 3)[0]
+    return frequency[below[0]] if below.size else frequency[-1]
+
+
 def _log_fit(model, frequency, measured, start, lower, upper, what):
     """Least squares on the log of model over measured, magnitude and phase alike."""
     def residual(scaled):
@@ -93,9 +100,7 @@ def fit_transfer(frequency, response_values):
     gain = float(abs(response_values[0]))
     if response_values[0].real < 0:
         gain = -gain
-    level = response.magnitude_db(response_values)
-    below = np.nonzero(level < level[0] - 3)[0]
-    corner = frequency[below[0]] if below.size else frequency[-1]
+    corner = start_corner(frequency, response_values)
 
     # fitted in ohm, GHz and ps
     def model(f, p):
@@ -115,9 +120,7 @@ def fit_input_pair(frequency, chain, transfer_parameters):
     rest = transfer(frequency, **transfer_parameters)
     ratio = chain / rest
     gain = float(abs(ratio[0]))
-    level = response.magnitude_db(ratio)
-    below = np.nonzero(level < level[0] - 3)[0]
-    corner = frequency[below[0]] if below.size else frequency[-1]
+    corner = start_corner(frequency, ratio)
 
     def model(f, p):
         return p[0] * section(2j * np.pi * f, p[1] * 1e9, p[2])
@@ -219,11 +222,12 @@ class Runs:
         return decks.simulate(self.work / name, f"* biessa {name}", self.header, self.netlist, body, self.kit,
                               outputs, tail)
 
-    def model(self, name, parameters, wire):
-        body = decks.deck_body((BENCHES / "model_chain.spice").read_text())
-        tail = f".param lbond={wire:g}\n" + card(parameters, f"fitted at {self.corner}")
+    def model(self, name, parameters, wire, bench="model_chain.spice", outputs=("ac.txt", "noise.txt"), extra=""):
+        """Run the model card in a bench deck; extra goes ahead of the card at the deck's end."""
+        body = decks.deck_body((BENCHES / bench).read_text())
+        tail = f".param lbond={wire:g}\n{extra}" + card(parameters, f"fitted at {self.corner}")
         decks.simulate(self.work / name, f"* biessa model {name}", self.header, "", body, self.with_model,
-                       ("ac.txt", "noise.txt"), tail)
+                       outputs, tail)
         return self.work / name
 
 
@@ -234,9 +238,9 @@ def fit(runs):
     """
     # transistors: the blocks from a current into IN, then the chain's noise
     log = runs.transistors("blocks", "model_blocks.spice", ("blocks.txt", "transfer.txt", "output.txt"))
-    folder = f"ngspice in {runs.work / 'blocks'}"
-    levels = {"vin_dc": decks.echoed(log, "vin_dc", folder), "vout_dc": decks.echoed(log, "vout_dc", folder),
-              "i_supply": -decks.echoed(log, "i_supply", folder)}
+    where = f"ngspice in {runs.work / 'blocks'}"
+    levels = {"vin_dc": decks.echoed(log, "vin_dc", where), "vout_dc": decks.echoed(log, "vout_dc", where),
+              "i_supply": -decks.echoed(log, "i_supply", where)}
     blocks = waves.read(runs.work / "blocks/blocks.txt")
     frequency = blocks.axis("frequency")
     sweep = waves.read(runs.work / "blocks/transfer.txt")

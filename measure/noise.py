@@ -44,6 +44,13 @@ def _segment_power(f1, f2, p1, p2):
     return p1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
 
 
+def power_at(frequency, f1, f2, p1, p2):
+    """Power at frequency on the power law through (f1, p1) and (f2, p2), or on the line where one is zero."""
+    if p1 > 0 and p2 > 0:
+        return p1 * (frequency / f1) ** (math.log(p2 / p1) / math.log(f2 / f1))
+    return p1 + (p2 - p1) * (frequency - f1) / (f2 - f1)
+
+
 def average_density(frequency, density, top=TOP):
     """sqrt of the mean of density^2 from 0 to top, the density taken flat below the first point.
 
@@ -62,11 +69,7 @@ def average_density(frequency, density, top=TOP):
     if frequency[-1] > top:
         inside = np.nonzero(frequency < top)[0]
         last = inside[-1]
-        f1, f2, p1, p2 = frequency[last], frequency[last + 1], power[last], power[last + 1]
-        if p1 > 0 and p2 > 0:
-            at_top = p1 * (top / f1) ** (math.log(p2 / p1) / math.log(f2 / f1))
-        else:
-            at_top = p1 + (p2 - p1) * (top - f1) / (f2 - f1)
+        at_top = power_at(top, frequency[last], frequency[last + 1], power[last], power[last + 1])
         frequency = np.append(frequency[:last + 1], top)
         power = np.append(power[:last + 1], at_top)
     elif frequency[-1] < top:

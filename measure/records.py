@@ -15,7 +15,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from scipy.special import erfc, log_ndtr  # noqa: E402
 
-import decks  # noqa: E402
 import eye  # noqa: E402
 import model  # noqa: E402
 import noise  # noqa: E402
@@ -52,12 +51,6 @@ def held_sigma(density, step):
     return density / math.sqrt(2 * step)
 
 
-def _power_at(frequency, f1, f2, p1, p2):
-    if p1 > 0 and p2 > 0:
-        return p1 * (frequency / f1) ** (math.log(p2 / p1) / math.log(f2 / f1))
-    return p1 + (p2 - p1) * (frequency - f1) / (f2 - f1)
-
-
 def band_rms(frequency, density, low, high):
     """Root of the integral of density^2 from low to high, as a power law between points."""
     frequency = np.asarray(frequency, dtype=float)
@@ -75,7 +68,7 @@ def band_rms(frequency, density, low, high):
     values = []
     for f in points:
         index = min(max(int(np.searchsorted(frequency, f)) - 1, 0), frequency.size - 2)
-        values.append(_power_at(f, frequency[index], frequency[index + 1], power[index], power[index + 1]))
+        values.append(noise.power_at(f, frequency[index], frequency[index + 1], power[index], power[index + 1]))
     total = sum(noise._segment_power(points[i], points[i + 1], values[i], values[i + 1])
                 for i in range(len(points) - 1))
     return math.sqrt(total)
@@ -143,14 +136,6 @@ def header_seed(header):
     return int(found[-1])
 
 
-def run_model(runs, name, bench, parameters, outputs, extra=""):
-    body = decks.deck_body((model.BENCHES / bench).read_text())
-    tail = f".param lbond={WIRE:g}\n{extra}" + model.card(parameters, f"fitted at {runs.corner}")
-    decks.simulate(runs.work / name, f"* biessa records {name}", runs.header, "", body, runs.with_model,
-                   outputs, tail)
-    return runs.work / name
-
-
 def plot_eye(time, wave, result, path, title):
     """The measured period of the noisy run, each bit drawn two unit intervals wide around the eye centre."""
     unit = result.unit
@@ -178,7 +163,7 @@ def record():
     silent = {**parameters, "en_white": 0.0, "in_white": 0.0}
     spectra = {}
     for name, card in (("noise", parameters), ("noise_bench", silent)):
-        folder = run_model(runs, name, "records_noise.spice", card, ("noise.txt",))
+        folder = runs.model(name, card, WIRE, "records_noise.spice", ("noise.txt",))
         spectra[name] = noise.load(folder / "noise.txt", "onoise_spectrum")
     total = band_rms(*spectra["noise"], *NOISE_BAND)
     bench = band_rms(*spectra["noise_bench"], *NOISE_BAND)
@@ -194,7 +179,7 @@ def record():
     for name, (en, current) in (("eye", (0.0, 0.0)), ("eye_noisy", (sigma_en, sigma_in))):
         extra = (f".include '{pattern}'\n"
                  f".param noise_step={NOISE_STEP:g} sigma_en={en:.8g} sigma_in={current:.8g}\n")
-        folder = run_model(runs, name, "records_eye.spice", parameters, ("eye.txt",), extra)
+        folder = runs.model(name, parameters, WIRE, "records_eye.spice", ("eye.txt",), extra)
         transients[name] = load_wave(folder / "eye.txt")
     result = eye.measure(*transients["eye"], ORDER, RATE, DELAY, PERIODS, rise=RISE)
     spread, noisy_height = centre_spread(result, transients["eye"], transients["eye_noisy"])

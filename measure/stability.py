@@ -4,7 +4,7 @@ import argparse
 from pathlib import Path
 
 import waves
-from datasheet import Run, table
+from datasheet import Run, netlist_words, table
 from waves import MeasureError
 
 TOP_GHZ = 300
@@ -149,8 +149,7 @@ def document(runs):
               "schematic netlists under build/netlists.", ""]
     for bench, pairs in runs.items():
         for (corner, folder), (_, run) in zip(pairs, loaded[bench]):
-            cells = ", ".join(f"{cell} {kind}" for cell, kind in sorted(run.netlists.items()))
-            lines.append(f"- {bench} at {corner}: `{command(folder)}` ({cells})")
+            lines.append(f"- {bench} at {corner}: `{command(folder)}` ({netlist_words(run.netlists)})")
     return "\n".join(lines) + "\n"
 
 
