@@ -48,8 +48,8 @@ $(NETLISTS)/cells/%.spice: $(NETLISTS)/%.spice
 netlists: $(CELLS:%=$(NETLISTS)/cells/%.spice)
 
 # The Vce decks probe every npn13G2 by its net names in the netlist that the rows
-# simulate, which for the drawn core is its extraction (x1/n becomes x1_n).
-DECK_CELLS := $(EXTRACTED)/biessa_core.spice $(NETLISTS)/cells/out_driver.spice $(NETLISTS)/cells/bias_net.spice
+# simulate, which for the drawn cells is their extraction (x1/n becomes x1_n).
+DECK_CELLS := $(EXTRACTED)/biessa_core.spice $(EXTRACTED)/out_driver.spice $(NETLISTS)/cells/bias_net.spice
 DECKS := build/benches/vce.spice build/benches/levels.spice build/benches/startup_vce.spice \
   build/benches/core_tian.spice build/benches/bias_net_tian.spice
 
@@ -73,8 +73,8 @@ build/model/biessa.osdi: model/biessa.va
 
 model: build/model/biessa.osdi
 
-# biessa_core's layout: the kit's PCells into a device GDS, then Magic places
-# and wires them
+# The drawn cells: the kit's PCells into a device GDS for each, then Magic
+# places and wires them
 LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -82,19 +82,33 @@ $(LAYOUT)/devices.gds: layout/devices.py
 	@mkdir -p $(LAYOUT)
 	DEVICES_GDS=$@ klayout -b -r layout/devices.py > $(LAYOUT)/devices.log 2>&1 || { cat $(LAYOUT)/devices.log; exit 1; }
 
+$(LAYOUT)/out_driver_devices.gds: layout/devices.py
+	@mkdir -p $(LAYOUT)
+	DEVICES_CELL=out_driver DEVICES_GDS=$@ klayout -b -r layout/devices.py > $(LAYOUT)/out_driver_devices.log 2>&1 \
+	  || { cat $(LAYOUT)/out_driver_devices.log; exit 1; }
+
 $(LAYOUT)/biessa_core.gds: layout/biessa_core.tcl $(LAYOUT)/devices.gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/biessa_core.tcl > $(LAYOUT)/biessa_core.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 $(LAYOUT)/biessa_core.log; echo "Magic wrote no $@"; exit 1; }
 
-layout: $(LAYOUT)/biessa_core.gds
+$(LAYOUT)/out_driver.gds: layout/out_driver.tcl $(LAYOUT)/out_driver_devices.gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/out_driver.tcl > $(LAYOUT)/out_driver.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(LAYOUT)/out_driver.log; echo "Magic wrote no $@"; exit 1; }
+
+layout: $(LAYOUT)/biessa_core.gds $(LAYOUT)/out_driver.gds
 
 $(EXTRACTED)/biessa_core.spice: $(LAYOUT)/biessa_core.gds $(NETLISTS)/cells/biessa_core.spice signoff/biessa.toml
 	signoff extract signoff/biessa.toml biessa_core
 
-# the picture in doc/plots, written on request only
-layout-plot: $(LAYOUT)/biessa_core.gds
-	klayout -b -r layout/plot.py
+$(EXTRACTED)/out_driver.spice: $(LAYOUT)/out_driver.gds $(NETLISTS)/cells/out_driver.spice signoff/biessa.toml
+	signoff extract signoff/biessa.toml out_driver
+
+# the pictures in doc/plots, written on request only
+layout-plot: $(LAYOUT)/biessa_core.gds $(LAYOUT)/out_driver.gds
+	klayout -b -r layout/plot.py -rd cell=biessa_core
+	klayout -b -r layout/plot.py -rd cell=out_driver -rd height=600
 
 # Datasheet runs at the typical corner, one signoff folder for each, then the
 # sign-off run for the tables over corners and the model, the stability and

@@ -1,11 +1,11 @@
-# Device GDS for biessa_core from the kit's KLayout PCells
+# Device GDS of one drawn cell (DEVICES_CELL) from the kit's KLayout PCells
 import os
 import sys
 
 import pya
 
-# cell name: PCell and parameters
-DEVICES = {
+# device cell name: PCell and parameters, one table a drawn cell
+CORE = {
     "qcb":    ("npn13G2", {"Nx": 4}),
     "qsink":  ("npn13G2", {"Nx": 4}),
     "q1":     ("npn13G2", {"Nx": 4}),
@@ -24,17 +24,46 @@ DEVICES = {
     "tap":    ("ptap1", {"w": "1u", "l": "1u"}),
 }
 
+# out_driver's names carry a prefix, so that both cells' devices can meet in one GDS
+# Cvref is drawn as two halves in parallel, because MIM.g allows at most 5625 um² a device
+DRIVER = {
+    "driver_q1":    ("npn13G2", {"Nx": 8}),
+    "driver_q2":    ("npn13G2", {"Nx": 8}),
+    "driver_q3":    ("npn13G2", {"Nx": 2}),
+    "driver_q4":    ("npn13G2", {"Nx": 2}),
+    "driver_q5":    ("npn13G2", {"Nx": 4}),
+    "driver_q6":    ("npn13G2", {"Nx": 4}),
+    "driver_q7":    ("npn13G2", {"Nx": 2}),
+    "driver_qcl1":  ("npn13G2", {"Nx": 1}),
+    "driver_qcl2":  ("npn13G2", {"Nx": 1}),
+    "driver_rdeg":  ("rppd", {"w": "10u", "l": "3.44u", "b": 0}),
+    "driver_rs1":   ("rppd", {"w": "10u", "l": "3.2u", "b": 0}),
+    "driver_rs2":   ("rppd", {"w": "10u", "l": "3.2u", "b": 0}),
+    "driver_rc1":   ("rppd", {"w": "10u", "l": "5.12u", "b": 0}),
+    "driver_rc2":   ("rppd", {"w": "10u", "l": "5.12u", "b": 0}),
+    "driver_rc7":   ("rppd", {"w": "10u", "l": "11.3u", "b": 0}),
+    "driver_rf":    ("rppd", {"w": "6u", "l": "21.28u", "b": 0}),
+    "driver_cvref": ("cmim", {"w": "40.5u", "l": "81u"}),
+    "driver_tap":   ("ptap1", {"w": "1u", "l": "1u"}),
+}
+
+TABLES = {"biessa_core": CORE, "out_driver": DRIVER}
+
 tech = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path += [os.path.join(tech, "python"),
              os.path.join(tech, "python/pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
+drawn = os.environ.get("DEVICES_CELL", "biessa_core")
+if drawn not in TABLES:
+    sys.exit(f"no device table for {drawn}")
+DEVICES = TABLES[drawn]
 output = os.environ.get("DEVICES_GDS", "build/layout/devices.gds")
 sizes = os.path.splitext(output)[0] + ".tcl"
 
 layout = pya.Layout()
 layout.dbu = 0.001
-top = layout.create_cell("biessa_devices")
+top = layout.create_cell("biessa_devices" if drawn == "biessa_core" else f"{drawn}_devices")
 
 # one static cell per device, named as in the table
 x = 0.0

@@ -1,10 +1,12 @@
-# Picture of biessa_core's layout for the docs, drawn with the kit's layer colours
+# Picture of a drawn cell's layout for the docs, drawn with the kit's layer colours
+# (klayout -b -r layout/plot.py -rd cell=out_driver -rd height=600; biessa_core by default)
 import os
 
 import pya
 
-gds = os.environ.get("LAYOUT_GDS", "build/layout/biessa_core.gds")
-png = os.environ.get("LAYOUT_PNG", "doc/plots/biessa_core_layout.png")
+name = globals().get("cell") or "biessa_core"
+gds = os.environ.get("LAYOUT_GDS", f"build/layout/{name}.gds")
+png = os.environ.get("LAYOUT_PNG", f"doc/plots/{name}_layout.png")
 layers = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 view = pya.LayoutView()
@@ -15,5 +17,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(png, 1200, 400)
+view.save_image(png, 1200, int(globals().get("height") or 400))
 print("wrote", png)
