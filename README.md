@@ -195,8 +195,8 @@ The drawn core (doc/layout.md, `make layout-plot`):
 | command | what it does |
 |---|---|
 | `make netlists` | writes the cells' netlists from the xschem schematics into build/netlists |
-| `make layout` | writes biessa_core's device GDS and the drawn core into build/layout (doc/layout.md) |
-| `make layout-plot` | redraws doc/plots/biessa_core_layout.png from the built layout |
+| `make layout` | writes the device GDS of biessa_core and out_driver and the two drawn cells into build/layout (doc/layout.md) |
+| `make layout-plot` | redraws doc/plots/biessa_core_layout.png and doc/plots/out_driver_layout.png from the built layouts |
 | `make model` | compiles model/biessa.va with OpenVAF into build/model/biessa.osdi |
 | `make sim` | the datasheet runs (response, what moves the bandwidth, thermal tail, eye, noise by block, DC levels), the sign-off run, `make stability` and `make records`, then doc/datasheet.md and the plots in doc/plots |
 | `make test` | the test command: the layout, the measurement tests, the sign-off run on each configuration in signoff/, then the open list |

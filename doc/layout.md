@@ -90,3 +90,114 @@ driver's input as the load on N). The limit is 6.0 GHz.
 | ff_cold | 10.52 GHz | 10.54 GHz |
 
 The same run reports zero DRC errors in the kit's KLayout deck and an LVS match.
+
+## Rails of the core
+
+The kit's current-density rule is in the SG13G2 Process Specification, Rev. 1.2,
+section 2.15 ($PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf). It allows
+1 mA/um on Metal1 and 2 mA/um on Metal2 to Metal5 for 11 years at 105 C. The kit gives
+no figure at 125 C, so we keep a rail at or under half the 105 C figure there.
+
+The core draws 8.07 mA from VCC at 2.75 V and 125 C with ff models, 7.23 mA with tt
+and 6.53 mA with ss, dark. These come from a one-off operating point of the extracted
+core in the core_ac bench's surroundings, with the core on a supply source of its own,
+and that deck is not kept. Its VCC rail is 2 um of Metal1, good for 2 mA at 105 C, so it falls short by
+a factor of four. It needs 8.1 um of Metal1 to meet the 105 C figure and 16.2 um for
+our 125 C margin, or 3.3 um each of Metal1, Metal2 and Metal3. The GND rail, 2 um of
+Metal1 and Metal2 (6 mA at 105 C), is short too and needs 5.4 um of both.
+
+# out_driver layout
+
+out_driver is one cell of 170 um by 84 um (14245 um², out_driver.area_um2 of
+`signoff run signoff/out_driver.toml`). Its devices come from the kit's KLayout PCells
+like the core's: `DEVICES_CELL=out_driver` makes layout/devices.py take the driver's
+own table and write build/layout/out_driver_devices.gds and its resistor sizes, and
+layout/out_driver.tcl places and wires them into build/layout/out_driver.gds. The
+driver's device cells are named driver_q1, driver_rdeg and so on, so that they can
+meet the core's in one GDS. `make layout` builds both cells.
+
+![out_driver layout](plots/out_driver_layout.png)
+
+`make layout-plot` writes the picture from build/layout/out_driver.gds.
+
+## Floorplan
+
+The pair is drawn as two mirror halves about the line x = 60 um. From the GND rail
+upwards each half holds its sink resistor (RS1, RS2), the sink (Q3, Q4), the Nx=8 pair
+device (Q1, Q2), the cascode (Q5, Q6) and the load (RC1, RC2), with the clamp (Qcl1,
+Qcl2) beside the load on the outer side. Q1 and Q2 stand side by side, 1.3 um apart,
+so a gradient across the cell moves both halves alike. RDEG lies across the centre
+line in the sinks' row, turned so that its ends face E1 and E2. VTAIL and VTOP cross
+the centre line on Metal2.
+
+The follower Q7 sits at the left, on the D1 side, with RC7 above it and RF beside it.
+D1 reaches Q7's base on Metal2 through Qcl1's emitter. Cvref fills the right side and
+is drawn as two cmim halves of 40.5 um by 81 um in parallel, because the kit's rule
+MIM.g allows at most 5625 um² of MIM in one device, and LVS merges the two into the
+schematic's 81 um by 81 um. Note that bias_net's cmim of 81 um and 163 um will need
+the same split. Q2's base reaches the top plate through a via stack to TopMetal1 beside
+the capacitor.
+
+Every resistor's contacts are found from the sizes that devices.py writes. RS1 and RS2
+can grow to about 7 um in length, RC1 and RC2 to about 13 um, RC7 to about 16 um, RF to
+about 27 um and RDEG to about 9 um before a wire has to move.
+
+## Ports
+
+The ports are labelled in the top cell, in the order of the .subckt line.
+
+| port | layer | place |
+|---|---|---|
+| IN | Metal1 | Q1's base strip |
+| VREF | Metal1 | the strap from Q2's base to Cvref |
+| VTAIL | Metal2 | the strap between the sink bases, under RDEG |
+| VTOP | Metal2 | the strap between the cascode bases |
+| OUT | Metal2 | the strap from Q7's emitter down to RF |
+| VCC | Metal1 | top rail |
+| GND | Metal1 | bottom rail |
+
+## Rails
+
+The driver draws at most 8.97 mA from VCC at 2.75 V and 125 C (ff models), against
+8.00 mA with tt and 7.16 mA with ss (driver_ac bench, `signoff sim
+signoff/out_driver.toml driver_ac --at vdd=2.75 --at temp=125`, schematic). The same
+current returns through GND, plus base currents under 0.1 mA. Each rail is 6 um of
+Metal1, Metal2 and Metal3 joined by via arrays, good for 30 mA at the 105 C figure of
+section 2.15 and 15 mA at half of it, so 8.97 mA is inside our 125 C margin.
+
+## Extracted loads
+
+`signoff extract signoff/biessa.toml out_driver` writes build/extracted/out_driver.spice
+(Magic, capacitance only), 189 fF of wiring in all. Its schematic carried no wire loads.
+
+| node | to GND | with coupling | largest coupling |
+|---|---|---|---|
+| IN (N) | 0.7 fF | 2.1 fF | E1, 1.3 fF |
+| D1 | 5.0 fF | 7.4 fF | C1, 0.8 fF |
+| D2 | 3.6 fF | 5.3 fF | C2, 0.8 fF |
+| OUT | 4.5 fF | 5.8 fF | C7, 0.5 fF |
+| E1 | 3.7 fF | 7.4 fF | IN, 1.3 fF |
+| E2 | 3.7 fF | 7.4 fF | VREF, 1.3 fF |
+
+D1 carries 1.3 fF more than D2 to ground because of its Metal2 run to Q7's base. Most
+of the rest is the VCC and GND rails facing each other (57 fF) and VREF's strap and
+via stack (29 fF).
+
+## Bandwidth of the extracted driver
+
+From `signoff run signoff/out_driver.toml` (driver_ac bench: IN held at VREF, which
+bias_net makes the replica of N's level, plus 1 V of ac, with la_load on OUT). Row
+driver_bw asks for at least 20 GHz, because a driver pole at 20 GHz in cascade with the
+core's slowest 7.0 GHz leaves about 6.6 GHz, still above the chain's 6.0 GHz.
+
+| corner | bandwidth | gain at 100 MHz |
+|---|---|---|
+| tt | 37.6 GHz | 0.41 dB |
+| ss_hot | 29.2 GHz | -0.03 dB |
+| ss_cold | 33.5 GHz | 0.24 dB |
+| ff_cold | 47.1 GHz | 0.70 dB |
+| hbt_slow_hot | 35.3 GHz | -0.34 dB |
+
+The same run reports zero DRC errors in the kit's KLayout deck, an LVS match and the
+planted fault (tests/faults/out_driver_cascode_base_open.patch, Q5's base via left out)
+caught by LVS.
