@@ -192,7 +192,7 @@ reach driver_rc2 top 67
 reach driver_rc7 top 67
 
 # ports
-port IN metal1 43 28.74 45 28.98
+port IN metal1 55.2 28.74 56.8 28.98
 port VREF metal1 84 28.5 85.5 28.98
 port VTAIL metal2 58 19.2 62 20.3
 port VTOP metal2 58 35.6 62 36.6
