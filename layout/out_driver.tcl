@@ -165,7 +165,7 @@ reach driver_rf top 38.5
 rect via1 12.2 37.7 13.8 38.3
 
 # VREF: Q2's base to the top plate of Cvref
-rect metal1 77.5 28.5 89.5 28.98
+rect metal1 63.2 28.5 89.5 28.98
 stack {metal1 metal2 metal3 metal4 metal5} 85.5 27.5 89.5 30.5
 stack {via1 via2 via3 via4} 86 28 89 30
 rect via5 86.5 28 88.5 30

@@ -136,7 +136,8 @@ is drawn as two cmim halves of 40.5 um by 81 um in parallel, because the kit's r
 MIM.g allows at most 5625 um² of MIM in one device, and LVS merges the two into the
 schematic's 81 um by 81 um. Note that bias_net's cmim of 81 um and 163 um will need
 the same split. Q2's base reaches the top plate through a via stack to TopMetal1 beside
-the capacitor.
+the capacitor. IN is labelled, and VREF is strapped, from the first finger of each pair
+device, so a pair drawn with a smaller Nx stays connected.
 
 Every resistor's contacts are found from the sizes that devices.py writes. RS1 and RS2
 can grow to about 7 um in length, RC1 and RC2 to about 13 um, RC7 to about 16 um, RF to
@@ -148,8 +149,8 @@ The ports are labelled in the top cell, in the order of the .subckt line.
 
 | port | layer | place |
 |---|---|---|
-| IN | Metal1 | Q1's base strip |
-| VREF | Metal1 | the strap from Q2's base to Cvref |
+| IN | Metal1 | Q1's base strip, at its first finger |
+| VREF | Metal1 | the strap along Q2's base to Cvref |
 | VTAIL | Metal2 | the strap between the sink bases, under RDEG |
 | VTOP | Metal2 | the strap between the cascode bases |
 | OUT | Metal2 | the strap from Q7's emitter down to RF |
@@ -168,7 +169,7 @@ section 2.15 and 15 mA at half of it, so 8.97 mA is inside our 125 C margin.
 ## Extracted loads
 
 `signoff extract signoff/biessa.toml out_driver` writes build/extracted/out_driver.spice
-(Magic, capacitance only), 189 fF of wiring in all. Its schematic carried no wire loads.
+(Magic, capacitance only), 189 fF of wiring in all (out_driver.wiring_fF). Its schematic carried no wire loads.
 
 | node | to GND | with coupling | largest coupling |
 |---|---|---|---|
@@ -177,7 +178,7 @@ section 2.15 and 15 mA at half of it, so 8.97 mA is inside our 125 C margin.
 | D2 | 3.6 fF | 5.3 fF | C2, 0.8 fF |
 | OUT | 4.5 fF | 5.8 fF | C7, 0.5 fF |
 | E1 | 3.7 fF | 7.4 fF | IN, 1.3 fF |
-| E2 | 3.7 fF | 7.4 fF | VREF, 1.3 fF |
+| E2 | 3.7 fF | 7.5 fF | VREF, 1.4 fF |
 
 D1 carries 1.3 fF more than D2 to ground because of its Metal2 run to Q7's base. Most
 of the rest is the VCC and GND rails facing each other (57 fF) and VREF's strap and
