@@ -3,8 +3,8 @@
 Biessa is a 10 Gb/s optical receiver front end on IHP SG13G2. It turns a photodiode's
 current into a single-ended voltage for a limiting amplifier, with about 61 dBOhm
 (1.2 kOhm) of transimpedance. Its bandwidth is 9.3 GHz at tt with a 0.8 nH
-bondwire, and 7.0 to 10.8 GHz over the corners and bondwires of the specification
-(extracted core, `signoff run signoff/biessa.toml`). The reference the response is
+bondwire, and 7.0 to 10.7 GHz over the corners and bondwires of the specification
+(extracted core and driver, `signoff run signoff/biessa.toml`). The reference the response is
 compared with is the ideal fourth-order Bessel of 7 GHz, whose pole pairs are 11.2 GHz
 with Q 0.81 and 10.0 GHz with Q 0.52 (Adeyemi, "The Design of GaAs HEMT and HBT
 Bessel-Type Transimpedance Amplifiers", Table 4.1). The built response is
@@ -54,8 +54,8 @@ is covered, and doc/failures.rst the failures met on the way.
 ## Results at typical
 
 Every figure below comes from the sign-off run `signoff run signoff/biessa.toml` that
-`make test` makes on this commit, with biessa_core extracted from its layout
-(doc/layout.md) and out_driver and bias_net from their schematics. It is taken at tt
+`make test` makes on this commit, with biessa_core and out_driver extracted from their
+layouts (doc/layout.md) and bias_net from its schematic. It is taken at tt
 (2.5 V, 27 C) with the bench photodiode and a 0.8 nH bondwire unless a range of
 bondwires is given.
 
@@ -83,35 +83,36 @@ both temperature ends. The worst figures of the same run:
 | row | limit | worst | where | state |
 |---|---|---|---|---|
 | zt_100mhz | at least 58 dBOhm | 59.7 dBOhm | hbt_slow_hot | met |
-| bw | at least 6.0 GHz | 6.99 GHz | ss_hot, 0.6 nH | met |
+| bw | at least 6.0 GHz | 6.96 GHz | ss_hot, 0.6 nH | met |
 | gd_var | at most 20 ps | 15.9 ps | hbt_slow_hot, 0.6 nH | met |
 | noise | at most 25 pA/rtHz | 22.7 pA/rtHz | hbt_slow_hot, 0.6 nH | met |
-| mm_bw, 30 samples | at least 6.0 GHz | 6.69 GHz | ss_hot, 0.6 nH | met |
-| mm_dc, 30 samples | within 250 mV | 99 mV | ss_hot, 0.6 nH | met |
+| mm_bw, 30 samples | at least 6.0 GHz | 6.57 GHz | ss_hot, 0.6 nH | met |
+| mm_dc, 30 samples | within 250 mV | 97 mV | ss_hot, 0.6 nH | met |
 | vce_max | at most 1.5 V | 1.49 V | ss, 2.75 V, -40 C | met |
 | pattern | at least 70 % | 95.5 % | ss_cold, 0.6 nH | met |
-| overshoot | at most 5 % | 4.4 % | hbt_slow_hot, 1.0 nH | met |
+| overshoot | at most 5 % | 4.5 % | hbt_slow_hot, 1.0 nH | met |
 | ringing | at most 1 % | 0.46 % | ff_cold, 1.0 nH | met |
 | startup | at most 500 ns | 79 ns | ss_cold | met |
 | vce_noiref (project row) | at most 1.5 V | 1.49 V | ss, 2.75 V, -40 C | met |
 | vce_iref_late (project row) | at most 1.5 V | 1.35 V | ff_cold, 2.75 V, -40 C | met |
-| model_bw | at most 10 % | 1.32 % | ss_hot | met |
+| model_bw | at most 10 % | 1.31 % | ss_hot | met |
 
 The ss rows of the vce testbench are the same at ss_hot and ss_cold, since each
 corner runs both supply ends and both temperature ends. The highest Vce comes in the
 20 ns supply ramp, on the driver cascode at the ss corners (doc/failures.rst explains
 the snap and its fix). At DC the highest is 1.33 V with IREF and 1.35 V without it,
 and through the largest input (300 uA peak) 1.33 V. The stretch rows (7.5 GHz at every
-corner, 15 pA/rtHz) are printed and missed: 6.99 GHz and 22.7 pA/rtHz at worst. The
-thinnest margins are vce_max and vce_noiref in the supply ramp (12 mV) and the
-overshoot at hbt_slow_hot (0.6 %). No row or part is open, so signoff/pending is
-empty on this commit and the run ends SIGNOFF PASS.
+corner, 15 pA/rtHz) are printed and missed: 6.96 GHz and 22.7 pA/rtHz at worst. The
+thinnest margins are vce_max and vce_noiref in the supply ramp (1.488 V, 12 mV) and the
+overshoot at hbt_slow_hot (0.5 %). No row is open, signoff/pending lists only
+bias_net's layout, which is not drawn yet, and the run ends SIGNOFF PASS.
 
 On the schematic with its former wire loads (40 fF on IN), before the core was drawn,
 the worst noise was 22.1 pA/rtHz at ss_hot with 0.6 nH (doc/design_review.rst,
 finding 19). The extracted core's own row, core_bw, is met at 7.01 GHz at worst
 (`signoff run signoff/biessa_core.toml`, which also runs DRC, LVS and the layout's
-planted fault). The same chain at crossings of process, supply, temperature and
+planted fault). The extracted driver's own row, driver_bw, is met at 29.2 GHz at worst
+(ss_hot) against a floor of 20 GHz (`signoff run signoff/out_driver.toml`). The same chain at crossings of process, supply, temperature and
 passives, and on a 10 us supply ramp, is in doc/crossings.rst (`make crossings`). The
 gain stage's shunt-feedback loop and the bias reference's shunt loop, each opened by a
 Tian probe on the schematic, keep at least 75.9 and 96.9 degrees of phase margin at
@@ -129,8 +130,8 @@ output level with its soft limit, and the input noise. The model testbench
 (measure/model.py) fits its parameters at each corner from transistor runs at that
 corner, runs it with the bench photodiode at 0.6, 0.8 and 1.0 nH, and prints the
 largest bandwidth error against the transistors. In the sign-off run of this commit
-the error is 1.17 % at tt, 1.32 % at ss_hot, 1.26 % at ss_cold, 1.08 % at ff_cold and
-0.68 % at hbt_slow_hot, against the 10 % of row model_bw, and the model's .noise gives
+the error is 1.13 % at tt, 1.31 % at ss_hot, 1.26 % at ss_cold, 1.07 % at ff_cold and
+0.61 % at hbt_slow_hot, against the 10 % of row model_bw, and the model's .noise gives
 18.1 pA/rtHz at tt against the transistors' 18.7 pA/rtHz (0.8 nH). The fitted
 parameters of every corner, and how to instance the model, are in doc/datasheet.md.
 
