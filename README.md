@@ -112,14 +112,15 @@ the worst noise was 22.1 pA/rtHz at ss_hot with 0.6 nH (doc/design_review.rst,
 finding 19). The extracted core's own row, core_bw, is met at 7.01 GHz at worst
 (`signoff run signoff/biessa_core.toml`, which also runs DRC, LVS and the layout's
 planted fault). The extracted driver's own row, driver_bw, is met at 29.2 GHz at worst
-(ss_hot) against a floor of 20 GHz (`signoff run signoff/out_driver.toml`). The same chain at crossings of process, supply, temperature and
-passives, and on a 10 us supply ramp, is in doc/crossings.rst (`make crossings`). The
-gain stage's shunt-feedback loop and the bias reference's shunt loop, each opened by a
-Tian probe on the schematic, keep at least 75.9 and 96.9 degrees of phase margin at
-every corner (doc/stability.md, `make stability`). The fitted model also plays a
-1023-bit PRBS at every corner, noiseless and with its noise as seeded transient sources
-(an estimate from .noise), and keeps an inner eye of at least 98.5 % with a BER
-estimate under 1e-80 at 100 uA (doc/records.md, `make records`).
+(ss_hot) against a floor of 20 GHz (`signoff run signoff/out_driver.toml`). The same
+chain at crossings of process, supply, temperature and passives, and on a 10 us supply
+ramp, is in doc/crossings.rst (`make crossings`). The gain stage's shunt-feedback loop
+and the bias reference's shunt loop, each opened by a Tian probe on the schematic, keep
+at least 75.9 and 96.9 degrees of phase margin at every corner (doc/stability.md, `make
+stability`). The fitted model also plays a 1023-bit PRBS at every corner, noiseless and
+with its noise as seeded transient sources (an estimate from .noise), and keeps an inner
+eye of at least 98.5 % with a BER estimate under 1e-80 at 100 uA (doc/records.md, `make
+records`).
 
 ## The model
 
