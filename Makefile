@@ -160,12 +160,25 @@ CROSSINGS_CONFIG := signoff/crossings/biessa_crossings.toml
 CROSSING_CORNERS := slow-cold:ss_cold fast-hot-low:ff_hot_low \
   hbt-slow:hbt_slow_hot hbt-slow:hbt_slow_cold hbt-fast:hbt_fast_hot hbt-fast:hbt_fast_cold
 RAMP_CORNERS := ss_cold ff_cold
+CROSSING_JOBS ?= 3
 crossing_case = $(word 1,$(subst :, ,$(1)))
 crossing_corner = $(word 2,$(subst :, ,$(1)))
 CROSSING_RUNS := $(foreach pair,$(CROSSING_CORNERS),\
     --run $(call crossing_case,$(pair)) $(CROSSINGS)/response_$(call crossing_corner,$(pair)) \
     --run $(call crossing_case,$(pair)) $(CROSSINGS)/startup_$(call crossing_corner,$(pair))) \
-  $(foreach corner,$(RAMP_CORNERS),--run slow-ramp $(CROSSINGS)/ramp_$(corner))
+  $(foreach corner,$(RAMP_CORNERS),--run slow-ramp $(CROSSINGS)/ramp_$(corner)) \
+  $(foreach corner,$(PAD_CORNERS),--run standard-pad $(CROSSINGS)/pad_$(corner))
+
+# The IN pad alone, as drawn and with a 60 um opening, extracted by Magic. The ac
+# and noise benches take the difference as cpad_extra on IN.
+PAD := $(CROSSINGS)/pad
+PAD_CORNERS := tt ss_hot hbt_slow_hot
+
+# overload bursts in A pp, at each corner's own supply and at 2.75 V
+OVERLOAD_CORNERS := tt ss_hot ss_cold ff_cold
+OVERLOAD_BURSTS := 400e-6$(,)600e-6$(,)1000e-6
+OVERLOAD_RUNS := $(foreach corner,$(OVERLOAD_CORNERS),$(CROSSINGS)/overload_$(corner)) \
+  $(foreach corner,$(filter-out ff_cold,$(OVERLOAD_CORNERS)),$(CROSSINGS)/overload_high_supply_$(corner))
 
 define crossing_run
 @mkdir -p $(CROSSINGS)
@@ -183,10 +196,34 @@ $(CROSSINGS)/startup_%.log:
 $(CROSSINGS)/ramp_%.log:
 	$(call crossing_run,signoff sim $(CROSSINGS_CONFIG) startup_vce --corner $* --at ramp=10e-6)
 
-crossings: venv netlists decks
+$(CROSSINGS)/pad_%.log:
+	$(call crossing_run,signoff sim $(CROSSINGS_CONFIG) ac noise --corner $* --at lbond=0.6e-9$(,)1.0e-9 --at cpad_extra=0$(,)$(CPAD_EXTRA))
+
+$(CROSSINGS)/overload_%.log:
+	$(call crossing_run,signoff sim $(CROSSINGS_CONFIG) overload --corner $* --at burst=$(OVERLOAD_BURSTS))
+
+$(CROSSINGS)/overload_high_supply_%.log:
+	$(call crossing_run,signoff sim $(CROSSINGS_CONFIG) overload --corner $* --at vdd=2.75 --at burst=$(OVERLOAD_BURSTS))
+
+$(PAD)/capacitance.txt: layout/pad60.tcl layout/biessa_core.tcl measure/pad.py | venv
+	@mkdir -p $(PAD)
+	PAD_DIR=$(PAD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/pad60.tcl > $(PAD)/magic.log 2>&1 < /dev/null
+	@test -s $(PAD)/pad60.spice || { tail -20 $(PAD)/magic.log; echo "Magic wrote no $(PAD)/pad60.spice"; exit 1; }
+	$(VPY) measure/pad.py $(PAD)/pad_drawn.spice $(PAD)/pad60.spice > $@.tmp
+	mv $@.tmp $@
+
+# the overload bench probes every npn13G2 as the vce testbench does
+build/benches/overload.spice: benches/overload.spice spice/biessa.spice $(DECK_CELLS) measure/vce_deck.py | venv
+	$(VPY) measure/vce_deck.py -o $@ benches/overload.spice spice/biessa.spice $(DECK_CELLS)
+
+crossings: venv netlists decks build/benches/overload.spice
 	rm -rf $(CROSSINGS)
-	$(MAKE) --no-print-directory -j3 $(addsuffix .log,$(filter $(CROSSINGS)/%,$(CROSSING_RUNS)))
-	$(VPY) measure/crossings.py --config $(CROSSINGS_CONFIG) --doc doc/crossings.rst $(CROSSING_RUNS)
+	$(MAKE) --no-print-directory $(PAD)/capacitance.txt
+	$(MAKE) --no-print-directory -j$(CROSSING_JOBS) CPAD_EXTRA=$$(sed -n 's/^extra_ff = //p' $(PAD)/capacitance.txt)e-15 \
+	  $(addsuffix .log,$(filter $(CROSSINGS)/%,$(CROSSING_RUNS)) $(OVERLOAD_RUNS))
+	$(VPY) measure/crossings.py --config $(CROSSINGS_CONFIG) --doc doc/crossings.rst $(CROSSING_RUNS) \
+	  --pad-capacitance $(PAD)/capacitance.txt \
+	  --overload-deck build/benches/overload.spice $(foreach run,$(OVERLOAD_RUNS),--overload $(run))
 
 # Stability runs, outside make test and CI: the two loops opened by a Tian probe
 # and the bias followers' load steps, on the schematic at every corner. Each run

@@ -1,6 +1,10 @@
 * Biessa ac bench: transimpedance, bandwidth, group delay and peaking
 
 .include benches/chain.spice
+.param cpad_extra=0
+
+* a larger bond pad than the drawn one, for the crossing runs
+Cpad_extra in 0 {cpad_extra}
 
 VCC vcc 0 {vdd}
 IREF 0 iref 100u

@@ -1,6 +1,10 @@
 * Biessa noise bench: input-referred noise current averaged to 7 GHz
 
 .include benches/chain.spice
+.param cpad_extra=0
+
+* a larger bond pad than the drawn one, for the crossing runs
+Cpad_extra in 0 {cpad_extra}
 
 VCC vcc 0 {vdd}
 IREF 0 iref 100u

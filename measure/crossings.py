@@ -7,6 +7,7 @@ import shlex
 import tomllib
 from pathlib import Path
 
+import overload
 import waves
 from waves import MeasureError, run
 
@@ -14,14 +15,18 @@ LOGS = ("run.log", "post.log")
 ERROR = re.compile(r"\berror\b|timestep too small|singular|abort|not converge|no convergence", re.IGNORECASE)
 
 # the rows judged at the crossings
-ROWS = ("zt_100mhz", "bw", "gd_var", "overshoot", "ringing", "startup", "power", "vce_max")
+ROWS = ("zt_100mhz", "bw", "gd_var", "noise", "overshoot", "ringing", "startup", "power", "vce_max")
 
 # A bench that no row reads names the row that each of its figures stands for.
 STANDS_FOR = {
     "startup_vce": {"settle_ns": "startup", "ramp_vce_max_v": "vce_max"},
 }
 
-UNITS = {"lbond": (1e-9, "nH"), "ramp": (1e-6, "us"), "vdd": (1, "V"), "temp": (1, "C")}
+UNITS = {"lbond": (1e-9, "nH"), "ramp": (1e-6, "us"), "vdd": (1, "V"), "temp": (1, "C"),
+         "cpad_extra": (1e-15, "fF"), "burst": (1e-6, "uA")}
+
+# the pad cost table's figures
+PAD_FIGURES = (("ac.bw_ghz", "bandwidth", "GHz"), ("noise.in_avg_pa", "noise", "pA/rtHz"))
 
 TITLE = "Crossing runs"
 
@@ -177,9 +182,9 @@ def failure_reason(folder, log_lines, figure):
 
 
 class Result:
-    def __init__(self, case, corner, settings, figure, row, value=None, reason=None):
+    def __init__(self, case, corner, settings, figure, row, value=None, reason=None, point=()):
         self.case, self.corner, self.settings, self.figure, self.row = case, corner, settings, figure, row
-        self.value, self.reason = value, reason
+        self.value, self.reason, self.point = value, reason, dict(point)
 
     @property
     def status(self):
@@ -188,8 +193,8 @@ class Result:
         return "met" if meets(self.row, self.value) else "missed"
 
 
-def read_run(case, folder, corners, rows):
-    """The command of one crossing run and a Result for each figure that it should give."""
+def read_command(folder, corners):
+    """The command of one crossing run and the lines of signoff's output."""
     folder = Path(folder)
     record = {suffix: folder.parent / f"{folder.name}.{suffix}" for suffix in ("cmd", "log")}
     for path in record.values():
@@ -200,7 +205,13 @@ def read_run(case, folder, corners, rows):
         raise MeasureError(f"{record['cmd']}: --out {command.out}, but the run is {folder}")
     if command.corner not in corners:
         raise MeasureError(f"{record['cmd']}: corner {command.corner} is not in {command.config}")
-    log_lines = record["log"].read_text(errors="replace").splitlines()
+    return command, record["log"].read_text(errors="replace").splitlines()
+
+
+def read_run(case, folder, corners, rows):
+    """The command of one crossing run and a Result for each figure that it should give."""
+    folder = Path(folder)
+    command, log_lines = read_command(folder, corners)
 
     results = []
     for bench in command.benches:
@@ -220,8 +231,34 @@ def read_run(case, folder, corners, rows):
                     value, reason = None, f"{figure} = {value}"
                 else:
                     reason = None
-                results.append(Result(case, command.corner, settings, label, row, value, reason))
+                results.append(Result(case, command.corner, settings, label, row, value, reason, point))
     return command, results
+
+
+def read_overload(folder, corners, names):
+    """The command of one overload run and an overload.Point for each burst."""
+    folder = Path(folder)
+    command, log_lines = read_command(folder, corners)
+    if command.benches != ["overload"] or "burst" not in command.at:
+        raise MeasureError(f"{folder}: an overload run is the overload bench with --at burst=...")
+    corner = corners[command.corner]
+    points = []
+    for point in command.points():
+        settings = dict(point)
+        found = run_folder(folder / "spec" / "overload", command.corner, point)
+        figures = read_figures(found) if found is not None else {}
+        each = overload.Point(command.corner, settings.get("vdd", corner["vdd"]), settings.get("temp", corner["temp"]),
+                              settings["burst"])
+        wanted = ("vce_max_v", "vce_device", "recovery_ns")
+        missing = [name for name in wanted if name not in figures or not math.isfinite(figures[name])]
+        if missing:
+            each.reason = failure_reason(found, log_lines, missing[0])
+        else:
+            each.vce = figures["vce_max_v"]
+            each.device = overload.device(names, figures["vce_device"])
+            each.recovery_ns = figures["recovery_ns"]
+        points.append(each)
+    return command, points
 
 
 def number(value):
@@ -257,6 +294,143 @@ def grid(header, lines):
     return out
 
 
+def pad_capacitance(path):
+    """drawn_ff, standard_ff and extra_ff, as measure/pad.py printed them."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    figures = waves.log_figures(path.parent, [path.name])
+    for name in ("drawn_ff", "standard_ff", "extra_ff"):
+        if name not in figures:
+            raise MeasureError(f"{path}: no {name}")
+    return figures
+
+
+def pad_table(results):
+    """Bandwidth and noise of each corner and bondwire, with the drawn pad and with the extra pad capacitance."""
+    values = {}
+    for result in results:
+        if "cpad_extra" not in result.point or result.figure not in dict((each[0], each) for each in PAD_FIGURES):
+            continue
+        place = (result.corner, result.point.get("lbond"))
+        pad = "drawn" if result.point["cpad_extra"] == 0 else "standard"
+        values.setdefault(place, {})[(result.figure, pad)] = result.value
+    if not values:
+        return []
+    header = ["Corner", "lbond"]
+    for _, name, unit in PAD_FIGURES:
+        header += [f"{name}, drawn pad ({unit})", f"{name}, 60 um pad ({unit})", f"{name} change"]
+    lines = []
+    for (corner, lbond), found in values.items():
+        line = [corner, f"{lbond / 1e-9:g} nH" if lbond is not None else ""]
+        for figure, _, unit in PAD_FIGURES:
+            drawn, standard = found.get((figure, "drawn")), found.get((figure, "standard"))
+            line += [number(drawn) if drawn is not None else "failed",
+                     number(standard) if standard is not None else "failed"]
+            if drawn is None or standard is None:
+                line.append("")
+            else:
+                line.append(f"{standard - drawn:+.3g} {unit} ({(standard - drawn) / drawn * 100:+.2g} %)")
+        lines.append(line)
+    return grid(header, lines)
+
+
+def pad_section(capacitance, results):
+    lines = [
+        "Standard bond pad",
+        "-----------------",
+        "",
+        "The IN pad of biessa_core is 46 um of TopMetal2 with a 32 um passivation opening, near the",
+        "kit's smallest recommended pad, and the specification's figures assume it. A ball bond",
+        "usually needs a 50 to 60 um opening. layout/pad60.tcl reads the drawn pad from",
+        "layout/biessa_core.tcl and draws it alone, and beside it a pad with a 60 um opening in the",
+        "same construction (TopMetal2 with the same border around the opening, the via stack to",
+        "Metal1 outside it). Magic extracts both, capacitance only. The drawn pad carries",
+        f"{capacitance['drawn_ff']:.3g} fF and the 60 um pad {capacitance['standard_ff']:.3g} fF, "
+        f"so the standard pad adds {capacitance['extra_ff']:.3g} fF at IN.",
+        "",
+        "The standard-pad runs put that capacitance from IN to ground (cpad_extra of the ac and",
+        "noise benches) on top of the extracted core, beside the same runs with the drawn pad",
+        "alone. Their figures are also read against the rows in the results above, whose limits",
+        "stay as they are. The noise is the input-referred average to 7 GHz of the noise row.",
+        "",
+    ]
+    return lines + pad_table(results) + [""]
+
+
+def overload_table(points):
+    header = ["Corner", "Supply", "Temperature", "Burst (uA pp)", "Highest Vce (V)", "Device", "Recovery (ns)"]
+    lines = []
+    for each in sorted(points, key=lambda each: each.key):
+        line = [each.corner, f"{each.vdd:g} V", f"{each.temp:g} C", f"{each.burst * 1e6:g}"]
+        if each.vce is None:
+            line += ["failed", each.reason or "", ""]
+        else:
+            line += [f"{each.vce:.3f}", each.device, f"{each.recovery_ns:.3g}"]
+        lines.append(line)
+    return grid(header, lines)
+
+
+def condition_words(condition):
+    corner, vdd, temp = condition
+    return f"{corner}, {vdd:g} V, {temp:g} C"
+
+
+def overload_section(points):
+    limit = overload.VCE_LIMIT
+    bursts = sorted({each.burst for each in points})
+    lines = [
+        "Overload",
+        "--------",
+        "",
+        "The specification's largest input is 300 uA peak, and vce_max holds there. The overload",
+        "runs go past it with one period of a 127-bit PRBS at "
+        + ", ".join(f"{each * 1e6:g}" for each in bursts) + " uA pp, from",
+        f"1 ns to {overload.BURST_END * 1e9:g} ns, followed by two periods of the 100 uA pattern "
+        "(benches/overload.spice).",
+        "Each corner runs at its own supply and at 2.75 V. The highest Vce is that of any npn13G2",
+        "over the whole run, through the probes that measure/vce_deck.py adds to every device",
+        "(build/benches/overload.spice). The recovery time is counted from the burst's last bit",
+        f"until OUT stays within {overload.TOLERANCE * 100:g} % of the 100 uA pattern's swing of "
+        "OUT one period later, when",
+        "the burst is long past. It includes the chain's own delay.",
+        "",
+    ]
+    lines += overload_table(points) + [""]
+
+    found = overload.measured(points)
+    failed = [each for each in points if each.vce is None]
+    if not found:
+        return lines + ["No overload run gave figures, so the absolute maximum input is not known.", ""]
+    maximum = overload.absolute_maximum(points, limit)
+    if maximum.how == "interpolated":
+        text = (f"The absolute maximum input is {maximum.burst * 1e6:.0f} uA pp, where a Vce first reaches "
+                f"{limit:g} V at {condition_words(maximum.condition)}, interpolated linearly between the runs "
+                "of that corner and supply. It is the lowest such input over the corners and supplies above.")
+    elif maximum.how == "below":
+        text = (f"At {condition_words(maximum.condition)} a Vce already reaches {limit:g} V with the smallest "
+                f"burst, so the absolute maximum input is below {maximum.burst * 1e6:.0f} uA pp.")
+    else:
+        text = (f"No Vce reaches {limit:g} V up to {maximum.burst * 1e6:.0f} uA pp, so the absolute maximum "
+                "input is above it.")
+    lines += [text]
+    if maximum.failed:
+        lines += ["Runs failed at " + "; ".join(condition_words(each) for each in maximum.failed)
+                  + ", which are left out of it."]
+    highest = overload.worst(points, "vce")
+    slowest = overload.worst(points, "recovery_ns")
+    lines += [
+        f"The highest Vce of all is {highest.vce:.3f} V on {highest.device} at {highest.burst * 1e6:g} uA pp "
+        f"and {condition_words(highest.condition)}.",
+        f"The longest recovery is {slowest.recovery_ns:.3g} ns, at {slowest.burst * 1e6:g} uA pp and "
+        f"{condition_words(slowest.condition)}.",
+        "",
+    ]
+    if failed:
+        lines += [f"{len(failed)} overload runs failed.", ""]
+    return lines
+
+
 def netlist_kinds(folders):
     kinds = set()
     for folder in folders:
@@ -265,7 +439,7 @@ def netlist_kinds(folders):
     return sorted(kinds)
 
 
-def document(cases, commands, results, kinds, generator):
+def document(cases, commands, results, kinds, generator, capacitance=None, overload_points=()):
     missed = [each for each in results if each.status != "met"]
     lines = [
         f".. Generated by `{generator}` (measure/crossings.py); do not edit.",
@@ -311,6 +485,10 @@ def document(cases, commands, results, kinds, generator):
     ]
     lines += table(results)
     lines.append("")
+    if capacitance is not None:
+        lines += [""] + pad_section(capacitance, results)
+    if overload_points:
+        lines += [""] + overload_section(overload_points)
     return "\n".join(lines), missed
 
 
@@ -322,6 +500,10 @@ def main():
     parser.add_argument("--root", default=".", help="the project's root")
     parser.add_argument("--doc", required=True, help="the file to write")
     parser.add_argument("--generator", default="make crossings")
+    parser.add_argument("--pad-capacitance", help="measure/pad.py's figures of the drawn and the 60 um pad")
+    parser.add_argument("--overload", action="append", default=[], metavar="FOLDER",
+                        help="an overload run's --out folder, beside FOLDER.cmd and FOLDER.log")
+    parser.add_argument("--overload-deck", help="the overload deck that lists its npn13G2")
     arguments = parser.parse_args()
 
     root = Path(arguments.root)
@@ -335,13 +517,28 @@ def main():
         cases.append(case)
         commands.append(command)
         results += found
-    text, missed = document(cases, commands, results, netlist_kinds(folder for _, folder in arguments.run),
-                            arguments.generator)
+    capacitance = pad_capacitance(arguments.pad_capacitance) if arguments.pad_capacitance else None
+    points = []
+    if arguments.overload:
+        if not arguments.overload_deck:
+            raise MeasureError("--overload needs --overload-deck")
+        names = overload.device_names(arguments.overload_deck)
+        for folder in arguments.overload:
+            command, found = read_overload(folder, corners, names)
+            cases.append("overload")
+            commands.append(command)
+            points += found
+    folders = [folder for _, folder in arguments.run] + arguments.overload
+    text, missed = document(cases, commands, results, netlist_kinds(folders), arguments.generator,
+                            capacitance, points)
     Path(arguments.doc).write_text(text)
     for each in missed:
         print(f"{each.status}: case {each.case}, {each.settings}, {each.figure}"
               + (f" = {number(each.value)}" if each.value is not None else "")
               + (f" ({each.reason})" if each.reason else ""))
+    for each in points:
+        if each.vce is None:
+            print(f"failed: overload {each.corner}, {each.vdd:g} V, {each.burst * 1e6:g} uA pp ({each.reason})")
     print(f"{arguments.doc}: {len(results)} figures, {len(missed)} not met")
 
 

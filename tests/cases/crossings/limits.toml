@@ -33,6 +33,12 @@ max = 20
 unit = "ps"
 
 [[spec]]
+name = "noise"
+figure = "noise.in_avg_pa"
+max = 25
+unit = "pA/rtHz"
+
+[[spec]]
 name = "vce_max"
 figure = "vce.max_v"
 max = 1.5
