@@ -161,6 +161,12 @@ CROSSING_CORNERS := slow-cold:ss_cold fast-hot-low:ff_hot_low \
   hbt-slow:hbt_slow_hot hbt-slow:hbt_slow_cold hbt-fast:hbt_fast_hot hbt-fast:hbt_fast_cold
 RAMP_CORNERS := ss_cold ff_cold
 CROSSING_JOBS ?= 3
+
+# The IN pad alone, as drawn and with a 60 um opening, extracted by Magic. The ac
+# and noise benches take the difference as cpad_extra on IN.
+PAD := $(CROSSINGS)/pad
+PAD_CORNERS := tt ss_hot hbt_slow_hot
+
 crossing_case = $(word 1,$(subst :, ,$(1)))
 crossing_corner = $(word 2,$(subst :, ,$(1)))
 CROSSING_RUNS := $(foreach pair,$(CROSSING_CORNERS),\
@@ -168,11 +174,6 @@ CROSSING_RUNS := $(foreach pair,$(CROSSING_CORNERS),\
     --run $(call crossing_case,$(pair)) $(CROSSINGS)/startup_$(call crossing_corner,$(pair))) \
   $(foreach corner,$(RAMP_CORNERS),--run slow-ramp $(CROSSINGS)/ramp_$(corner)) \
   $(foreach corner,$(PAD_CORNERS),--run standard-pad $(CROSSINGS)/pad_$(corner))
-
-# The IN pad alone, as drawn and with a 60 um opening, extracted by Magic. The ac
-# and noise benches take the difference as cpad_extra on IN.
-PAD := $(CROSSINGS)/pad
-PAD_CORNERS := tt ss_hot hbt_slow_hot
 
 # overload bursts in A pp, at each corner's own supply and at 2.75 V
 OVERLOAD_CORNERS := tt ss_hot ss_cold ff_cold
