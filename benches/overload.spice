@@ -31,7 +31,8 @@ op
 alter vpdref dc = v(in)
 
 save v(out) $vce_nets
-tran 2p 39.2n 0 2p
+* At a 2 ps maximum step the 1 mA bursts at tt stopped with 'timestep too small'.
+tran 1p 39.2n 0 1p
 let vce_window = time ge 0
 * @vce maxima@
 echo "vce_max_v = $&vce_worst"

@@ -310,7 +310,7 @@ def pad_table(results):
     """Bandwidth and noise of each corner and bondwire, with the drawn pad and with the extra pad capacitance."""
     values = {}
     for result in results:
-        if "cpad_extra" not in result.point or result.figure not in dict((each[0], each) for each in PAD_FIGURES):
+        if "cpad_extra" not in result.point or result.figure not in {each[0] for each in PAD_FIGURES}:
             continue
         place = (result.corner, result.point.get("lbond"))
         pad = "drawn" if result.point["cpad_extra"] == 0 else "standard"
@@ -364,7 +364,7 @@ def overload_table(points):
     for each in sorted(points, key=lambda each: each.key):
         line = [each.corner, f"{each.vdd:g} V", f"{each.temp:g} C", f"{each.burst * 1e6:g}"]
         if each.vce is None:
-            line += ["failed", each.reason or "", ""]
+            line += ["failed", "", ""]
         else:
             line += [f"{each.vce:.3f}", each.device, f"{each.recovery_ns:.3g}"]
         lines.append(line)
@@ -402,7 +402,10 @@ def overload_section(points):
     failed = [each for each in points if each.vce is None]
     if not found:
         return lines + ["No overload run gave figures, so the absolute maximum input is not known.", ""]
-    maximum = overload.absolute_maximum(points, limit)
+    try:
+        maximum = overload.absolute_maximum(points, limit)
+    except MeasureError as error:
+        return lines + [f"The absolute maximum input is not known: {error}.", ""]
     if maximum.how == "interpolated":
         text = (f"The absolute maximum input is {maximum.burst * 1e6:.0f} uA pp, where a Vce first reaches "
                 f"{limit:g} V at {condition_words(maximum.condition)}, interpolated linearly between the runs "
@@ -415,8 +418,8 @@ def overload_section(points):
                 "input is above it.")
     lines += [text]
     if maximum.failed:
-        lines += ["Runs failed at " + "; ".join(condition_words(each) for each in maximum.failed)
-                  + ", which are left out of it."]
+        lines += ["A failed run comes before any crossing at " + "; ".join(condition_words(each) for each in maximum.failed)
+                  + ", which is left out of it."]
     highest = overload.worst(points, "vce")
     slowest = overload.worst(points, "recovery_ns")
     lines += [
@@ -427,7 +430,9 @@ def overload_section(points):
         "",
     ]
     if failed:
-        lines += [f"{len(failed)} overload runs failed.", ""]
+        lines += ["These overload runs failed:", ""]
+        lines += [f"- {each.burst * 1e6:g} uA pp at {condition_words(each.condition)}: {each.reason}" for each in failed]
+        lines.append("")
     return lines
 
 

@@ -1,4 +1,4 @@
-"""Recovery of OUT after an overload burst, and the overload table of the crossing runs."""
+"""Recovery of OUT after an overload burst, and the worst cases over the overload runs."""
 
 import argparse
 import math
@@ -112,17 +112,22 @@ def first_crossing(points, limit=VCE_LIMIT):
     """(burst in A pp, how) at which Vce first reaches limit over the bursts of one condition.
 
     how is "interpolated" between two runs, "below" when the smallest burst is
-    already at the limit, or "above" when the largest is still under it.
+    already at the limit, "above" when the largest is still under it, or
+    "unknown" when a failed run comes before the crossing.
     """
     ordered = sorted(points, key=lambda each: each.burst)
     if len({each.burst for each in ordered}) != len(ordered):
         raise MeasureError("a burst is run twice at one condition")
-    if ordered[0].vce >= limit:
-        return ordered[0].burst, "below"
-    for low, high in zip(ordered, ordered[1:]):
-        if high.vce >= limit:
-            share = (limit - low.vce) / (high.vce - low.vce)
-            return low.burst + share * (high.burst - low.burst), "interpolated"
+    previous = None
+    for each in ordered:
+        if each.vce is None:
+            return each.burst, "unknown"
+        if each.vce >= limit:
+            if previous is None:
+                return each.burst, "below"
+            share = (limit - previous.vce) / (each.vce - previous.vce)
+            return previous.burst + share * (each.burst - previous.burst), "interpolated"
+        previous = each
     return ordered[-1].burst, "above"
 
 
@@ -137,23 +142,22 @@ class Maximum:
 def absolute_maximum(points, limit=VCE_LIMIT):
     """The lowest burst over the conditions at which any Vce first reaches limit.
 
-    A condition with a failed run is left out and listed, since a crossing
-    between its runs can't be placed.
+    A condition whose crossing a failed run hides is left out and listed.
     """
     conditions = {}
     for each in points:
         conditions.setdefault(each.condition, []).append(each)
     found, failed = [], []
     for condition, group in sorted(conditions.items()):
-        if any(each.vce is None for each in group):
-            failed.append(condition)
-            continue
         burst, how = first_crossing(group, limit)
-        found.append((burst, how != "above", condition, how))
+        if how == "unknown":
+            failed.append(condition)
+        else:
+            found.append((burst, how == "above", condition, how))
     if not found:
-        raise MeasureError("no overload condition has every run measured")
+        raise MeasureError("no overload condition has its crossing measured")
     # a crossing found beats a condition that stays under the limit at the same burst
-    burst, _, condition, how = min(found, key=lambda each: (each[0], not each[1], each[2]))
+    burst, _, condition, how = min(found)
     return Maximum(burst, how, condition, failed)
 
 

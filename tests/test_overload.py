@@ -127,6 +127,22 @@ def test_a_condition_with_a_failed_run_is_left_out():
     assert maximum.failed == [("tt", 2.5, 27)]
 
 
+def test_a_failed_run_above_the_crossing_leaves_it_standing():
+    found = points()
+    found[2].vce = None
+    maximum = overload.absolute_maximum(found)
+    assert maximum.condition == ("tt", 2.5, 27)
+    assert maximum.burst == pytest.approx((400 + 200 * 0.09 / 0.11) * 1e-6)
+    assert maximum.failed == []
+
+
+def test_every_crossing_hidden_by_failed_runs_fails():
+    found = points()
+    found[0].vce = found[3].vce = None
+    with pytest.raises(MeasureError, match="no overload condition"):
+        overload.absolute_maximum(found)
+
+
 def test_a_burst_run_twice_fails():
     found = points()[:3] + [Point("tt", 2.5, 27, 600e-6, 1.5, "q3", 0.2)]
     with pytest.raises(MeasureError, match="twice"):
@@ -211,6 +227,23 @@ def test_the_document_holds_the_pad_and_overload_tables(tmp_path):
     assert "The absolute maximum input is 564 uA pp, where a Vce first reaches 1.5 V at tt, 2.5 V, 27 C" in text
     assert "| hbt_slow_hot | 2.75 V | 125 C       | 400           | 1.300           | xdut.xcore.xgain_xq1 |" in text
     assert "The longest recovery is 0.42 ns, at 1000 uA pp and hbt_slow_hot, 2.75 V, 125 C." in text
+
+
+def test_the_document_lists_a_failed_overload_run(tmp_path):
+    runs = copy(tmp_path)
+    log = runs / "overload_tt" / "spec" / "overload" / "tt_burst_0.001" / "run.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1.37e-08\n")
+    doc = tmp_path / "crossings.rst"
+    arguments = [sys.executable, str(ROOT / "measure" / "crossings.py"), "--config", CONFIG, "--doc", str(doc),
+                 "--root", str(ROOT), "--run", "hbt-slow", str(CASES.parent / "crossings" / "runs" / "response"),
+                 "--overload-deck", str(CASES / "deck.spice"), "--overload", str(runs / "overload_tt")]
+    result = subprocess.run(arguments, capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    text = doc.read_text()
+    assert "| tt     | 2.5 V  | 27 C        | 1000          | failed          |" in text
+    assert "- 1000 uA pp at tt, 2.5 V, 27 C: doAnalyses: TRAN:  Timestep too small; time = 1.37e-08" in text
+    assert "The absolute maximum input is 564 uA pp" in text
+    assert "failed: overload tt, 2.5 V, 1000 uA pp" in result.stdout
 
 
 def test_the_pad_capacitance_is_summed_on_in():

@@ -32,6 +32,15 @@ of metal around the opening that the kit's pad rules recommend. It is brought do
 Metal1 by a 3 um via stack outside the opening, and no device sits under it. The
 kit's bondpad PCell is not used, so the pad extracts as wiring only.
 
+Every figure of the specification and the datasheet assumes this pad, 46 um of
+TopMetal2 with a 32 um opening, which is close to the kit's smallest recommended pad.
+A ball bond usually needs an opening of 50 to 60 um. layout/pad60.tcl reads the pad
+from layout/biessa_core.tcl, draws it alone and beside it a pad with a 60 um opening
+in the same construction (the same 7 um border and the via stack outside the opening),
+and Magic extracts both, capacitance only. `make crossings` puts the difference on IN
+and gives the bandwidth and noise cost of the larger pad in doc/crossings.rst
+("Standard bond pad").
+
 ## Device sizes
 
 The sizes are set once, in the table at the top of layout/devices.py, and must agree
