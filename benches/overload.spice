@@ -15,7 +15,10 @@ Vpdref pdref 0 0.25
 * The PRBS period ends on seven ones and a PWL holds its last value, so the
 * burst is gated off at its last bit boundary with the source's own edge.
 Xunit 0 unit prbs7_unit
+* 4 ps of RC on the burst's edges: without it some 1 mA runs stopped at an edge
+* with 'timestep too small'.
 Runit unit 0 1
+Cunit unit 0 4p
 Vgate gate 0 pwl(0 1 13.67917n 1 13.72083n 0)
 Bburst pdref pd i = {burst} * v(unit) * v(gate)
 
@@ -31,7 +34,6 @@ op
 alter vpdref dc = v(in)
 
 save v(out) $vce_nets
-* At a 2 ps maximum step the 1 mA bursts at tt stopped with 'timestep too small'.
 tran 1p 39.2n 0 1p
 let vce_window = time ge 0
 * @vce maxima@

@@ -58,9 +58,15 @@ levels over supply and temperature are under "DC levels".
 | bondwire (bench) | 0.6 to 1.0 nH with Q 20 at 7 GHz |
 | load | the limiting amplifier's input follower (one npn13G2, Nx=2) and 20 fF |
 | bit rate | 10 Gb/s NRZ |
+| IN pad | 46 um of TopMetal2 with a 32 um passivation opening, drawn with the core |
 
 The photodiode's shunt returns to a bench source held at the dark level of IN, so it
 carries no bias current.
+
+Every figure assumes the IN pad as drawn (doc/layout.md). A ball bond usually needs an
+opening of 50 to 60 um, and a 60 um opening adds capacitance at IN. Its cost in
+bandwidth and noise is in doc/crossings.rst ("Standard bond pad"), from the standard-pad
+runs of `make crossings` on the extracted core.
 
 {{corners}}
 
