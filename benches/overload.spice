@@ -15,8 +15,8 @@ Vpdref pdref 0 0.25
 * The PRBS period ends on seven ones and a PWL holds its last value, so the
 * burst is gated off at its last bit boundary with the source's own edge.
 Xunit 0 unit prbs7_unit
-* 4 ps of RC on the burst's edges: without it some 1 mA runs stopped at an edge
-* with 'timestep too small'.
+* The burst's edges are rounded by 4 ps of RC, because without it some 1 mA runs
+* stopped at an edge with 'timestep too small'.
 Runit unit 0 1
 Cunit unit 0 4p
 Vgate gate 0 pwl(0 1 13.67917n 1 13.72083n 0)
