@@ -87,6 +87,11 @@ $(LAYOUT)/out_driver_devices.gds: layout/devices.py
 	DEVICES_CELL=out_driver DEVICES_GDS=$@ klayout -b -r layout/devices.py > $(LAYOUT)/out_driver_devices.log 2>&1 \
 	  || { cat $(LAYOUT)/out_driver_devices.log; exit 1; }
 
+$(LAYOUT)/bias_net_devices.gds: layout/devices.py
+	@mkdir -p $(LAYOUT)
+	DEVICES_CELL=bias_net DEVICES_GDS=$@ klayout -b -r layout/devices.py > $(LAYOUT)/bias_net_devices.log 2>&1 \
+	  || { cat $(LAYOUT)/bias_net_devices.log; exit 1; }
+
 $(LAYOUT)/biessa_core.gds: layout/biessa_core.tcl $(LAYOUT)/devices.gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/biessa_core.tcl > $(LAYOUT)/biessa_core.log 2>&1 < /dev/null
@@ -97,7 +102,12 @@ $(LAYOUT)/out_driver.gds: layout/out_driver.tcl $(LAYOUT)/out_driver_devices.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/out_driver.tcl > $(LAYOUT)/out_driver.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 $(LAYOUT)/out_driver.log; echo "Magic wrote no $@"; exit 1; }
 
-layout: $(LAYOUT)/biessa_core.gds $(LAYOUT)/out_driver.gds
+$(LAYOUT)/bias_net.gds: layout/bias_net.tcl $(LAYOUT)/bias_net_devices.gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias_net.tcl > $(LAYOUT)/bias_net.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(LAYOUT)/bias_net.log; echo "Magic wrote no $@"; exit 1; }
+
+layout: $(LAYOUT)/biessa_core.gds $(LAYOUT)/out_driver.gds $(LAYOUT)/bias_net.gds
 
 $(EXTRACTED)/biessa_core.spice: $(LAYOUT)/biessa_core.gds $(NETLISTS)/cells/biessa_core.spice signoff/biessa.toml
 	signoff extract signoff/biessa.toml biessa_core

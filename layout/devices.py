@@ -47,7 +47,88 @@ DRIVER = {
     "driver_tap":   ("ptap1", {"w": "1u", "l": "1u"}),
 }
 
-TABLES = {"biessa_core": CORE, "out_driver": DRIVER}
+# bias_net's names carry a prefix too. Cbcb and Ctail are drawn as five and two slices
+# in parallel, each under MIM.g's 5625 um² (5 x 32.6 x 163 and 2 x 40.5 x 81 um)
+BIAS = {
+    # bandgap shunt reference and its feed
+    "bias_qr1":    ("npn13G2", {"Nx": 1}),
+    "bias_qr2":    ("npn13G2", {"Nx": 8}),
+    "bias_qr3":    ("npn13G2", {"Nx": 1}),
+    "bias_rr1":    ("rppd", {"w": "1u", "l": "30u", "b": 0}),
+    "bias_rr2":    ("rppd", {"w": "1u", "l": "24u", "b": 0}),
+    "bias_rr3":    ("rppd", {"w": "1u", "l": "4u", "b": 0}),
+    "bias_rsu":    ("rppd", {"w": "1u", "l": "69u", "b": 0}),
+    # level shift and the VBCB and VTAIL followers
+    "bias_rt":     ("rppd", {"w": "1u", "l": "38.4u", "b": 0}),
+    "bias_qdl":    ("npn13G2", {"Nx": 4}),
+    "bias_qfb":    ("npn13G2", {"Nx": 4}),
+    "bias_qft":    ("npn13G2", {"Nx": 4}),
+    "bias_qcf":    ("npn13G2", {"Nx": 8}),
+    "bias_rcf":    ("rppd", {"w": "1u", "l": "11.3u", "b": 0}),
+    "bias_rfb":    ("rppd", {"w": "1u", "l": "84.9u", "b": 0}),
+    "bias_rft":    ("rppd", {"w": "1u", "l": "84.9u", "b": 0}),
+    "bias_cbcb":   ("cmim", {"w": "32.6u", "l": "163u"}),
+    "bias_ctail":  ("cmim", {"w": "40.5u", "l": "81u"}),
+    # VBCAS diodes
+    "bias_rcas1":  ("rppd", {"w": "1u", "l": "26u", "b": 0}),
+    "bias_qc1":    ("npn13G2", {"Nx": 1}),
+    "bias_qc2":    ("npn13G2", {"Nx": 1}),
+    "bias_ccas":   ("cmim", {"w": "25u", "l": "25u"}),
+    # VCOR replica and sink mirror
+    "bias_rrep1":  ("rppd", {"w": "2u", "l": "8.2u", "b": 0}),
+    "bias_rrep2":  ("rppd", {"w": "2u", "l": "9.48u", "b": 0}),
+    "bias_qs":     ("npn13G2", {"Nx": 2}),
+    "bias_res1":   ("rppd", {"w": "2u", "l": "2.05u", "b": 0}),
+    "bias_res2":   ("rppd", {"w": "2u", "l": "2.05u", "b": 0}),
+    "bias_qcr":    ("npn13G2", {"Nx": 1}),
+    "bias_rcr":    ("rppd", {"w": "2u", "l": "10.1u", "b": 0}),
+    "bias_ccor":   ("cmim", {"w": "60u", "l": "60u"}),
+    # 3 Vbe VTOP clamp
+    "bias_rtop":   ("rppd", {"w": "4u", "l": "12u", "b": 0}),
+    "bias_qt1":    ("npn13G2", {"Nx": 1}),
+    "bias_qt2":    ("npn13G2", {"Nx": 1}),
+    "bias_qt3":    ("npn13G2", {"Nx": 1}),
+    "bias_ctop":   ("cmim", {"w": "60u", "l": "60u"}),
+    # quarter-scale dummy of the core behind VREF
+    "bias_rd1":    ("rppd", {"w": "2u", "l": "8.2u", "b": 0}),
+    "bias_rd2":    ("rppd", {"w": "2u", "l": "8.2u", "b": 0}),
+    "bias_rd3":    ("rppd", {"w": "2u", "l": "8.2u", "b": 0}),
+    "bias_rd4":    ("rppd", {"w": "2u", "l": "8.2u", "b": 0}),
+    "bias_qdcb":   ("npn13G2", {"Nx": 1}),
+    "bias_rde1":   ("rppd", {"w": "2u", "l": "2.05u", "b": 0}),
+    "bias_rde2":   ("rppd", {"w": "2u", "l": "2.05u", "b": 0}),
+    "bias_rde3":   ("rppd", {"w": "2u", "l": "2.05u", "b": 0}),
+    "bias_rde4":   ("rppd", {"w": "2u", "l": "2.05u", "b": 0}),
+    "bias_qds":    ("npn13G2", {"Nx": 1}),
+    "bias_rds1":   ("rppd", {"w": "2u", "l": "2.95u", "b": 0}),
+    "bias_rds2":   ("rppd", {"w": "2u", "l": "2.95u", "b": 0}),
+    "bias_rds3":   ("rppd", {"w": "2u", "l": "2.95u", "b": 0}),
+    "bias_rds4":   ("rppd", {"w": "2u", "l": "2.95u", "b": 0}),
+    "bias_qd1":    ("npn13G2", {"Nx": 1}),
+    "bias_qd2":    ("npn13G2", {"Nx": 1}),
+    "bias_rdl1":   ("rppd", {"w": "4u", "l": "4.4u", "b": 0}),
+    "bias_rdl2":   ("rppd", {"w": "4u", "l": "4.4u", "b": 0}),
+    "bias_rdl3":   ("rppd", {"w": "4u", "l": "4.4u", "b": 0}),
+    "bias_rdl4":   ("rppd", {"w": "4u", "l": "4.4u", "b": 0}),
+    "bias_qd3":    ("npn13G2", {"Nx": 1}),
+    "bias_rdoff":  ("rppd", {"w": "2u", "l": "1u", "b": 0}),
+    "bias_qd4":    ("npn13G2", {"Nx": 1}),
+    "bias_rdc4":   ("rppd", {"w": "4u", "l": "8u", "b": 0}),
+    "bias_rdfe1":  ("rppd", {"w": "2u", "l": "3.0u", "b": 0}),
+    "bias_rdfe2":  ("rppd", {"w": "2u", "l": "3.0u", "b": 0}),
+    "bias_rdfe3":  ("rppd", {"w": "2u", "l": "3.0u", "b": 0}),
+    "bias_rdfe4":  ("rppd", {"w": "2u", "l": "3.0u", "b": 0}),
+    "bias_rdf1":   ("rppd", {"w": "1u", "l": "5.6u", "b": 0}),
+    "bias_rdf2":   ("rppd", {"w": "1u", "l": "5.6u", "b": 0}),
+    "bias_rdf3":   ("rppd", {"w": "1u", "l": "5.6u", "b": 0}),
+    "bias_rdf4":   ("rppd", {"w": "1u", "l": "5.6u", "b": 0}),
+    "bias_qsr":    ("npn13G2", {"Nx": 1}),
+    "bias_rref":   ("rppd", {"w": "1u", "l": "1.66u", "b": 0}),
+    "bias_cref":   ("cmim", {"w": "57u", "l": "57u"}),
+    "bias_tap":    ("ptap1", {"w": "1u", "l": "1u"}),
+}
+
+TABLES = {"biessa_core": CORE, "out_driver": DRIVER, "bias_net": BIAS}
 
 tech = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path += [os.path.join(tech, "python"),
@@ -84,10 +165,13 @@ for index in [c.cell_index() for c in layout.each_cell() if c.is_proxy()]:
 
 layout.write(output)
 
-# resistor sizes for the Magic script, which finds their contacts from them
+# resistor sizes and transistor fingers for the Magic script, which finds the
+# contacts from them
 with open(sizes, "w") as file:
     file.write("# written by layout/devices.py\n")
     for name, (pcell, parameters) in DEVICES.items():
         if pcell == "rppd":
             width, length = (float(parameters[key].rstrip("u")) for key in ("w", "l"))
             file.write(f"set size({name}) {{{width} {length}}}\n")
+        elif pcell == "npn13G2":
+            file.write(f"set fingers({name}) {parameters['Nx']}\n")
