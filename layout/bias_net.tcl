@@ -196,10 +196,11 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
     }
 }
 
-# Metal4 trunks at the left: GND, VCC, then every other net met in two channels
-set trunk(GND) {1 4}
-set trunk(VCC) {5 8}
-set trunk_x 9.5
+# Metal4 trunks at the left: GND and VCC 5 um wide, then every other net met in
+# two channels
+set trunk(GND) {1 6}
+set trunk(VCC) {7 12}
+set trunk_x 13.5
 foreach net $all_nets {
     if {[supply $net] || [lsearch $capacitor_nets $net] >= 0} {
         continue
