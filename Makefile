@@ -48,8 +48,8 @@ $(NETLISTS)/cells/%.spice: $(NETLISTS)/%.spice
 netlists: $(CELLS:%=$(NETLISTS)/cells/%.spice)
 
 # The Vce decks probe every npn13G2 by its net names in the netlist that the rows
-# simulate, which for the drawn cells is their extraction (x1/n becomes x1_n).
-DECK_CELLS := $(EXTRACTED)/biessa_core.spice $(EXTRACTED)/out_driver.spice $(NETLISTS)/cells/bias_net.spice
+# simulate, which for every cell is now its extraction (x1/n becomes x1_n).
+DECK_CELLS := $(EXTRACTED)/biessa_core.spice $(EXTRACTED)/out_driver.spice $(EXTRACTED)/bias_net.spice
 DECKS := build/benches/vce.spice build/benches/levels.spice build/benches/startup_vce.spice \
   build/benches/core_tian.spice build/benches/bias_net_tian.spice
 
@@ -115,10 +115,14 @@ $(EXTRACTED)/biessa_core.spice: $(LAYOUT)/biessa_core.gds $(NETLISTS)/cells/bies
 $(EXTRACTED)/out_driver.spice: $(LAYOUT)/out_driver.gds $(NETLISTS)/cells/out_driver.spice signoff/biessa.toml
 	signoff extract signoff/biessa.toml out_driver
 
+$(EXTRACTED)/bias_net.spice: $(LAYOUT)/bias_net.gds $(NETLISTS)/cells/bias_net.spice signoff/biessa.toml
+	signoff extract signoff/biessa.toml bias_net
+
 # the pictures in doc/plots, written on request only
-layout-plot: $(LAYOUT)/biessa_core.gds $(LAYOUT)/out_driver.gds
+layout-plot: $(LAYOUT)/biessa_core.gds $(LAYOUT)/out_driver.gds $(LAYOUT)/bias_net.gds
 	klayout -b -r layout/plot.py -rd cell=biessa_core
 	klayout -b -r layout/plot.py -rd cell=out_driver -rd height=600
+	klayout -b -r layout/plot.py -rd cell=bias_net -rd height=690
 
 # Datasheet runs at the typical corner, one signoff folder for each, then the
 # sign-off run for the tables over corners and the model, the stability and
