@@ -89,13 +89,14 @@ set cap_size(bias_ccas) {25 25}
 # the order of the .subckt line
 set ports {IREF VBCB VBCAS VCOR VTOP VREF VTAIL VCC GND}
 
-# rails: 4 um each of Metal1, Metal2 and Metal3
+# rails: 4 um each of Metal1, Metal2 and Metal3; inner VCC and GND tracks 4.5 um of
+# Metal3, so that every part of the supply path carries the whole cell's current
 set rail_height 4
 set device_gap 1.6
 set track_pitch 1.0
 set track_width 0.5
-set supply_width 2.0
-set supply_pitch 2.6
+set supply_width 4.5
+set supply_pitch 5.1
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
