@@ -432,7 +432,7 @@ foreach {layer x1 y1 x2 y2} $vias {
     rect $layer $x1 $y1 $x2 $y2
 }
 
-# ports
+# ports: the rails, and each other net's lowest track, off its vias
 foreach net $ports {
     if {$net eq "GND"} {
         port GND metal1 $row_left 0 [expr {$row_left + 10}] $rail_height
@@ -445,7 +445,7 @@ foreach net $ports {
     set channel [lindex $net_channels($net) 0]
     lassign $track($channel,$net) bottom top
     lassign $span($channel,$net) left right
-    port $net metal3 $left $bottom [expr {$left + 0.5}] $top
+    port $net metal3 [expr {$left - 0.3}] $bottom [expr {$left - 0.05}] $top
 }
 
 select top cell
