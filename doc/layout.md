@@ -202,3 +202,126 @@ core's slowest 7.0 GHz leaves about 6.6 GHz, still above the chain's 6.0 GHz.
 The same run reports zero DRC errors in the kit's KLayout deck, an LVS match and the
 planted fault (tests/faults/out_driver_cascode_base_open.patch, Q5's base via left out)
 caught by LVS.
+
+# bias_net layout
+
+bias_net is one cell of 435 um by 267 um (116,050 um², bias_net.area_um2 of
+`signoff run signoff/bias_net.toml`), and most of it is capacitor: its six cap_cmim
+hold 44,200 um² of MIM. `DEVICES_CELL=bias_net` makes layout/devices.py take the bias
+network's own table and write build/layout/bias_net_devices.gds with its sizes, and
+layout/bias_net.tcl places and wires the devices into build/layout/bias_net.gds. The
+device cells are named bias_qr1, bias_rsu and so on. `make layout` builds all three
+drawn cells.
+
+![bias_net layout](plots/bias_net_layout.png)
+
+`make layout-plot` writes the picture from build/layout/bias_net.gds.
+
+## Floorplan
+
+The 21 transistors and 42 resistors stand upright in five rows at the left, and the
+capacitors fill the right. From the bottom, the first two rows hold the quarter-scale
+dummy, drawn as the core draws its devices: the resistor chains upright, Qdcb and Qds
+upright as the CB and its sink, Qd1 and Qd2 upside down as Q1 and Q2, and Qd3 and Qd4
+upright as Q3 and Q4. The second row ends with Qsr and Rref on VREF. The third row is the
+bandgap, with Qr1 (Nx=1), Qr2 (Nx=8) and Qr3 side by side and Rr3 next to Qr2, followed by
+the level-shift diode Qdl, the followers Qfb and Qft and the start-up diode Qcf. The
+fourth row holds the VCOR replica and sink mirror, the VTOP clamp and the VBCAS diodes,
+and the top row the long 1 um resistors (Rsu, Rr1, Rr2, Rt, Rcas1, Rfb and Rft).
+
+The wiring follows one scheme everywhere, so the script holds the rows as a table of
+devices and nets and draws every wire from it. Below each row runs a channel with one
+Metal3 track for each net that the channel serves. A device's lower pins (a resistor's
+bottom contact, a transistor's emitter and lower strip) drop into the channel below on
+Metal2, and its upper pins rise into the channel above on Metal4, so drops and rises
+never meet. A net found in more than one channel is joined by a Metal4 trunk at the
+left edge. The capacitor nets get their trunks at the right instead, where a via stack
+takes each up to a TopMetal2 strap across to its plates. The straps pass over the other
+capacitors' plates, which is where most of the coupling between the bias outputs comes
+from (VTAIL and VCOR cross Cbcb).
+
+Cbcb is drawn as five slices of 32.6 um by 163 um and Ctail as two halves of 40.5 um by
+81 um, because MIM.g allows at most 5625 um² a device. The totals match the schematic's
+163 um and 81 um squares exactly, and LVS merges the parallel slices. Every bottom plate
+reaches the GND rail on a Metal5 strap 10 um wide, because a wider Metal5 plane would need
+slits (Slt.c.M5).
+
+Every resistor's contacts and every transistor's width are found from the sizes that
+devices.py writes, so any device can change size in place. A longer resistor makes its row
+taller and moves the rows above it, and the capacitors stay put.
+
+## Ports
+
+The ports are labelled in the top cell, in the order of the .subckt line. The channels
+are counted from the bottom, channel 0 lying under the dummy's first row.
+
+| port | layer | place |
+|---|---|---|
+| IREF | Metal3 | its track in channel 2, under the bandgap row |
+| VBCB | Metal3 | its track in channel 0 |
+| VBCAS | Metal3 | its track in channel 1 |
+| VCOR | Metal3 | its track in channel 0 |
+| VTOP | Metal3 | its track in channel 1 |
+| VREF | Metal3 | its track in channel 1 |
+| VTAIL | Metal3 | its track in channel 2 |
+| VCC | Metal1 | top rail |
+| GND | Metal1 | bottom rail |
+
+## Rails
+
+bias_net draws at most 4.09 mA from VCC at 2.75 V and 125 C with fast models, against
+3.68 mA with tt and 3.34 mA with ss. These come from a one-off operating point of the
+extracted bias_net with the extracted core and driver as its loads, and that deck is not
+kept. The same current returns through GND, plus IREF's 0.1 mA. Each rail is 4 um of
+Metal1, Metal2 and Metal3 joined by via arrays, good for 20 mA at the 105 C figure of
+section 2.15 and 10 mA at half of it. The trunks that carry VCC and GND to the inner
+channels are 5 um of Metal4 and the inner VCC and GND tracks 4.5 um of Metal3, so each
+part of the supply path would carry the whole 4.09 mA within half the 105 C figure.
+
+ptap1 substrate taps sit under the GND rail every 20 um and under each inner GND track
+beside its trunk.
+
+## Extracted loads
+
+`signoff extract signoff/biessa.toml bias_net` writes build/extracted/bias_net.spice
+(Magic, capacitance only), 1041 fF of wiring in all (bias_net.wiring_fF). Its schematic
+carried no wire loads. Next to the 40 pF on VBCB and the 5 to 10 pF on the other
+decoupled outputs, the wiring is small.
+
+| node | to GND | with coupling | largest coupling |
+|---|---|---|---|
+| IREF | 21.9 fF | 47.7 fF | T, 14.2 fF |
+| VBCB | 95.3 fF | 171.7 fF | VTAIL, 30.6 fF |
+| VBCAS | 27.3 fF | 56.4 fF | VREF, 8.6 fF |
+| VCOR | 45.2 fF | 83.9 fF | VBCB, 22.4 fF |
+| VTOP | 47.7 fF | 73.6 fF | VCOR, 5.5 fF |
+| VREF | 25.9 fF | 44.7 fF | VBCAS, 8.6 fF |
+| VTAIL | 44.6 fF | 86.3 fF | VBCB, 30.6 fF |
+
+## Impedance of VBCB
+
+The CB's base must stay at AC ground in the band, or its impedance, divided by the CB's
+current gain, adds to the resistance that damps the bondwire pair. The gain of an Nx=4
+npn13G2 at the CB's 1.0 to 1.3 mA is about 27 at 7 GHz at tt and 20 at ss and 125 C
+(a one-off ac run of the lone device, not kept).
+Row vbcb_z of signoff/bias_net.toml holds VBCB's impedance at 7 GHz to at most 5 Ohm,
+which over a gain of 10 adds at most 0.5 Ohm to the 70 Ohm or so of RQ with 1/gm, under
+1 %. The bias_ac bench drives 1 A of ac into VBCB of the extracted cell, with IREF at
+100 uA and DC sinks on every output for the core's and the driver's base currents at tt.
+
+From `signoff run signoff/bias_net.toml` on the extracted cell. Up to 7 GHz the 40 pF
+sets the impedance, so the figure follows the capacitor corner (wcs reads lowest). At
+100 MHz the same capacitor gives 36 to 44 Ohm.
+
+| corner | at 7 GHz | at 100 MHz | VBCB | VCC current |
+|---|---|---|---|---|
+| tt | 0.567 Ohm | 39.7 Ohm | 1.112 V | 2.65 mA |
+| ss_hot | 0.516 Ohm | 36.2 Ohm | 1.101 V | 2.22 mA |
+| ss_cold | 0.516 Ohm | 36.2 Ohm | 1.093 V | 1.80 mA |
+| ff_cold | 0.630 Ohm | 43.9 Ohm | 1.110 V | 3.31 mA |
+| hbt_slow_hot | 0.629 Ohm | 44.1 Ohm | 1.096 V | 2.64 mA |
+
+The same run reports zero DRC errors in the kit's KLayout deck, an LVS match and the
+planted fault (tests/faults/bias_net_qr2_emitter_grounded.patch, Qr2's emitter drawn to
+GND and so left off Rr3) caught by LVS. Note that Magic extracts no inductance, so the
+straps' few tens of pH to the plates are not in the figure.
