@@ -323,5 +323,5 @@ sets the impedance, so the figure follows the capacitor corner (wcs reads lowest
 
 The same run reports zero DRC errors in the kit's KLayout deck, an LVS match and the
 planted fault (tests/faults/bias_net_qr2_emitter_grounded.patch, Qr2's emitter drawn to
-GND and so left off Rr3) caught by LVS. Note that Magic extracts no inductance, so the
-straps' few tens of pH to the plates are not in the figure.
+GND and so left off Rr3) caught by LVS. Magic extracts no inductance, so the straps to
+the plates add none to the figure.
