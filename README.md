@@ -54,8 +54,8 @@ is covered, and doc/failures.rst the failures met on the way.
 ## Results at typical
 
 Every figure below comes from the sign-off run `signoff run signoff/biessa.toml` that
-`make test` makes on this commit, with biessa_core and out_driver extracted from their
-layouts (doc/layout.md) and bias_net from its schematic. It is taken at tt
+`make test` makes on this commit, with biessa_core, out_driver and bias_net extracted from
+their layouts (doc/layout.md). It is taken at tt
 (2.5 V, 27 C) with the bench photodiode and a 0.8 nH bondwire unless a range of
 bondwires is given.
 
@@ -104,15 +104,17 @@ the snap and its fix). At DC the highest is 1.33 V with IREF and 1.35 V without 
 and through the largest input (300 uA peak) 1.33 V. The stretch rows (7.5 GHz at every
 corner, 15 pA/rtHz) are printed and missed: 6.96 GHz and 22.7 pA/rtHz at worst. The
 thinnest margins are vce_max and vce_noiref in the supply ramp (1.488 V, 12 mV) and the
-overshoot at hbt_slow_hot (0.5 %). No row is open, signoff/pending lists only
-bias_net's layout, which is not drawn yet, and the run ends SIGNOFF PASS.
+overshoot at hbt_slow_hot (0.5 %). No row is open, signoff/pending is empty,
+and the run ends SIGNOFF PASS.
 
 On the schematic with its former wire loads (40 fF on IN), before the core was drawn,
 the worst noise was 22.1 pA/rtHz at ss_hot with 0.6 nH (doc/design_review.rst,
 finding 19). The extracted core's own row, core_bw, is met at 7.01 GHz at worst
 (`signoff run signoff/biessa_core.toml`, which also runs DRC, LVS and the layout's
 planted fault). The extracted driver's own row, driver_bw, is met at 29.2 GHz at worst
-(ss_hot) against a floor of 20 GHz (`signoff run signoff/out_driver.toml`). The same
+(ss_hot) against a floor of 20 GHz (`signoff run signoff/out_driver.toml`). The extracted bias
+network's own row, vbcb_z, holds VBCB at 0.63 Ohm at worst at 7 GHz (ff_cold) against
+5 Ohm (`signoff run signoff/bias_net.toml`). The same
 chain at crossings of process, supply, temperature and passives, and on a 10 us supply
 ramp, is in doc/crossings.rst (`make crossings`). The gain stage's shunt-feedback loop
 and the bias reference's shunt loop, each opened by a Tian probe on the schematic, keep
@@ -197,8 +199,8 @@ The drawn core (doc/layout.md, `make layout-plot`):
 | command | what it does |
 |---|---|
 | `make netlists` | writes the cells' netlists from the xschem schematics into build/netlists |
-| `make layout` | writes the device GDS of biessa_core and out_driver and the two drawn cells into build/layout (doc/layout.md) |
-| `make layout-plot` | redraws doc/plots/biessa_core_layout.png and doc/plots/out_driver_layout.png from the built layouts |
+| `make layout` | writes the device GDS of biessa_core, out_driver and bias_net and the three drawn cells into build/layout (doc/layout.md) |
+| `make layout-plot` | redraws doc/plots/biessa_core_layout.png, doc/plots/out_driver_layout.png and doc/plots/bias_net_layout.png from the built layouts |
 | `make model` | compiles model/biessa.va with OpenVAF into build/model/biessa.osdi |
 | `make sim` | the datasheet runs (response, what moves the bandwidth, thermal tail, eye, noise by block, DC levels), the sign-off run, `make stability` and `make records`, then doc/datasheet.md and the plots in doc/plots |
 | `make test` | the test command: the layout, the measurement tests, the sign-off run on each configuration in signoff/, then the open list |
