@@ -49,7 +49,7 @@ netlists: $(CELLS:%=$(NETLISTS)/cells/%.spice)
 
 # The Vce decks probe every npn13G2 by its net names in the netlist that the rows
 # simulate, which for every cell is now its extraction (x1/n becomes x1_n).
-DECK_CELLS := $(EXTRACTED)/biessa_core.spice $(EXTRACTED)/out_driver.spice $(EXTRACTED)/bias_net.spice
+DECK_CELLS := $(EXTRACTED)/biessa_core.spice $(EXTRACTED)/out_driver.spice $(NETLISTS)/cells/bias_net.spice
 DECKS := build/benches/vce.spice build/benches/levels.spice build/benches/startup_vce.spice \
   build/benches/core_tian.spice build/benches/bias_net_tian.spice
 
@@ -115,8 +115,8 @@ $(EXTRACTED)/biessa_core.spice: $(LAYOUT)/biessa_core.gds $(NETLISTS)/cells/bies
 $(EXTRACTED)/out_driver.spice: $(LAYOUT)/out_driver.gds $(NETLISTS)/cells/out_driver.spice signoff/biessa.toml
 	signoff extract signoff/biessa.toml out_driver
 
-$(EXTRACTED)/bias_net.spice: $(LAYOUT)/bias_net.gds $(NETLISTS)/cells/bias_net.spice signoff/biessa.toml
-	signoff extract signoff/biessa.toml bias_net
+$(EXTRACTED)/bias_net.spice: $(LAYOUT)/bias_net.gds $(NETLISTS)/cells/bias_net.spice signoff/bias_net.toml
+	signoff extract signoff/bias_net.toml bias_net
 
 # the pictures in doc/plots, written on request only
 layout-plot: $(LAYOUT)/biessa_core.gds $(LAYOUT)/out_driver.gds $(LAYOUT)/bias_net.gds
@@ -134,6 +134,7 @@ BONDWIRES := 0.6 0.8 1.0
 # what moves the bandwidth, one condition at a time from tt at 0.8 nH: name:corner:vdd:temp
 SPREAD := ss-models:ss_cold:2.5:27 ff-models:ff_cold:2.5:27 2.25V:tt:2.25:27 2.75V:tt:2.75:27 T=-40C:tt:2.5:-40 T=125C:tt:2.5:125
 TAIL_CORNERS := tt ss_hot ss_cold ff_cold
+SUPPLY_CORNERS := tt ss_hot ss_cold ff_cold hbt_slow_hot
 # name:vdd:temp
 CONDITIONS := cold-low:2.25:-40 tt:2.5:27 hot-high:2.75:125 low-hot:2.25:125 high-cold:2.75:-40
 
@@ -149,6 +150,9 @@ sim: venv netlists layout decks model
 	done
 	@for corner in $(TAIL_CORNERS); do \
 	  signoff sim signoff/biessa.toml thermal_tail --corner $$corner --out $(SHEET)/tail_$$corner || exit 1; \
+	done
+	@for corner in $(SUPPLY_CORNERS); do \
+	  signoff sim signoff/biessa.toml psrr startup --corner $$corner --out $(SHEET)/supply_$$corner || exit 1; \
 	done
 	signoff sim signoff/biessa.toml eye --corner tt --out $(SHEET)/tt
 	@# Magic's extraction keeps no block names on the core's passives, so the
@@ -166,6 +170,7 @@ sim: venv netlists layout decks model
 	  $(foreach condition,$(SPREAD),--spread $(word 1,$(subst :, ,$(condition))) $(SHEET)/spread_$(word 1,$(subst :, ,$(condition)))) \
 	  --spread 0.6nH $(SHEET)/ac_0.6 --spread 1.0nH $(SHEET)/ac_1.0 \
 	  $(foreach corner,$(TAIL_CORNERS),--tail $(corner) $(SHEET)/tail_$(corner)) \
+	  $(foreach corner,$(SUPPLY_CORNERS),--psrr $(corner) $(SHEET)/supply_$(corner)) \
 	  --eye $(SHEET)/tt --noise $(SHEET)/noise \
 	  $(foreach condition,$(CONDITIONS),--levels $(word 1,$(subst :, ,$(condition))) $(SHEET)/levels_$(word 1,$(subst :, ,$(condition))))
 

@@ -30,7 +30,7 @@ set tran_stop = "$&tran_stop"
 set tran_step = "$&tran_step"
 set average_from = "$&average_from"
 
-save v(out) v(in) v(vcc) v(iref) i(vcc)
+save v(out) v(in) v(vcc) v(iref) i(vcc) v(xdut.n)
 tran $tran_step $tran_stop 0 $tran_step
 let out_error = abs(v(out) - $out_op)
 meas tran out_error_end find out_error at=$tran_stop
@@ -46,6 +46,9 @@ meas tran power_w avg supply_power from=$average_from to=$tran_stop
 let power_mw = 1000 * power_w
 meas tran in_end find v(in) at=$tran_stop
 let in_error_mv = 1000 * (in_end - $in_op)
-print settle_ns power_mw in_error_mv
+* N, the gain stage's output, through the ramp
+meas tran n_peak_v max v(xdut.n)
+meas tran n_end_v find v(xdut.n) at=$tran_stop
+print settle_ns power_mw in_error_mv n_peak_v
 .endc
 .end

@@ -236,3 +236,79 @@ Findings 19 to 23 come from the review of the first transistor chain.
      - doc/stability.md and the datasheet's "Stability" (`make stability`,
        outside CI).
 
+   * - 27
+     - The bias network's noise reaches IN below 300 MHz: 59 pA/rtHz at 1 MHz and
+       about 46 pA/rtHz at 10 MHz at tt, against about 15 near 1 GHz.
+     - medium-high
+     - Open. The bandgap's Rr3, Qr1, Qr2 and Rr2 carry about three quarters of the
+       power at 10 MHz. Three filters ahead of the followers were tried and each
+       broke start-up, the supply ramp or the supply rejection (doc/failures.rst,
+       "Bias noise filtered ahead of the followers").
+     - Row noise (met, 22.7 pA/rtHz at worst); the datasheet's noise spectrum
+       (`make sim`).
+   * - 28
+     - vce_max and vce_noiref were met by 12 mV, and drawing out_driver adds
+       capacitance at the driver's cascode.
+     - medium-high
+     - Open for the margin. Both rows stay met with out_driver and bias_net
+       drawn, 1.49 V at worst at ss, 2.75 V and -40 C. With bias_net's
+       extraction in the chain as well, the supply ramp put out_driver's output
+       follower at 1.52 V at ff_cold, 2.75 V and -40 C, so the rows keep bias_net's
+       schematic and its layout stays on the open list. A faster VBCAS feed helped
+       only with the filtered pull-up of finding 34, which is not kept.
+     - vce_max and vce_noiref in `signoff run signoff/biessa.toml`, with the core
+       and the driver extracted.
+   * - 29
+     - The IN pad is close to the kit's smallest recommended pad.
+     - medium
+     - doc/layout.md and the datasheet state the pad every figure assumes (46 um of
+       TopMetal2, 32 um opening). A pad with a 60 um opening is drawn and
+       extracted beside it: 14.4 fF more at IN, which costs up to 2.8 % of
+       bandwidth and 0.4 pA/rtHz of noise on the extracted core.
+     - doc/crossings.rst, "Standard bond pad" (`make crossings`).
+   * - 34
+     - Supply ripple reaches OUT amplified: +6.3 dB from 100 MHz to 5 GHz at tt.
+     - high
+     - Open. The psrr bench gives +6.8 dB at tt and +7.4 dB at ff_cold. The split
+       pull-up with 71.5 pF and a ramp follower met 0 dB on the schematic, but with
+       the cells extracted the driver's VREF side then passed 1.5 V in the supply
+       ramp, because the dummy behind VREF has no such filter (doc/failures.rst,
+       "Supply ripple through the CB pull-up").
+     - The datasheet's supply rejection table and curve at every corner (psrr and
+       startup benches, `make sim`).
+   * - 35
+     - Overload above the largest input puts the gain stage's feedback follower
+       past 1.5 V.
+     - medium
+     - The absolute maximum input is stated: 486 uA pp, at ss_cold, 2.75 V and
+       -40 C, with recovery within 0.204 ns of the burst's end. Four 1000 uA pp
+       runs stop with 'timestep too small' and are listed as failed runs.
+     - doc/crossings.rst, "Overload" (`make crossings`); the datasheet's
+       "Overload".
+   * - 36
+     - A resistor ahead of the pull-up breaks the DC balance of the replica and
+       the dummy.
+     - high
+     - The filter that was tried splits RC into halves with a capacitor at their
+       junction, which keeps the DC path.
+     - doc/failures.rst, "Supply ripple through the CB pull-up".
+   * - 37
+     - Only the pull-up filtered stops tracking the CB and the sink in the ramp.
+     - medium
+     - Confirmed: the filtered pull-up put the gain stage's cascode at 1.69 V in
+       the ramp, and once a follower mended that, the dummy behind VREF lagged N.
+       Filtering the replica's pull-up broke the VBCB noise cancellation. Open with
+       finding 34.
+     - doc/failures.rst, "Supply ripple through the CB pull-up".
+   * - 38
+     - An RC slow enough for the 1 MHz noise aim fails start-up.
+     - high
+     - Confirmed, and faster than planned: T is fed by 10 kOhm, so even 3 kOhm and
+       20 pF (60 ns) took start-up to 1061 ns at ss_cold. Open with finding 27.
+     - Row startup; doc/failures.rst.
+   * - 39
+     - An RC ahead of one follower leaves about half of the noise.
+     - medium
+     - One RC between T and a base node shared by both followers was tried, as
+       planned. Open with finding 27.
+     - doc/failures.rst, "Bias noise filtered ahead of the followers".

@@ -198,3 +198,67 @@ noise_split.py gives each device to a block by its instance path, and the extrac
 core's resistors lose theirs (xdut.xcore.x0), so the split stopped. It now runs on the
 schematic (`signoff sim ... noise_split --schematic`), and the datasheet names that
 run's netlists.
+
+Supply ripple through the CB pull-up (open)
+-------------------------------------------
+With an ac source on VCC, OUT follows it at +6.8 dB from 100 MHz up at tt and
++7.4 dB at ff_cold (`signoff sim signoff/biessa.toml psrr`, core and driver
+extracted), because the CB's pull-up turns supply ripple into a current at X and
+VREF tracks N only at low frequencies. The fix that was built and drawn, and then not
+kept, splits RC into two 550 Ohm halves with 71.5 pF of cap_cmim (Cpu) at their
+junction P. On the schematic OUT then stays about 1.5 dB or more under VCC from 1 MHz to
+5 GHz at every corner. The steps on the way, each on the schematic:
+
+1. With 55 pF, and the replica's and the dummy's pull-ups filtered with the same
+   time constant, OUT still rose 3.5 dB above VCC near 10 MHz. Filtering the
+   replica also changes the impedance at its collector, so it stops cancelling the
+   VBCB noise, and the 10 MHz noise at tt went from 46 to 61 pA/rtHz. The replica
+   and the dummy keep their plain pull-ups.
+2. In the 20 ns supply ramp P lags VCC, X falls while the CB and the sink are
+   already on, the CE turns off and N runs toward VCC, and the gain stage's cascode
+   Q2 reached 1.69 V at ff_cold, 2.75 V and -40 C. A diode from VCC to N did not
+   change that figure. A follower (Qsu) that charges P from VCC while the supply
+   ramps, driven through a capacitor from VCC and returned to P through 25 kOhm,
+   brought Q2 to 1.40 V there. With 4 pF of drive Q2 still reached 1.52 V at ss,
+   2.75 V and -40 C, because VBCAS lags the CE, and 12 pF slowed start-up to
+   520 ns at ss_hot. 8 pF with Rcas1 at 3.4 kOhm gave 1.41 V and 347 ns.
+3. RC split as 300 and 800 Ohm (90 pF) or 450 and 650 Ohm (74 pF) kept more
+   transimpedance and less noise, but P then settles further from VCC than Qsu
+   brings it, and Q2 reached 1.68 and 1.50 V in the ramp.
+
+With all three cells extracted, the whole chain then missed vce_max (1.54 V) and
+vce_noiref (1.59 V) at 2.75 V and 125 C, on the driver pair's VREF side (Q2 of
+out_driver), in the supply ramp (`signoff run signoff/biessa.toml`). N now comes up
+faster than the quarter-scale dummy behind VREF, which has no such follower, so the
+VREF side of the pair is off while its collector rises. The split also cost 0.6 dB of
+transimpedance at 100 MHz and about 1 pA/rtHz of noise. The dummy needs the same
+filter and follower as the core before the split can go in.
+
+Bias noise filtered ahead of the followers (open)
+-------------------------------------------------
+Below 300 MHz the input-referred noise at tt rises to 46 pA/rtHz at 10 MHz and
+59 pA/rtHz at 1 MHz, against about 15 pA/rtHz near 1 GHz. A .noise run of the chain,
+integrated over 5 to 20 MHz, puts the bandgap's Rr3, Qr1, Qr2 and Rr2 first
+(about three quarters of the power), then the quarter-scale dummy behind VREF and
+the VCOR replica. Three filters were tried on the schematic of bias_net, and none is
+kept.
+
+1. 3 kOhm and 20 pF between T and a base node shared by the VBCB and VTAIL
+   followers took the 10 MHz figure to 29.6 pA/rtHz, and to 25.5 pA/rtHz with Rref
+   at 2 kOhm. Start-up then took 795 ns at tt and 1061 ns at ss_cold (`signoff sim
+   signoff/biessa.toml startup`, limit 500 ns). T is fed by Rt, 10 kOhm from VCC, so
+   only about 65 uA charges the filter capacitor, and the followers stay off until
+   it has.
+2. A follower from VTOP that charges the filter node to 2 Vbe at power-up, with
+   3 kOhm and 6.3 pF, VCOR behind 1 kOhm and 15 pF, and Rref at 2 kOhm, met start-up
+   (386 ns at ss_hot) with 29 pA/rtHz at 10 MHz. In the 20 ns supply ramp at ss,
+   2.75 V and -40 C the VBCB follower then held 2.24 V, because VTOP and T still lag
+   the ramp while the followers' collector node follows VCC. The VCOR filter also
+   stops the replica from cancelling the pull-up's ripple, and OUT rose 3.5 dB above
+   VCC near 10 MHz.
+3. Rt at 3.3 kOhm with the level-shift diode at Nx=12 made T faster, but moved VBCB
+   by 36 mV, and the filter node still lagged the ramp.
+
+Rref at 2 kOhm alone had been tried before (the note on VREF and the pair's base
+current above), so VREF keeps 500 Ohm. The filter would have to be charged from
+VCC without loading T, or the bandgap's own noise has to come down.

@@ -328,6 +328,35 @@ def tail_table(labels, runs):
     return lines
 
 
+def supply_curve(run):
+    """Frequency and OUT / VCC in dB from the psrr bench's wrdata file."""
+    table = waves.read(run.file("psrr.txt"))
+    frequency = table.axis("frequency")
+    return frequency, table.real("out_db")
+
+
+def supply_table(labels, runs, ramps):
+    lines = ["## Supply rejection", "",
+             "An ac source on VCC with a dark input, 1 MHz to 5 GHz (psrr bench). The design aims at "
+             "0 dB or less, so that supply ripple never reaches OUT amplified, and doc/failures.rst "
+             "says where that stands. The last two columns "
+             "come from the startup bench at the same corner: N, the gain stage's output, at its "
+             "highest in the 20 ns supply ramp and where it settles.", ""]
+    rows = []
+    for label, run, ramp in zip(labels, runs, ramps):
+        frequency, level = supply_curve(run)
+        worst = int(level.argmax())
+        rows.append([label, number(run["supply_out_max_db"], 2), f"{frequency[worst] / 1e6:.0f}",
+                     number(run["supply_out_at_mhz"], 2), number(run["supply_out_at_100mhz"], 2),
+                     number(run["supply_n_max_db"], 2), number(ramp["n_peak_v"], 3), number(ramp["n_end_v"], 3)])
+    lines += table(["corner", "OUT/VCC, highest (dB)", "at (MHz)", "at 1 MHz (dB)", "at 100 MHz (dB)",
+                    "N/VCC, highest (dB)", "N in the ramp, highest (V)", "N settled (V)"], rows)
+    lines += run_list([f"{label} psrr" for label in labels], runs)
+    lines += [f"- {label} startup: {source(ramp)}" for label, ramp in zip(labels, ramps)]
+    lines += ["", "![supply rejection](plots/supply.png)"]
+    return lines
+
+
 def eye_options(config):
     """The eye bench's post options from the configuration, read with eye.py's own parser."""
     benches = tomllib.loads(Path(config).read_text()).get("bench", [])
@@ -638,6 +667,8 @@ def main():
                         help="a condition's label and its signoff sim folder of the ac bench, the reference first")
     parser.add_argument("--tail", nargs=2, action="append", default=[], metavar=("CORNER", "FOLDER"),
                         help="a corner's name and its signoff sim folder of the thermal_tail bench")
+    parser.add_argument("--psrr", nargs=2, action="append", default=[], metavar=("CORNER", "FOLDER"),
+                        help="a corner's name and its signoff sim folder of the psrr and startup benches")
     parser.add_argument("--eye", required=True, metavar="FOLDER", help="signoff sim folder of the eye bench")
     parser.add_argument("--noise", required=True, metavar="FOLDER",
                         help="signoff sim folder of the noise_split bench")
@@ -649,8 +680,9 @@ def main():
     parser.add_argument("--doc", required=True, help="folder for datasheet.md and plots/")
     parser.add_argument("--command", default="make sim", help="the command named in the generated file")
     arguments = parser.parse_args()
-    if not arguments.levels or not arguments.ac or len(arguments.spread) < 2 or not arguments.tail:
-        parser.error("give --levels, --ac and --tail, and at least two --spread")
+    if not arguments.levels or not arguments.ac or len(arguments.spread) < 2 or not arguments.tail \
+            or not arguments.psrr:
+        parser.error("give --levels, --ac, --tail and --psrr, and at least two --spread")
 
     # every input is read before anything is written
     level_labels = [label for label, _ in arguments.levels]
@@ -661,6 +693,10 @@ def main():
     spread_runs = [Run(folder, "ac") for _, folder in arguments.spread]
     tail_labels = [label for label, _ in arguments.tail]
     tail_runs = [Run(folder, "thermal_tail") for _, folder in arguments.tail]
+    supply_labels = [label for label, _ in arguments.psrr]
+    supply_runs = [Run(folder, "psrr") for _, folder in arguments.psrr]
+    ramp_runs = [Run(folder, "startup") for _, folder in arguments.psrr]
+    supply_curves = [(label, supply_curve(run)) for label, run in zip(supply_labels, supply_runs)]
     eye_run = Run(arguments.eye, "eye")
     noise_run = Run(arguments.noise, "noise_split")
     options = eye_options(arguments.config)
@@ -680,10 +716,12 @@ def main():
         "tail": tail_table(tail_labels, tail_runs),
         "stability": stability_table(arguments.stability, signoff.corners),
         "levels": level_tables(level_labels, level_runs),
+        "supply": supply_table(supply_labels, supply_runs, ramp_runs),
     }
 
     doc = Path(arguments.doc)
     written = make_plots(ac_labels, ac_runs, eye_run, options, curves, doc / "plots")
+    written.append(plots.plot_supply(supply_curves, doc / "plots"))
     sections["plots"] = ["## Response and group delay", "",
                          "Transimpedance and group delay at tt from the ac runs of the response table.", "",
                          "![response](plots/response.png)", "", "![group delay](plots/group_delay.png)"]

@@ -51,6 +51,19 @@ def plot_group_delay(curves, folder):
     return _save(figure, Path(folder) / "group_delay.png")
 
 
+def plot_supply(curves, folder):
+    """OUT against an ac source on VCC, one curve a corner."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    for label, (frequency, level) in curves:
+        axes.semilogx(frequency, level, label=label)
+    axes.axhline(0, color="black", linewidth=0.8)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("OUT / VCC (dB)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    return _save(figure, Path(folder) / "supply.png")
+
+
 def plot_noise(curves, folder):
     """Input-referred noise current density against frequency, one curve a source."""
     figure, axes = plt.subplots(figsize=SIZE)

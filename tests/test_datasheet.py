@@ -102,6 +102,7 @@ def test_cli_fails_on_a_missing_run(tmp_path):
                            "--levels", "cold-low", str(CASES / "cold"), "--ac", "0.8 nH", str(tmp_path / "none"),
                            "--spread", "tt", str(CASES / "spread" / "tt"), "--spread", "hot",
                            str(CASES / "spread" / "hot"), "--tail", "tt", str(CASES / "tail"),
+                           "--psrr", "tt", str(CASES / "supply"),
                            "--eye", str(tmp_path / "none"), "--noise", str(CASES / "noise"),
                            "--signoff", str(CASES / "signoff"), "--stability", str(tmp_path / "none"),
                            "--records", str(tmp_path / "none")],
@@ -137,6 +138,29 @@ def test_tail_without_a_drift_fails(tmp_path):
     log.write_text(log.read_text().replace("drift_10ns_pct", "drift_ten_pct"))
     with pytest.raises(MeasureError, match="no figure drift_10ns_pct"):
         datasheet.tail_table(["tt"], [datasheet.Run(folder, "thermal_tail")])
+
+
+def test_supply_table_finds_the_highest_point():
+    run = datasheet.Run(CASES / "supply", "psrr")
+    ramp = datasheet.Run(CASES / "supply", "startup")
+    lines = datasheet.supply_table(["tt"], [run], [ramp])
+    assert "| tt | -1.25 | 20 | -2.25 | -3.00 | -9.50 | 2.123 | 1.726 |" in lines
+
+
+def test_supply_table_without_the_ramp_figure_fails(tmp_path):
+    folder = copy(tmp_path, "supply")
+    log = folder / "spec" / "startup" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("n_peak_v", "n_top_v"))
+    with pytest.raises(MeasureError, match="no figure n_peak_v"):
+        datasheet.supply_table(["tt"], [datasheet.Run(folder, "psrr")], [datasheet.Run(folder, "startup")])
+
+
+def test_garbled_supply_curve_fails(tmp_path):
+    folder = copy(tmp_path, "supply")
+    curve = folder / "spec" / "psrr" / "tt" / "psrr.txt"
+    curve.write_text(curve.read_text().replace("-1.80000000e+00", "x1.8"))
+    with pytest.raises(MeasureError):
+        datasheet.supply_table(["tt"], [datasheet.Run(folder, "psrr")], [datasheet.Run(folder, "startup")])
 
 
 def test_extracted_netlist_is_named_so(tmp_path):

@@ -1,0 +1,1 @@
+* biessa_core

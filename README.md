@@ -54,8 +54,8 @@ is covered, and doc/failures.rst the failures met on the way.
 ## Results at typical
 
 Every figure below comes from the sign-off run `signoff run signoff/biessa.toml` that
-`make test` makes on this commit, with biessa_core, out_driver and bias_net extracted from
-their layouts (doc/layout.md). It is taken at tt
+`make test` makes on this commit, with biessa_core and out_driver extracted from their
+layouts (doc/layout.md) and bias_net from its schematic. It is taken at tt
 (2.5 V, 27 C) with the bench photodiode and a 0.8 nH bondwire unless a range of
 bondwires is given.
 
@@ -104,8 +104,10 @@ the snap and its fix). At DC the highest is 1.33 V with IREF and 1.35 V without 
 and through the largest input (300 uA peak) 1.33 V. The stretch rows (7.5 GHz at every
 corner, 15 pA/rtHz) are printed and missed: 6.96 GHz and 22.7 pA/rtHz at worst. The
 thinnest margins are vce_max and vce_noiref in the supply ramp (1.488 V, 12 mV) and the
-overshoot at hbt_slow_hot (0.5 %). No row is open, signoff/pending is empty,
-and the run ends SIGNOFF PASS.
+overshoot at hbt_slow_hot (0.5 %). No row is open. signoff/pending lists bias_net's
+layout: bias_net is drawn and passes its own configuration, but with its extraction in
+the chain the 20 ns supply ramp put out_driver's output follower at 1.52 V at ff_cold,
+2.75 V and -40 C, so the rows keep its schematic, and the run ends SIGNOFF OPEN.
 
 On the schematic with its former wire loads (40 fF on IN), before the core was drawn,
 the worst noise was 22.1 pA/rtHz at ss_hot with 0.6 nH (doc/design_review.rst,
@@ -123,6 +125,16 @@ stability`). The fitted model also plays a 1023-bit PRBS at every corner, noisel
 with its noise as seeded transient sources (an estimate from .noise), and keeps an inner
 eye of at least 98.5 % with a BER estimate under 1e-80 at 100 uA (doc/records.md, `make
 records`).
+
+## Open items
+
+Three repairs are not in the design yet, and doc/failures.rst keeps what was tried.
+With an ac source on VCC, OUT follows it at up to +6.8 dB at tt and +7.4 dB at
+ff_cold (`signoff sim signoff/biessa.toml psrr`, core and driver extracted), against
+an aim of 0 dB. The input-referred noise rises below 300 MHz, to about 46 pA/rtHz at
+10 MHz at tt, mostly from the bandgap reference. vce_max and vce_noiref keep 12 mV of
+margin in the supply ramp. The datasheet's supply rejection table comes from the psrr
+and startup benches that `make sim` runs at every corner.
 
 ## The model
 

@@ -90,6 +90,8 @@ runs of `make crossings` on the extracted core.
 
 {{levels}}
 
+{{supply}}
+
 ## Overload
 
 The specification's largest input is 300 uA peak. Above it the gain stage's feedback

@@ -292,7 +292,7 @@ beside its trunk.
 
 ## Extracted loads
 
-`signoff extract signoff/biessa.toml bias_net` writes build/extracted/bias_net.spice
+`signoff extract signoff/bias_net.toml bias_net` writes build/extracted/bias_net.spice
 (Magic, capacitance only), 1041 fF of wiring in all (bias_net.wiring_fF). Its schematic
 carried no wire loads. Next to the 40 pF on VBCB and the 5 to 10 pF on the other
 decoupled outputs, the wiring is small.
