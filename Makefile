@@ -48,7 +48,8 @@ $(NETLISTS)/cells/%.spice: $(NETLISTS)/%.spice
 netlists: $(CELLS:%=$(NETLISTS)/cells/%.spice)
 
 # The Vce decks probe every npn13G2 by its net names in the netlist that the rows
-# simulate, which for every cell is now its extraction (x1/n becomes x1_n).
+# simulate: the extraction for the core and the driver (x1/n becomes x1_n), and the
+# schematic for the bias network, which the rows do not take from its layout yet.
 DECK_CELLS := $(EXTRACTED)/biessa_core.spice $(EXTRACTED)/out_driver.spice $(NETLISTS)/cells/bias_net.spice
 DECKS := build/benches/vce.spice build/benches/levels.spice build/benches/startup_vce.spice \
   build/benches/core_tian.spice build/benches/bias_net_tian.spice

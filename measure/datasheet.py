@@ -335,7 +335,8 @@ def supply_curve(run):
     return frequency, table.real("out_db")
 
 
-def supply_table(labels, runs, ramps):
+def supply_table(labels, runs, ramps, curves):
+    """The psrr figures of each corner, with the highest point found on its curve."""
     lines = ["## Supply rejection", "",
              "An ac source on VCC with a dark input, 1 MHz to 5 GHz (psrr bench). The design aims at "
              "0 dB or less, so that supply ripple never reaches OUT amplified, and doc/failures.rst "
@@ -343,8 +344,7 @@ def supply_table(labels, runs, ramps):
              "come from the startup bench at the same corner: N, the gain stage's output, at its "
              "highest in the 20 ns supply ramp and where it settles.", ""]
     rows = []
-    for label, run, ramp in zip(labels, runs, ramps):
-        frequency, level = supply_curve(run)
+    for label, run, ramp, (frequency, level) in zip(labels, runs, ramps, curves):
         worst = int(level.argmax())
         rows.append([label, number(run["supply_out_max_db"], 2), f"{frequency[worst] / 1e6:.0f}",
                      number(run["supply_out_at_mhz"], 2), number(run["supply_out_at_100mhz"], 2),
@@ -696,7 +696,7 @@ def main():
     supply_labels = [label for label, _ in arguments.psrr]
     supply_runs = [Run(folder, "psrr") for _, folder in arguments.psrr]
     ramp_runs = [Run(folder, "startup") for _, folder in arguments.psrr]
-    supply_curves = [(label, supply_curve(run)) for label, run in zip(supply_labels, supply_runs)]
+    supply_curves = [supply_curve(run) for run in supply_runs]
     eye_run = Run(arguments.eye, "eye")
     noise_run = Run(arguments.noise, "noise_split")
     options = eye_options(arguments.config)
@@ -716,12 +716,12 @@ def main():
         "tail": tail_table(tail_labels, tail_runs),
         "stability": stability_table(arguments.stability, signoff.corners),
         "levels": level_tables(level_labels, level_runs),
-        "supply": supply_table(supply_labels, supply_runs, ramp_runs),
+        "supply": supply_table(supply_labels, supply_runs, ramp_runs, supply_curves),
     }
 
     doc = Path(arguments.doc)
     written = make_plots(ac_labels, ac_runs, eye_run, options, curves, doc / "plots")
-    written.append(plots.plot_supply(supply_curves, doc / "plots"))
+    written.append(plots.plot_supply(list(zip(supply_labels, supply_curves)), doc / "plots"))
     sections["plots"] = ["## Response and group delay", "",
                          "Transimpedance and group delay at tt from the ac runs of the response table.", "",
                          "![response](plots/response.png)", "", "![group delay](plots/group_delay.png)"]

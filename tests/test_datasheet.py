@@ -143,7 +143,7 @@ def test_tail_without_a_drift_fails(tmp_path):
 def test_supply_table_finds_the_highest_point():
     run = datasheet.Run(CASES / "supply", "psrr")
     ramp = datasheet.Run(CASES / "supply", "startup")
-    lines = datasheet.supply_table(["tt"], [run], [ramp])
+    lines = datasheet.supply_table(["tt"], [run], [ramp], [datasheet.supply_curve(run)])
     assert "| tt | -1.25 | 20 | -2.25 | -3.00 | -9.50 | 2.123 | 1.726 |" in lines
 
 
@@ -152,7 +152,8 @@ def test_supply_table_without_the_ramp_figure_fails(tmp_path):
     log = folder / "spec" / "startup" / "tt" / "run.log"
     log.write_text(log.read_text().replace("n_peak_v", "n_top_v"))
     with pytest.raises(MeasureError, match="no figure n_peak_v"):
-        datasheet.supply_table(["tt"], [datasheet.Run(folder, "psrr")], [datasheet.Run(folder, "startup")])
+        run = datasheet.Run(folder, "psrr")
+        datasheet.supply_table(["tt"], [run], [datasheet.Run(folder, "startup")], [datasheet.supply_curve(run)])
 
 
 def test_garbled_supply_curve_fails(tmp_path):
@@ -160,7 +161,8 @@ def test_garbled_supply_curve_fails(tmp_path):
     curve = folder / "spec" / "psrr" / "tt" / "psrr.txt"
     curve.write_text(curve.read_text().replace("-1.80000000e+00", "x1.8"))
     with pytest.raises(MeasureError):
-        datasheet.supply_table(["tt"], [datasheet.Run(folder, "psrr")], [datasheet.Run(folder, "startup")])
+        run = datasheet.Run(folder, "psrr")
+        datasheet.supply_table(["tt"], [run], [datasheet.Run(folder, "startup")], [datasheet.supply_curve(run)])
 
 
 def test_extracted_netlist_is_named_so(tmp_path):
