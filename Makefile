@@ -79,19 +79,23 @@ model: build/model/biessa.osdi
 LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# The kit's PCell library writes a preprocessed module into the temporary folder
+# under a fixed name and deletes it once loaded, so two runs that share the folder
+# (signoff builds its faults side by side) can lose it. Each run gets its own.
+define device_gds
+@mkdir -p $(basename $@).tmp
+TMPDIR=$(abspath $(basename $@).tmp) DEVICES_CELL=$(1) DEVICES_GDS=$@ klayout -b -r layout/devices.py \
+  > $(basename $@).log 2>&1 || { cat $(basename $@).log; exit 1; }
+endef
+
 $(LAYOUT)/devices.gds: layout/devices.py
-	@mkdir -p $(LAYOUT)
-	DEVICES_GDS=$@ klayout -b -r layout/devices.py > $(LAYOUT)/devices.log 2>&1 || { cat $(LAYOUT)/devices.log; exit 1; }
+	$(call device_gds,biessa_core)
 
 $(LAYOUT)/out_driver_devices.gds: layout/devices.py
-	@mkdir -p $(LAYOUT)
-	DEVICES_CELL=out_driver DEVICES_GDS=$@ klayout -b -r layout/devices.py > $(LAYOUT)/out_driver_devices.log 2>&1 \
-	  || { cat $(LAYOUT)/out_driver_devices.log; exit 1; }
+	$(call device_gds,out_driver)
 
 $(LAYOUT)/bias_net_devices.gds: layout/devices.py
-	@mkdir -p $(LAYOUT)
-	DEVICES_CELL=bias_net DEVICES_GDS=$@ klayout -b -r layout/devices.py > $(LAYOUT)/bias_net_devices.log 2>&1 \
-	  || { cat $(LAYOUT)/bias_net_devices.log; exit 1; }
+	$(call device_gds,bias_net)
 
 $(LAYOUT)/biessa_core.gds: layout/biessa_core.tcl $(LAYOUT)/devices.gds
 	rm -f $@
