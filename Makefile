@@ -48,9 +48,8 @@ $(NETLISTS)/cells/%.spice: $(NETLISTS)/%.spice
 netlists: $(CELLS:%=$(NETLISTS)/cells/%.spice)
 
 # The Vce decks probe every npn13G2 by its net names in the netlist that the rows
-# simulate: the extraction for the core and the driver (x1/n becomes x1_n), and the
-# schematic for the bias network, which the rows do not take from its layout yet.
-DECK_CELLS := $(EXTRACTED)/biessa_core.spice $(EXTRACTED)/out_driver.spice $(NETLISTS)/cells/bias_net.spice
+# simulate, which for every cell is its extraction (x1/n becomes x1_n).
+DECK_CELLS := $(EXTRACTED)/biessa_core.spice $(EXTRACTED)/out_driver.spice $(EXTRACTED)/bias_net.spice
 DECKS := build/benches/vce.spice build/benches/levels.spice build/benches/startup_vce.spice \
   build/benches/core_tian.spice build/benches/bias_net_tian.spice
 
@@ -120,8 +119,8 @@ $(EXTRACTED)/biessa_core.spice: $(LAYOUT)/biessa_core.gds $(NETLISTS)/cells/bies
 $(EXTRACTED)/out_driver.spice: $(LAYOUT)/out_driver.gds $(NETLISTS)/cells/out_driver.spice signoff/biessa.toml
 	signoff extract signoff/biessa.toml out_driver
 
-$(EXTRACTED)/bias_net.spice: $(LAYOUT)/bias_net.gds $(NETLISTS)/cells/bias_net.spice signoff/bias_net.toml
-	signoff extract signoff/bias_net.toml bias_net
+$(EXTRACTED)/bias_net.spice: $(LAYOUT)/bias_net.gds $(NETLISTS)/cells/bias_net.spice signoff/biessa.toml
+	signoff extract signoff/biessa.toml bias_net
 
 # the pictures in doc/plots, written on request only
 layout-plot: $(LAYOUT)/biessa_core.gds $(LAYOUT)/out_driver.gds $(LAYOUT)/bias_net.gds

@@ -40,7 +40,7 @@ set rows {
         bias_rr3 0 {GND E2}
         bias_qdl 0 {T T IREF}
         bias_qfb 0 {CF T VBCB}
-        bias_qft 0 {CF T VTAIL}
+        bias_qft 0 {CF T TF}
         bias_qcf 0 {VCC VCC CF}
         bias_rcf 0 {VCC CF}
     }
@@ -60,7 +60,7 @@ set rows {
     {
         bias_rsu 0 {VCC IREF}  bias_rr1 0 {IREF B1}  bias_rr2 0 {IREF C2}
         bias_rt 0 {VCC T}      bias_rcas1 0 {VCC VBCAS}
-        bias_rfb 0 {GND VBCB}  bias_rft 0 {GND VTAIL}
+        bias_rfb 0 {GND VBCB}  bias_rft 0 {GND TF}  bias_rtd 0 {VTAIL TF}
     }
 }
 
@@ -82,7 +82,7 @@ set capacitors {
 set cap_size(bias_cbcb) {32.6 163}
 set cap_size(bias_ctail) {40.5 81}
 set cap_size(bias_ccor) {60 60}
-set cap_size(bias_ctop) {60 60}
+set cap_size(bias_ctop) {54.8 54.8}
 set cap_size(bias_cref) {57 57}
 set cap_size(bias_ccas) {25 25}
 

@@ -67,10 +67,11 @@ BIAS = {
     "bias_rcf":    ("rppd", {"w": "1u", "l": "11.3u", "b": 0}),
     "bias_rfb":    ("rppd", {"w": "1u", "l": "84.9u", "b": 0}),
     "bias_rft":    ("rppd", {"w": "1u", "l": "84.9u", "b": 0}),
+    "bias_rtd":    ("rppd", {"w": "1u", "l": "3.8u", "b": 0}),
     "bias_cbcb":   ("cmim", {"w": "32.6u", "l": "163u"}),
     "bias_ctail":  ("cmim", {"w": "40.5u", "l": "81u"}),
     # VBCAS diodes
-    "bias_rcas1":  ("rppd", {"w": "1u", "l": "26u", "b": 0}),
+    "bias_rcas1":  ("rppd", {"w": "1u", "l": "13u", "b": 0}),
     "bias_qc1":    ("npn13G2", {"Nx": 1}),
     "bias_qc2":    ("npn13G2", {"Nx": 1}),
     "bias_ccas":   ("cmim", {"w": "25u", "l": "25u"}),
@@ -88,7 +89,7 @@ BIAS = {
     "bias_qt1":    ("npn13G2", {"Nx": 1}),
     "bias_qt2":    ("npn13G2", {"Nx": 1}),
     "bias_qt3":    ("npn13G2", {"Nx": 1}),
-    "bias_ctop":   ("cmim", {"w": "60u", "l": "60u"}),
+    "bias_ctop":   ("cmim", {"w": "54.8u", "l": "54.8u"}),
     # quarter-scale dummy of the core behind VREF
     "bias_rd1":    ("rppd", {"w": "2u", "l": "8.2u", "b": 0}),
     "bias_rd2":    ("rppd", {"w": "2u", "l": "8.2u", "b": 0}),

@@ -58,11 +58,11 @@ T {22 kOhm: 50 uA in the VBCB follower} 450 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 400 0 0 {name=Ctail model=cap_cmim w=81u l=81u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l35 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 720 430 0 1 {name=l36 sig_type=std_logic lab=GND}
-T {10 pF holds VTAIL at AC ground} 810 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 400 0 0 {name=Rcas1 w=1u l=26u model=rppd body=GND spiceprefix=X b=0 m=1}
+T {10 pF holds VTAIL at AC ground, and with Rtd sets its delay} 810 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 400 0 0 {name=Rcas1 w=1u l=13u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 370 0 1 {name=l37 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1080 430 0 1 {name=l38 sig_type=std_logic lab=VBCAS}
-T {6.8 kOhm feeds the VBCAS diodes, about 100 uA at 2.25 V} 1170 440 0 0 0.2 0.2 {}
+T {3.4 kOhm feeds the VBCAS diodes, about 200 uA at 2.25 V, so VBCAS keeps up with the supply ramp} 1170 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 600 0 0 {name=Ccas model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 360 570 0 1 {name=l41 sig_type=std_logic lab=VBCAS}
 C {lab_pin.sym} 360 630 0 1 {name=l42 sig_type=std_logic lab=GND}
@@ -125,10 +125,10 @@ C {lab_pin.sym} 340 1200 0 0 {name=l74 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 380 1230 0 1 {name=l75 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 380 1200 0 1 {name=l76 sig_type=std_logic lab=GND}
 T {clamp diode} 450 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 1200 0 0 {name=Ctop model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 1200 0 0 {name=Ctop model=cap_cmim w=54.8u l=54.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 1170 0 1 {name=l77 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 720 1230 0 1 {name=l78 sig_type=std_logic lab=GND}
-T {5.5 pF cascode base decoupling} 810 1240 0 0 0.2 0.2 {}
+T {4.6 pF cascode base decoupling, and its lag in the supply ramp splits the Vce between the cascodes and the core follower} 810 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1080 1200 0 0 {name=Rd1 w=2u l=8.2u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 1170 0 1 {name=l79 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1080 1230 0 1 {name=l80 sig_type=std_logic lab=D1}
@@ -296,11 +296,11 @@ T {VBCB follower, Nx=4 charges its 40 pF early in the supply ramp at 5 mA} 90 36
 C {sg13g2_pr/npn13G2.sym} 360 3600 0 0 {name=Qft model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 380 3570 0 1 {name=l175 sig_type=std_logic lab=CF}
 C {lab_pin.sym} 340 3600 0 0 {name=l176 sig_type=std_logic lab=T}
-C {lab_pin.sym} 380 3630 0 1 {name=l177 sig_type=std_logic lab=VTAIL}
+C {lab_pin.sym} 380 3630 0 1 {name=l177 sig_type=std_logic lab=TF}
 C {lab_pin.sym} 380 3600 0 1 {name=l178 sig_type=std_logic lab=GND}
 T {VTAIL follower, the tail sinks' base, Nx=4 as Qfb} 450 3640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 3600 0 0 {name=Rft w=1u l=84.9u model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 3570 0 1 {name=l179 sig_type=std_logic lab=VTAIL}
+C {lab_pin.sym} 720 3570 0 1 {name=l179 sig_type=std_logic lab=TF}
 C {lab_pin.sym} 720 3630 0 1 {name=l180 sig_type=std_logic lab=GND}
 T {22 kOhm: 50 uA in the VTAIL follower} 810 3640 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 3800 0 0 {name=Qcf model=npn13G2 spiceprefix=X Nx=8}
@@ -331,3 +331,7 @@ C {sg13g2_pr/rppd.sym} 0 4400 0 0 {name=Rcf w=1u l=11.3u model=rppd body=GND spi
 C {lab_pin.sym} 0 4370 0 1 {name=l241 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 0 4430 0 1 {name=l242 sig_type=std_logic lab=CF}
 T {3 kOhm carries the followers' DC, so they keep 0.8 V at 2.25 V and -40 C} 90 4440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 3600 0 0 {name=Rtd w=1u l=3.8u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 3570 0 1 {name=l181 sig_type=std_logic lab=TF}
+C {lab_pin.sym} 1080 3630 0 1 {name=l182 sig_type=std_logic lab=VTAIL}
+T {1 kOhm with Ctail delays VTAIL about 10 ns, so the driver's tails stay off while N is low in the supply ramp and cannot saturate} 1170 3640 0 0 0.2 0.2 {}
