@@ -152,8 +152,8 @@ rect metal1 120.2 16 120.9 18.98
 rect metal1 120.2 16 124 16.6
 
 # GND: rail, Re, Rsink, Rfe, and Q1's emitter on Metal3
-rect metal1 56 0 128 2
-rect metal2 56 0 128 2
+stack {metal1 metal2 metal3} 56 -2 128 2
+stack {via1 via2} 56.3 -1.7 127.7 1.7
 reach re bottom 1
 reach rsink bottom 1
 reach rfe bottom 1
@@ -162,7 +162,8 @@ rect via2 96.1 19.4 97.9 20.6
 stack {via1 via2} 96.1 0.2 97.9 1.8
 
 # VCC: rail, Rc, Rc4, and Rl on Metal3
-rect metal1 74 31.9 123 33.9
+stack {metal1 metal2 metal3} 74 31.9 123 35.9
+stack {via1 via2} 74.3 32.2 122.7 35.6
 reach rc top 33.9
 reach rc4 top 33.9
 reach rl top 13.7
