@@ -157,19 +157,18 @@ stack {via1 via2} 56.3 -1.7 127.7 1.7
 reach re bottom 1
 reach rsink bottom 1
 reach rfe bottom 1
-rect metal3 96 0 98 20.6
-rect via2 96.1 19.4 97.9 20.6
-stack {via1 via2} 96.1 0.2 97.9 1.8
+rect metal3 93.5 0 98 20.7
+rect metal3 93.5 19.3 102.4 20.7
+rect via2 95.3 19.4 102.2 20.6
 
 # VCC: rail, Rc, Rc4, and Rl on Metal3
 stack {metal1 metal2 metal3} 74 31.9 123 35.9
 stack {via1 via2} 74.3 32.2 122.7 35.6
 reach rc top 33.9
 reach rc4 top 33.9
-reach rl top 13.7
-stack {via1 via2} 103.6 12.3 106.4 13.5
-rect metal3 103.5 12.2 106.5 33.9
-stack {via1 via2} 103.6 32.1 106.4 33.7
+reach rl top 14.5
+stack {via1 via2} 103.6 12.3 106.4 14.3
+rect metal3 103.5 12.2 108 33.9
 
 # ports
 port IN metal7 10 10 36 30
