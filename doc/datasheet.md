@@ -377,7 +377,7 @@ Runs:
 ## Area
 
 biessa_core is drawn as one cell of 129 um by 46 um (5929 um²) with the IN pad, and
-its extraction holds 78.0 fF of wiring capacitance, 16.6 fF of it on IN (doc/layout.md,
+its extraction holds 89.3 fF of wiring capacitance, 16.6 fF of it on IN (doc/layout.md,
 from `make layout` and `signoff extract signoff/biessa.toml biessa_core`). out_driver
 and bias_net are not drawn yet, and neither is the 60 pF of supply decoupling.
 

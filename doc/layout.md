@@ -1,11 +1,12 @@
 # biessa_core layout
 
-biessa_core is drawn as one cell of 129 um by 46 um (5929 um²): cb_input, gain_stage
-and the IN pad. Every device comes from the kit's KLayout PCells, which
-layout/devices.py writes into build/layout/devices.gds. layout/biessa_core.tcl reads
-that file into Magic with `gds readonly true`, so the devices keep the kit's layers,
-and then places and wires them and writes build/layout/biessa_core.gds. `make layout`
-runs both steps.
+biessa_core is drawn as one cell of 129 um by 46 um (5929 um², biessa_core.area_um2
+of `signoff run signoff/biessa_core.toml`): cb_input, gain_stage and the IN pad. The
+pad sets the height, and the rails stay inside it. Every device comes from the kit's
+KLayout PCells, which layout/devices.py writes into build/layout/devices.gds.
+layout/biessa_core.tcl reads that file into Magic with `gds readonly true`, so the
+devices keep the kit's layers, and then places and wires them and writes
+build/layout/biessa_core.gds. `make layout` runs both steps.
 
 ![biessa_core layout](plots/biessa_core_layout.png)
 
@@ -23,9 +24,9 @@ mirrored, so that Q1's base faces the X bar and its collector faces Q2's emitter
 follower Q3 sits under its cascode Q4, with Rf beside it and Cf on top of Rf's upper
 end, where its Metal5 plate is X and its TopMetal1 plate is F.
 
-GND runs along the bottom on Metal1 and Metal2 with four ptap1 substrate taps, and VCC
-along the top on Metal1. Q1's emitter reaches ground and Rl reaches VCC on Metal3,
-over the gain stage.
+GND runs along the bottom and VCC along the top, each as 4 um of Metal1, Metal2 and
+Metal3 joined by via arrays, and four ptap1 substrate taps sit under GND. Q1's emitter
+reaches ground and Rl reaches VCC on straps of Metal3 4.5 um wide, over the gain stage.
 
 The pad is 46 um of TopMetal2 with a 32 um passivation opening, which leaves the 7 um
 of metal around the opening that the kit's pad rules recommend. It is brought down to
@@ -72,20 +73,21 @@ The ports are labelled in the top cell, in the order of the .subckt line.
 `signoff extract signoff/biessa_core.toml biessa_core` writes the extracted netlist
 to build/extracted/biessa_core.spice (Magic, capacitance only). The wire loads that
 the schematics carried until the layout was drawn are given for comparison. The
-whole core carries 78.0 fF of wiring (biessa_core.wiring_fF of `signoff run
-signoff/biessa_core.toml`).
+whole core carries 89.3 fF of wiring (biessa_core.wiring_fF of `signoff run
+signoff/biessa_core.toml`), of which 21.7 fF lies between VCC and GND, mostly the rails.
 
 | node | to GND | with coupling | former schematic load |
 |---|---|---|---|
 | IN (pad) | 16.2 fF | 16.6 fF | 40 fF |
-| X (x in the netlist, the gain stage's input) | 8.9 fF | 11.6 fF | 5 fF |
-| N (OUT) | 4.3 fF | 5.1 fF | 10 fF |
+| X (x in the netlist, the gain stage's input) | 9.0 fF | 11.8 fF | 5 fF |
+| N (OUT) | 4.4 fF | 5.3 fF | 10 fF |
 | E (xinput_e, the CB's emitter) | 3.2 fF | 5.0 fF | none |
-| F (xgain_f, the follower's emitter) | 3.6 fF | 4.9 fF | none |
+| F (xgain_f, the follower's emitter) | 3.6 fF | 5.0 fF | none |
 
 X carries more than its old 5 fF because the X bar spans the CB, the sink, Q1 and Rf.
 Its coupling is mostly to the CB's emitter node and the sink's emitter (0.7 fF each),
-VCC (0.5 fF) and F (0.3 fF, besides Cf itself).
+VCC (0.6 fF, where Rl's strap crosses the X bar) and F (0.3 fF, besides Cf itself).
+The wider rails and straps added 0.3 fF to X and 0.1 fF to N.
 
 ## Bandwidth of the extracted core
 
@@ -94,26 +96,56 @@ driver's input as the load on N). The limit is 6.0 GHz.
 
 | corner | 0.6 nH | 1.0 nH |
 |---|---|---|
-| tt | 8.87 GHz | 9.38 GHz |
+| tt | 8.87 GHz | 9.39 GHz |
 | ss_hot | 7.01 GHz | 7.60 GHz |
-| ff_cold | 10.52 GHz | 10.54 GHz |
+| ff_cold | 10.53 GHz | 10.55 GHz |
 
-The same run reports zero DRC errors in the kit's KLayout deck and an LVS match.
+The same run reports zero DRC errors in the kit's KLayout deck, an LVS match and the
+planted fault (tests/faults/cb_emitter_open.patch, the CB's emitter via left out)
+caught by LVS.
 
 ## Rails of the core
 
 The kit's current-density rule is in the SG13G2 Process Specification, Rev. 1.2,
 section 2.15 ($PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf). It allows
-1 mA/um on Metal1 and 2 mA/um on Metal2 to Metal5 for 11 years at 105 C. The kit gives
-no figure at 125 C, so we keep a rail at or under half the 105 C figure there.
+1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA a cut on Via1 and Via2 for
+11 years at 105 C. The kit gives no figure at 125 C, so we keep a rail at or under
+half the 105 C figure there.
 
 The core draws 8.07 mA from VCC at 2.75 V and 125 C with ff models, 7.23 mA with tt
-and 6.53 mA with ss, dark. These come from a one-off operating point of the extracted
-core in the core_ac bench's surroundings, with the core on a supply source of its own,
-and that deck is not kept. Its VCC rail is 2 um of Metal1, good for 2 mA at 105 C, so it falls short by
-a factor of four. It needs 8.1 um of Metal1 to meet the 105 C figure and 16.2 um for
-our 125 C margin, or 3.3 um each of Metal1, Metal2 and Metal3. The GND rail, 2 um of
-Metal1 and Metal2 (6 mA at 105 C), is short too and needs 5.4 um of both.
+and 6.53 mA with ss, dark, and the same current returns through GND. These come from
+a one-off operating point of the extracted core in the core_ac bench's surroundings,
+with the core on a supply source of its own, and that deck is not kept.
+
+Each rail is 4 um of Metal1, 4 um of Metal2 and 4 um of Metal3, stacked and joined
+along its whole length by via arrays (707 cuts each of Via1 and Via2 on VCC, 1043 on
+GND). At half the rule that is 2 + 4 + 4 = 10 mA, so the 8.07 mA leaves a margin of
+24%. The rails widen away from the devices, VCC upwards and GND downwards, so the
+signal path keeps its place and the cell its size.
+
+A tap from a rail to a device carries only that device's current, not the whole
+8.07 mA. The tap currents below come from the same operating point at ff, 2.75 V and
+125 C, with a zero-volt source in series with each tap.
+
+| tap | rail | current | drawn as | half the rule |
+|---|---|---|---|---|
+| Rc | VCC | 1.95 mA | its contact lies under the rail | |
+| Rc4 | VCC | 1.94 mA | 4 um of Metal1 | 1.98 mA |
+| Rl | VCC | 4.18 mA | 4.5 um of Metal3, 24 cuts each of Via1 and Via2 | 4.5 mA, 4.8 mA |
+| Q1's emitter | GND | 4.19 mA | 4.5 um of Metal3, 51 cuts of Via2 | 4.5 mA, 10.2 mA |
+| Re | GND | 1.44 mA | 2 um of Metal1 | 1.0 mA |
+| Rsink | GND | 0.49 mA | 2 um of Metal1 | 1.0 mA |
+| Rfe | GND | 1.96 mA | 2 um of Metal1 | 1.0 mA |
+
+Re and Rfe are the exceptions. Their Metal1 runs are as wide as their contacts, so
+they carry 0.72 and 0.98 mA/um, within the 105 C figure but above our half. The
+resistors themselves are held to 1.2 mA/um of width at 105 C (section 2.8), and Rl,
+Rc and Rfe run at about 1 mA/um, again above our half. Closing either gap needs wider
+resistors, which is a change of the schematics and is not made here.
+
+The loads, bandwidths, DRC and LVS results above are from `signoff run
+signoff/biessa_core.toml` on the extracted layout with these rails. The whole chain's
+configuration, signoff/biessa.toml, was not rerun with them.
 
 # out_driver layout
 
