@@ -1,4 +1,5 @@
-# biessa_core: cb_input, gain_stage and the IN pad, placed and wired by hand.
+# biessa_core: cb_input, gain_stage, the IN pad, the pull-up's supply filter
+# Cpu and its ramp follower with Csu, placed and wired by hand.
 # Device sizes are set in devices.py only. This file holds places and wires in
 # um, and it finds each resistor's contacts from the sizes that devices.py
 # writes next to the device GDS, so a resistor can change length in place.
@@ -9,7 +10,8 @@ set placements {
     re      58   12    0
     qcb     66   20    0
     qsink   80   20    0
-    rc      75.5 25.5  0
+    rcb     75.5 25.5  0
+    rca     75.5 31    0
     rsink   89.5  8    0
     q1      96   20    v
     q2      96   12    v
@@ -24,7 +26,35 @@ set placements {
     tap     85    0.5  0
     tap    100    0.5  0
     tap    115    0.5  0
+    qsu    147   30    0
+    rsua   158   -7    0
+    rsub   161   -7    0
 }
+
+# Cpu: nine cmim squares in a grid above the VCC rail, 3 um apart
+set cpu_side 72.83
+set cpu_pitch [expr {$cpu_side + 3}]
+set cpu_left 0.6
+set cpu_bottom 45
+foreach row {0 1 2} {
+    foreach column {0 1 2} {
+        lappend placements cpu [expr {$cpu_left + $column * $cpu_pitch}] \
+            [expr {$cpu_bottom + $row * $cpu_pitch}] 0
+    }
+}
+
+# Csu: two cmim squares above the Cpu grid, flush with its right side
+set csu_side 51.64
+set csu_bottom [expr {$cpu_bottom + 3 * $cpu_pitch}]
+set csu_right [expr {$cpu_left + 2 * $cpu_pitch + $cpu_side}]
+set csu_lefts [list [expr {$csu_right - 2 * $csu_side - 3}] [expr {$csu_right - $csu_side}]]
+foreach x $csu_lefts {
+    lappend placements csu $x $csu_bottom 0
+}
+
+# rails: 6 um of Metal1, Metal2 and Metal3 each
+set gnd_rail {56 -4 133 2}
+set vcc_rail {74 35 123 41}
 
 # pad: metal stack and opening
 set pad {0 -5 46 41}
@@ -97,12 +127,12 @@ reach re top 20.7
 rect metal2 58 19.3 65.2 20.7
 rect via1 58.2 19.4 59.8 20.6
 
-# X: CB and sink collectors, Q1 base, Rc, Rf and the Cf bottom plate
+# X: CB and sink collectors, Q1 base, Rcb, Rf and the Cf bottom plate
 rect metal1 65.1 24.2 111.98 24.8
 rect metal1 65.1 21.1 72.4 24.8
 rect metal1 79.1 21.1 86.4 24.8
 rect metal1 95.1 21.05 102.4 24.8
-reach rc bottom 24.8
+reach rcb bottom 24.8
 reach rf top 24.8
 rect metal5 110.4 20.4 113.1 24.3
 stack {via1 via2 via3 via4} 111.1 23.3 111.9 24.1
@@ -151,24 +181,109 @@ rect metal1 95.1 13.05 96.5 15.9
 rect metal1 120.2 16 120.9 18.98
 rect metal1 120.2 16 124 16.6
 
-# GND: rail, Re, Rsink, Rfe, and Q1's emitter on Metal3
-stack {metal1 metal2 metal3} 56 -2 128 2
-stack {via1 via2} 56.3 -1.7 127.7 1.7
+# P: Rcb to Rca, and on to the Cpu top plates beside the VCC rail
+lassign [contact rcb top] x1 y1 x2 y2
+set p_top [lindex [contact rca bottom] 3]
+rect metal1 70 $y1 $x2 $p_top
+rect metal1 70 $y1 72 43.8
+stack {metal1 metal2 metal3 metal4 metal5} 69.5 41 72.5 43.8
+stack {via1 via2 via3 via4} 70 41.4 72 43.4
+rect via5 70.3 41.7 71.7 43.1
+rect metal6 69.5 41 73 46
+
+# Cpu: top plates joined on TopMetal1 across the column gaps, bottom plates on
+# Metal5 across the row gaps. The PCell insets a plate this large 0.505 um on
+# TopMetal1, and the straps keep to that to avoid TM1.b notches.
+set cpu_top [expr {$cpu_bottom + 2 * $cpu_pitch + $cpu_side}]
+set cpu_right [expr {$cpu_left + 2 * $cpu_pitch + $cpu_side}]
+foreach gap {1 2} {
+    set edge [expr {$cpu_left + $gap * $cpu_pitch - 3}]
+    rect metal6 [expr {$edge - 0.6}] [expr {$cpu_bottom + 0.505}] [expr {$edge + 3.6}] [expr {$cpu_top - 0.505}]
+    set edge [expr {$cpu_bottom + $gap * $cpu_pitch - 3}]
+    rect metal5 [expr {$cpu_left - 0.6}] $edge [expr {$cpu_right + 0.6}] [expr {$edge + 3}]
+}
+
+# GND: rail, Re, Rsink, Rfe, Q1's emitter on Metal3, and the Cpu bottom plates
+# on Metal3 up the right side
+stack {metal1 metal2 metal3} {*}$gnd_rail
+stack {via1 via2} 56.3 -3.7 132.7 1.7
 reach re bottom 1
 reach rsink bottom 1
 reach rfe bottom 1
 rect metal3 93.5 0 98 20.7
 rect metal3 93.5 19.3 102.4 20.7
 rect via2 95.3 19.4 102.2 20.6
+rect metal3 130 -4 133 43.8
+stack {metal3 metal4 metal5} 130 41 133 45
+stack {via3 via4} 130.3 41.3 132.7 43.8
 
-# VCC: rail, Rc, Rc4, and Rl on Metal3
-stack {metal1 metal2 metal3} 74 31.9 123 35.9
-stack {via1 via2} 74.3 32.2 122.7 35.6
-reach rc top 33.9
-reach rc4 top 33.9
+# VCC: rail, Rca, Rc4, and Rl on Metal3
+stack {metal1 metal2 metal3} {*}$vcc_rail
+stack {via1 via2} 74.3 35.3 122.7 40.7
+reach rca top 35.5
+reach rc4 top 35.5
 reach rl top 14.5
 stack {via1 via2} 103.6 12.3 106.4 14.3
-rect metal3 103.5 12.2 108 33.9
+rect metal3 103.5 12.2 108 35.5
+
+# ramp follower: Qsu and Rsu in two halves under the lower right Cpu square
+# VCC on Metal2 from the rail end to Qsu's collector and on up the right side
+set side_vcc {226.5 229.5}
+set side_b {231 234}
+rect metal2 122 35.5 [lindex $side_vcc 1] 37.5
+rect metal1 147 31.02 153 37.5
+rect via1 147.2 35.7 152.8 37.3
+
+# P: Qsu's emitter and Rsua's top, up to the lower middle Cpu square
+rect metal2 137 29.3 146.2 30.7
+rect via2 137.2 29.4 138.8 30.6
+rect metal3 137 29.3 139 43.8
+stack {metal1 metal2 metal3 metal4 metal5} 136 41 139 43.8
+stack {via1 via2 via3 via4} 136.5 41.4 138.5 43.4
+rect via5 136.8 41.7 138.2 43.1
+rect metal6 136 41 139.5 46
+lassign [contact rsua top] x1 y1 x2 y2
+rect metal1 136 $y1 $x2 [expr {$y1 + 0.6}]
+
+# Rsua to Rsub at the bottom
+lassign [contact rsua bottom] x1 y1 x2 y2
+rect metal1 $x1 [expr {$y1 - 0.27}] [lindex [contact rsub bottom] 2] $y2
+
+# B: Qsu's base and Rsub's top, on Metal3 up the right side
+rect metal1 152.5 25.5 153.5 28.98
+rect metal1 152.5 25.5 165 26.5
+rect metal1 164 25.5 165 43.5
+lassign [contact rsub top] x1 y1 x2 y2
+rect metal1 $x1 $y1 165 [expr {$y1 + 0.6}]
+stack {metal1 metal2 metal3} 164 40.5 167.5 43.5
+stack {via1 via2} 164.3 40.8 167.2 43.2
+rect metal3 164 40.5 [lindex $side_b 1] 43.5
+
+# Csu: top plates (VCC) on TopMetal1 and bottom plates (B) on Metal5 across the
+# gap. The PCell insets these plates only 0.145 um on TopMetal1, and the strap
+# keeps to that to avoid TM1.b notches.
+set csu_top [expr {$csu_bottom + $csu_side}]
+set gap [expr {$csu_right - $csu_side - 3}]
+set inset 0.145
+rect metal5 [expr {$gap + 0.5}] [expr {$csu_bottom - 0.6}] [expr {$gap + 2.5}] [expr {$csu_top + 0.6}]
+rect metal6 [expr {$gap - 0.6}] [expr {$csu_bottom + $inset}] [expr {$gap + 3.6}] [expr {$csu_top - $inset}]
+
+# B up the right side to the lower end of the right square
+lassign $side_b x1 x2
+set y [expr {$csu_bottom + 4}]
+rect metal3 $x1 40.5 $x2 [expr {$y + 3}]
+stack {metal4 metal5} $x1 $y $x2 [expr {$y + 3}]
+stack {via3 via4} [expr {$x1 + 0.3}] [expr {$y + 0.3}] [expr {$x2 - 0.3}] [expr {$y + 2.7}]
+rect metal5 [expr {$csu_right + 0.6}] $y $x2 [expr {$y + 3}]
+
+# VCC up the right side to the upper end of the right square
+lassign $side_vcc x1 x2
+set y [expr {$csu_top - 8}]
+rect metal2 $x1 35.5 $x2 [expr {$y + 3}]
+stack {metal3 metal4 metal5} $x1 $y $x2 [expr {$y + 3}]
+stack {via2 via3 via4} [expr {$x1 + 0.3}] [expr {$y + 0.3}] [expr {$x2 - 0.3}] [expr {$y + 2.7}]
+rect via5 [expr {$x1 + 0.8}] [expr {$y + 0.8}] [expr {$x1 + 2.2}] [expr {$y + 2.2}]
+rect metal6 [expr {$csu_right - $inset - 0.1}] [expr {$y - 0.5}] [expr {$x2 + 0.5}] [expr {$y + 3.5}]
 
 # ports
 port IN metal7 10 10 36 30
@@ -177,8 +292,8 @@ port VBCAS metal1 95.1 14.5 96.5 15.5
 port VCOR metal1 79.1 14 80.9 15
 port VTOP metal1 122 16 124 16.6
 port OUT metal1 108 6.5 112 7.1
-port VCC metal1 80 31.9 90 33.9
-port GND metal1 60 0 70 2
+port VCC metal1 80 35 90 41
+port GND metal1 60 -4 70 2
 
 select top cell
 gds write $out_dir/biessa_core.gds

@@ -5,6 +5,12 @@ import sys
 import pya
 
 # device cell name: PCell and parameters, one table a drawn cell
+# Cpu is drawn as nine squares of 72.83 um in parallel, a third of the schematic's
+# 218.5 um side each, because MIM.g allows at most 5625 um² a device.
+# Csu is drawn as two squares of 63.29 um in parallel for the same reason, which
+# LVS merges into the schematic's 89.5 um square.
+# Rsu is drawn as two halves of 49 um in series, which LVS merges into the
+# schematic's 98 um, so that it stands in the height beside Qsu.
 CORE = {
     "qcb":    ("npn13G2", {"Nx": 4}),
     "qsink":  ("npn13G2", {"Nx": 4}),
@@ -14,14 +20,20 @@ CORE = {
     "q4":     ("npn13G2", {"Nx": 4}),
     "rq":     ("rppd", {"w": "4.6u", "l": "0.5u", "b": 0}),
     "re":     ("rppd", {"w": "2u", "l": "2.05u", "b": 0}),
-    "rc":     ("rppd", {"w": "2u", "l": "8.2u", "b": 0}),
+    "rca":    ("rppd", {"w": "2u", "l": "3.965u", "b": 0}),
+    "rcb":    ("rppd", {"w": "2u", "l": "3.965u", "b": 0}),
     "rsink":  ("rppd", {"w": "2u", "l": "2.95u", "b": 0}),
     "rl":     ("rppd", {"w": "4u", "l": "4.4u", "b": 0}),
     "rc4":    ("rppd", {"w": "4u", "l": "2.0u", "b": 0}),
     "rfe":    ("rppd", {"w": "2u", "l": "3.0u", "b": 0}),
     "rf":     ("rppd", {"w": "1u", "l": "5.6u", "b": 0}),
     "cf":     ("cmim", {"w": "1.5u", "l": "1.5u"}),
+    "cpu":    ("cmim", {"w": "72.83u", "l": "72.83u"}),
     "tap":    ("ptap1", {"w": "1u", "l": "1u"}),
+    "qsu":    ("npn13G2", {"Nx": 4}),
+    "csu":    ("cmim", {"w": "51.64u", "l": "51.64u"}),
+    "rsua":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
+    "rsub":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
 }
 
 # out_driver's names carry a prefix, so that both cells' devices can meet in one GDS

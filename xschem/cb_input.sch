@@ -24,10 +24,18 @@ C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=Re w=2u l=2.05u model=rppd body=GND spice
 C {lab_pin.sym} 720 -30 0 1 {name=l12 sig_type=std_logic lab=E}
 C {lab_pin.sym} 720 30 0 1 {name=l13 sig_type=std_logic lab=GND}
 T {RE 300 Ohm: 1 mA CB, quieter than 208 Ohm, CB Vce 0.41 V hot} 810 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 0 0 0 {name=Rc w=2u l=8.2u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 0 0 0 {name=Rca w=2u l=3.965u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 -30 0 1 {name=l14 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 1080 30 0 1 {name=l15 sig_type=std_logic lab=OUT}
-T {RC 1.1 kOhm: pull-up above CB current at every corner, less noise than 850 Ohm} 1170 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1080 30 0 1 {name=l15 sig_type=std_logic lab=P}
+T {RC 1.1 kOhm in two halves: pull-up above CB current at every corner, less noise than 850 Ohm} 1170 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 200 0 0 {name=Rcb w=2u l=3.965u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 170 0 1 {name=l22 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1080 230 0 1 {name=l23 sig_type=std_logic lab=OUT}
+T {second half of RC; P then sits a Vbe under VCC, where Qsu brings it in the ramp} 1170 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=Cpu model=cap_cmim w=218.5u l=218.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 370 0 1 {name=l24 sig_type=std_logic lab=P}
+C {lab_pin.sym} 0 430 0 1 {name=l25 sig_type=std_logic lab=GND}
+T {71.5 pF: with the two halves an 8 MHz low-pass, so supply ripple stays out of X without moving the DC path} 90 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Qsink model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 20 170 0 1 {name=l16 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -20 200 0 0 {name=l17 sig_type=std_logic lab=VCOR}
@@ -38,3 +46,17 @@ C {sg13g2_pr/rppd.sym} 360 200 0 0 {name=Rsink w=2u l=2.95u model=rppd body=GND 
 C {lab_pin.sym} 360 170 0 1 {name=l20 sig_type=std_logic lab=S}
 C {lab_pin.sym} 360 230 0 1 {name=l21 sig_type=std_logic lab=GND}
 T {417 Ohm: quiet sink, Vce above 0.35 V cold} 450 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 360 400 0 0 {name=Qsu model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 380 370 0 1 {name=l26 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 340 400 0 0 {name=l27 sig_type=std_logic lab=B}
+C {lab_pin.sym} 380 430 0 1 {name=l28 sig_type=std_logic lab=P}
+C {lab_pin.sym} 380 400 0 1 {name=l29 sig_type=std_logic lab=GND}
+T {charges Cpu from VCC while the supply ramps, so X and the CE come up with it; off once B settles to P} 450 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 400 0 0 {name=Csu model=cap_cmim w=73.03u l=73.03u m=1 spiceprefix=X}
+C {lab_pin.sym} 720 370 0 1 {name=l30 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 720 430 0 1 {name=l31 sig_type=std_logic lab=B}
+T {8 pF: the 20 ns ramp gives Qsu 1.1 mA of base drive; 4 pF left Q2 at 1.52 V in the ramp, 12 pF slowed start-up to 520 ns} 810 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 400 0 0 {name=Rsu w=1u l=98u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 370 0 1 {name=l32 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1080 430 0 1 {name=l33 sig_type=std_logic lab=P}
+T {25 kOhm: B returns to P in about 200 ns, so Qsu rests at zero Vbe} 1170 440 0 0 0.2 0.2 {}
