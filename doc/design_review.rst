@@ -250,14 +250,13 @@ Findings 19 to 23 come from the review of the first transistor chain.
      - vce_max and vce_noiref were met by 12 mV, and drawing out_driver adds
        capacitance at the driver's cascode.
      - medium-high
-     - Open for the margin. Both rows stay met with out_driver and bias_net
-       drawn, 1.49 V at worst at ss, 2.75 V and -40 C. With bias_net's
-       extraction in the chain as well, the supply ramp put out_driver's output
-       follower at 1.52 V at ff_cold, 2.75 V and -40 C, so the rows keep bias_net's
-       schematic and its layout stays on the open list. A faster VBCAS feed helped
-       only with the filtered pull-up of finding 34, which is not kept.
-     - vce_max and vce_noiref in `signoff run signoff/biessa.toml`, with the core
-       and the driver extracted.
+     - With bias_net's extraction in the chain the driver's tails saturated in the
+       supply ramp and its output follower reached 1.52 V. VTAIL now comes through
+       1 kOhm into Ctail, so the tails stay off until N is up, and VTOP and VBCAS
+       come up faster (doc/failures.rst, "Driver tails saturated in the supply
+       ramp"). All three cells are extracted in the rows.
+     - vce_max and vce_noiref in `signoff run signoff/biessa.toml`, with every cell
+       extracted.
    * - 29
      - The IN pad is close to the kit's smallest recommended pad.
      - medium

@@ -199,6 +199,32 @@ core's resistors lose theirs (xdut.xcore.x0), so the split stopped. It now runs 
 schematic (`signoff sim ... noise_split --schematic`), and the datasheet names that
 run's netlists.
 
+Driver tails saturated in the supply ramp
+-----------------------------------------
+With bias_net's extraction in the chain, the 20 ns supply ramp put out_driver's output
+follower Q7 at 1.52 V at ff_cold, 2.75 V and -40 C (`signoff sim signoff/biessa.toml vce
+--corner ff_cold`). While the gain stage saturates in the ramp, N and VREF both sit near
+0.4 V, but VTAIL is already up, so both of the driver's tail sinks saturate with their
+collectors about 30 mV above ground. When N snaps up, Q1 has to draw the stored charge
+out of its sink, and a spike of about 5 mA, under 0.1 ns long, dips D1 by 0.7 V and
+drags OUT down with it while Q7's collector stays at VCC. The same low emitters put the
+whole supply across the driver's cascode and pair, which is what held Q5 at 1.49 V at
+ss, 2.75 V and -40 C.
+
+VTAIL now comes from its follower through Rtd (1 kOhm) into Ctail, about 10 ns, so the
+tails stay off until N is up and the pair's emitters stay where N left them. Rft moved
+to the follower's side of Rtd, so that its 50 uA does not drop across it. The tails'
+base currents still take 8 mV off VTAIL at tt and 23 mV at ss_hot, 3 % and 7 % of the
+tail current.
+
+The pair's emitters no longer at ground, VTOP could then come up faster, which the
+driver's cascodes wanted. With Ctop at 3.7 pF instead of 5.5 pF the driver stayed under
+1.36 V at ss_cold and ff_cold, but the core's follower Q3 reached 1.53 V with IREF
+absent at ss, 2.75 V and -40 C, because its emitter F sits at ground while N is low and
+its collector follows VTOP. Ctop is 4.6 pF, between the two. The gain stage's cascode
+Q2 then held 1.51 V early in the ramp, while VCC is near 1.65 V and VBCAS trails it, so
+Rcas1 went from 6.8 to 3.4 kOhm as well.
+
 Supply ripple through the CB pull-up (open)
 -------------------------------------------
 With an ac source on VCC, OUT follows it at +6.8 dB from 100 MHz up at tt and

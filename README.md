@@ -54,8 +54,8 @@ is covered, and doc/failures.rst the failures met on the way.
 ## Results at typical
 
 Every figure below comes from the sign-off run `signoff run signoff/biessa.toml` that
-`make test` makes on this commit, with biessa_core and out_driver extracted from their
-layouts (doc/layout.md) and bias_net from its schematic. It is taken at tt
+`make test` makes on this commit, with biessa_core, out_driver and bias_net all
+extracted from their layouts (doc/layout.md). It is taken at tt
 (2.5 V, 27 C) with the bench photodiode and a 0.8 nH bondwire unless a range of
 bondwires is given.
 
@@ -104,11 +104,8 @@ the snap and its fix). At DC the highest is 1.33 V with IREF and 1.35 V without 
 and through the largest input (300 uA peak) 1.33 V. The stretch rows (7.5 GHz at every
 corner, 15 pA/rtHz) are printed and missed: 6.96 GHz and 22.7 pA/rtHz at worst. The
 thinnest margins are vce_max and vce_noiref in the supply ramp (1.488 V, 12 mV) and the
-overshoot at hbt_slow_hot (0.5 %). No row is open. signoff/pending lists bias_net's
-layout: bias_net is drawn and passes its own configuration, but with its extraction in
-the chain the 20 ns supply ramp put out_driver's output follower at 1.52 V at ff_cold,
-2.75 V and -40 C, so the rows keep its schematic. Every row is met on the chain as
-listed, and the run ends SIGNOFF PASS.
+overshoot at hbt_slow_hot (0.5 %). No row is open and signoff/pending is empty. Every
+row is met on the three extracted cells, and the run ends SIGNOFF PASS.
 
 On the schematic with its former wire loads (40 fF on IN), before the core was drawn,
 the worst noise was 22.1 pA/rtHz at ss_hot with 0.6 nH (doc/design_review.rst,

@@ -9,8 +9,8 @@ to a fourth-order Bessel filter. It runs from one supply of 2.25 to 2.75 V, from
 
 Every figure below names the run that made it and says whether the core was simulated
 from its extracted layout, from its schematic, or as the Verilog-A model. Most come from
-the sign-off run (`signoff run signoff/biessa.toml`), in which biessa_core is extracted
-from its layout and out_driver and bias_net are simulated from their schematics.
+the sign-off run (`signoff run signoff/biessa.toml`), in which biessa_core, out_driver
+and bias_net are all extracted from their layouts.
 
 ## How it works
 
@@ -114,7 +114,9 @@ stays under it to 600 uA pp.
 biessa_core is drawn as one cell of 129 um by 46 um (5929 um²) with the IN pad, and
 its extraction holds 89.3 fF of wiring capacitance, 16.6 fF of it on IN (doc/layout.md,
 from `make layout` and `signoff extract signoff/biessa.toml biessa_core`). out_driver
-and bias_net are not drawn yet, and neither is the 60 pF of supply decoupling.
+is 170 um by 84 um (14,245 um²) and bias_net 436 um by 268 um (116,757 um²), most of
+it capacitor (the lvs figures of `signoff run signoff/out_driver.toml` and
+`signoff run signoff/bias_net.toml`). The 60 pF of supply decoupling is not drawn.
 
 ![biessa_core layout](plots/biessa_core_layout.png)
 

@@ -246,7 +246,7 @@ caught by LVS.
 
 # bias_net layout
 
-bias_net is one cell of 435 um by 267 um (116,050 um², bias_net.area_um2 of
+bias_net is one cell of 436 um by 268 um (116,757 um², bias_net.area_um2 of
 `signoff run signoff/bias_net.toml`), and most of it is capacitor: its six cap_cmim
 hold 44,200 um² of MIM. `DEVICES_CELL=bias_net` makes layout/devices.py take the bias
 network's own table and write build/layout/bias_net_devices.gds with its sizes, and
@@ -268,7 +268,8 @@ upright as Q3 and Q4. The second row ends with Qsr and Rref on VREF. The third r
 bandgap, with Qr1 (Nx=1), Qr2 (Nx=8) and Qr3 side by side and Rr3 next to Qr2, followed by
 the level-shift diode Qdl, the followers Qfb and Qft and the start-up diode Qcf. The
 fourth row holds the VCOR replica and sink mirror, the VTOP clamp and the VBCAS diodes,
-and the top row the long 1 um resistors (Rsu, Rr1, Rr2, Rt, Rcas1, Rfb and Rft).
+and the top row the 1 um resistors (Rsu, Rr1, Rr2, Rt, Rcas1, Rfb, Rft and VTAIL's
+delay resistor Rtd).
 
 The wiring follows one scheme everywhere, so the script holds the rows as a table of
 devices and nets and draws every wire from it. Below each row runs a channel with one
@@ -313,7 +314,8 @@ are counted from the bottom, channel 0 lying under the dummy's first row.
 bias_net draws at most 4.09 mA from VCC at 2.75 V and 125 C with fast models, against
 3.68 mA with tt and 3.34 mA with ss. These come from a one-off operating point of the
 extracted bias_net with the extracted core and driver as its loads, and that deck is not
-kept. The same current returns through GND, plus IREF's 0.1 mA. Each rail is 4 um of
+kept. Rcas1 at 3.4 kOhm has since added about 0.15 mA (the VCC current of the bias_ac
+bench below rose by that much at ff_cold), which the rails carry easily. The same current returns through GND, plus IREF's 0.1 mA. Each rail is 4 um of
 Metal1, Metal2 and Metal3 joined by via arrays, good for 20 mA at the 105 C figure of
 section 2.15 and 10 mA at half of it. The trunks that carry VCC and GND to the inner
 channels are 5 um of Metal4 and the inner VCC and GND tracks 4.5 um of Metal3, so each
@@ -324,20 +326,20 @@ beside its trunk.
 
 ## Extracted loads
 
-`signoff extract signoff/bias_net.toml bias_net` writes build/extracted/bias_net.spice
-(Magic, capacitance only), 1041 fF of wiring in all (bias_net.wiring_fF). Its schematic
+`signoff extract signoff/biessa.toml bias_net` writes build/extracted/bias_net.spice
+(Magic, capacitance only), 1067 fF of wiring in all (bias_net.wiring_fF). Its schematic
 carried no wire loads. Next to the 40 pF on VBCB and the 5 to 10 pF on the other
 decoupled outputs, the wiring is small.
 
 | node | to GND | with coupling | largest coupling |
 |---|---|---|---|
-| IREF | 21.9 fF | 47.7 fF | T, 14.2 fF |
-| VBCB | 95.3 fF | 171.7 fF | VTAIL, 30.6 fF |
-| VBCAS | 27.3 fF | 56.4 fF | VREF, 8.6 fF |
-| VCOR | 45.2 fF | 83.9 fF | VBCB, 22.4 fF |
-| VTOP | 47.7 fF | 73.6 fF | VCOR, 5.5 fF |
-| VREF | 25.9 fF | 44.7 fF | VBCAS, 8.6 fF |
-| VTAIL | 44.6 fF | 86.3 fF | VBCB, 30.6 fF |
+| IREF | 21.5 fF | 52.3 fF | T, 14.3 fF |
+| VBCB | 98.1 fF | 165.9 fF | VCOR, 22.4 fF |
+| VBCAS | 27.1 fF | 56.2 fF | VREF, 8.6 fF |
+| VCOR | 45.3 fF | 83.8 fF | VBCB, 22.4 fF |
+| VTOP | 46.8 fF | 72.5 fF | VCOR, 5.4 fF |
+| VREF | 25.9 fF | 44.5 fF | VBCAS, 8.6 fF |
+| VTAIL | 52.4 fF | 88.4 fF | VBCB, 19.4 fF |
 
 ## Impedance of VBCB
 
@@ -356,11 +358,11 @@ sets the impedance, so the figure follows the capacitor corner (wcs reads lowest
 
 | corner | at 7 GHz | at 100 MHz | VBCB | VCC current |
 |---|---|---|---|---|
-| tt | 0.567 Ohm | 39.7 Ohm | 1.112 V | 2.65 mA |
-| ss_hot | 0.516 Ohm | 36.2 Ohm | 1.101 V | 2.22 mA |
-| ss_cold | 0.516 Ohm | 36.2 Ohm | 1.093 V | 1.80 mA |
-| ff_cold | 0.630 Ohm | 43.9 Ohm | 1.110 V | 3.31 mA |
-| hbt_slow_hot | 0.629 Ohm | 44.1 Ohm | 1.096 V | 2.64 mA |
+| tt | 0.567 Ohm | 39.7 Ohm | 1.112 V | 2.76 mA |
+| ss_hot | 0.516 Ohm | 36.2 Ohm | 1.101 V | 2.32 mA |
+| ss_cold | 0.516 Ohm | 36.2 Ohm | 1.093 V | 1.86 mA |
+| ff_cold | 0.630 Ohm | 43.9 Ohm | 1.110 V | 3.46 mA |
+| hbt_slow_hot | 0.629 Ohm | 44.1 Ohm | 1.096 V | 2.75 mA |
 
 The same run reports zero DRC errors in the kit's KLayout deck, an LVS match and the
 planted fault (tests/faults/bias_net_qr2_emitter_grounded.patch, Qr2's emitter drawn to
