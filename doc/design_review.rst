@@ -268,11 +268,10 @@ Findings 19 to 23 come from the review of the first transistor chain.
    * - 34
      - Supply ripple reaches OUT amplified: +6.3 dB from 100 MHz to 5 GHz at tt.
      - high
-     - Open. The psrr bench gives +6.8 dB at tt and +7.4 dB at ff_cold. The split
-       pull-up with 71.5 pF and a ramp follower met 0 dB on the schematic, but with
-       the cells extracted the driver's VREF side then passed 1.5 V in the supply
-       ramp, because the dummy behind VREF has no such filter (doc/failures.rst,
-       "Supply ripple through the CB pull-up").
+     - RC is split into two 550 Ohm halves with 71.5 pF (Cpu) at their junction and
+       a ramp follower that charges it while the supply ramps. With every cell
+       extracted, OUT stays 1.5 dB or more under VCC from 1 MHz to 5 GHz at every
+       corner (doc/failures.rst, "Supply ripple through the CB pull-up").
      - The datasheet's supply rejection table and curve at every corner (psrr and
        startup benches, `make sim`).
    * - 35
@@ -288,17 +287,20 @@ Findings 19 to 23 come from the review of the first transistor chain.
      - A resistor ahead of the pull-up breaks the DC balance of the replica and
        the dummy.
      - high
-     - The filter that was tried splits RC into halves with a capacitor at their
-       junction, which keeps the DC path.
+     - RC is split into halves with a capacitor at their junction, which keeps
+       the DC path.
      - doc/failures.rst, "Supply ripple through the CB pull-up".
    * - 37
      - Only the pull-up filtered stops tracking the CB and the sink in the ramp.
      - medium
      - Confirmed: the filtered pull-up put the gain stage's cascode at 1.69 V in
-       the ramp, and once a follower mended that, the dummy behind VREF lagged N.
-       Filtering the replica's pull-up broke the VBCB noise cancellation. Open with
-       finding 34.
-     - doc/failures.rst, "Supply ripple through the CB pull-up".
+       the ramp, and the ramp follower Qsu mends it. Filtering the replica's
+       pull-up broke the VBCB noise cancellation, and filtering the dummy's cost
+       supply rejection, so both keep their plain pull-ups. The dummy's lag in the
+       ramp is harmless since VTAIL holds the driver's tails off until both of the
+       pair's bases are up.
+     - doc/failures.rst, "Supply ripple through the CB pull-up"; vce_max and
+       vce_noiref in `signoff run signoff/biessa.toml`.
    * - 38
      - An RC slow enough for the 1 MHz noise aim fails start-up.
      - high

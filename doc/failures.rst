@@ -225,15 +225,16 @@ its collector follows VTOP. Ctop is 4.6 pF, between the two. The gain stage's ca
 Q2 then held 1.51 V early in the ramp, while VCC is near 1.65 V and VBCAS trails it, so
 Rcas1 went from 6.8 to 3.4 kOhm as well.
 
-Supply ripple through the CB pull-up (open)
--------------------------------------------
-With an ac source on VCC, OUT follows it at +6.8 dB from 100 MHz up at tt and
+Supply ripple through the CB pull-up
+------------------------------------
+With an ac source on VCC, OUT followed it at +6.8 dB from 100 MHz up at tt and
 +7.4 dB at ff_cold (`signoff sim signoff/biessa.toml psrr`, core and driver
 extracted), because the CB's pull-up turns supply ripple into a current at X and
-VREF tracks N only at low frequencies. The fix that was built and drawn, and then not
-kept, splits RC into two 550 Ohm halves with 71.5 pF of cap_cmim (Cpu) at their
-junction P. On the schematic OUT then stays about 1.5 dB or more under VCC from 1 MHz to
-5 GHz at every corner. The steps on the way, each on the schematic:
+VREF tracks N only at low frequencies. RC is now split into two 550 Ohm halves (Rca,
+Rcb) with 71.5 pF of cap_cmim (Cpu) at their junction P, and a ramp follower (Qsu,
+Csu, Rsu) charges P from VCC while the supply ramps. With all three cells extracted,
+OUT now stays 1.5 dB or more under VCC from 1 MHz to 5 GHz at every corner. The steps
+on the way, each on the schematic:
 
 1. With 55 pF, and the replica's and the dummy's pull-ups filtered with the same
    time constant, OUT still rose 3.5 dB above VCC near 10 MHz. Filtering the
@@ -254,11 +255,20 @@ junction P. On the schematic OUT then stays about 1.5 dB or more under VCC from 
 
 With all three cells extracted, the whole chain then missed vce_max (1.54 V) and
 vce_noiref (1.59 V) at 2.75 V and 125 C, on the driver pair's VREF side (Q2 of
-out_driver), in the supply ramp (`signoff run signoff/biessa.toml`). N now comes up
-faster than the quarter-scale dummy behind VREF, which has no such follower, so the
-VREF side of the pair is off while its collector rises. The split also cost 0.6 dB of
-transimpedance at 100 MHz and about 1 pA/rtHz of noise. The dummy needs the same
-filter and follower as the core before the split can go in.
+out_driver), in the supply ramp (`signoff run signoff/biessa.toml`). N came up faster
+than the quarter-scale dummy behind VREF, which has no such follower, so the VREF side
+of the pair was off while its collector rose. With VTAIL delayed (the note on the
+saturated driver tails above) the pair stays off until both sides are up, and the
+split now keeps both rows met with all three cells extracted. The split costs 0.6 dB
+of transimpedance at 100 MHz and about 1 pA/rtHz of noise.
+
+Giving the dummy the same filter and follower at quarter scale (17.9 pF at the
+midpoint of its pull-up, Qsd at Nx=1 with 2 pF and 100 kOhm) was tried on bias_net's
+schematic and is not kept. OUT then rose to -0.24 dB of VCC at tt instead of -2.15 dB,
+and the highest Vce at ss moved from the dummy's follower at 2.75 V and -40 C to the
+driver's Q2 at 2.25 V and -40 C, 1.451 V instead of 1.470 V, so the margin did not grow
+either (`signoff sim` of psrr at tt and vce at ss_cold, with a configuration that took
+bias_net's schematic and the other two cells' extractions).
 
 Bias noise filtered ahead of the followers (open)
 -------------------------------------------------

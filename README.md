@@ -126,13 +126,12 @@ records`).
 
 ## Open items
 
-Three repairs are not in the design yet, and doc/failures.rst keeps what was tried.
-With an ac source on VCC, OUT follows it at up to +6.8 dB at tt and +7.4 dB at
-ff_cold (`signoff sim signoff/biessa.toml psrr`, core and driver extracted), against
-an aim of 0 dB. The input-referred noise rises below 300 MHz, to about 46 pA/rtHz at
-10 MHz at tt, mostly from the bandgap reference. vce_max and vce_noiref keep 12 mV of
-margin in the supply ramp. The datasheet's supply rejection table comes from the psrr
-and startup benches that `make sim` runs at every corner.
+Two repairs are not complete, and doc/failures.rst keeps what was tried. The
+input-referred noise rises below 300 MHz, to about 46 pA/rtHz at 10 MHz at tt, mostly
+from the bandgap reference. vce_max and vce_noiref are met, but with less than the
+50 mV of margin we aim for in the supply ramp (the worst figures are in the table
+above). The datasheet's supply rejection table, where OUT stays under VCC at every
+corner, comes from the psrr and startup benches that `make sim` runs at every corner.
 
 ## The model
 

@@ -111,8 +111,9 @@ stays under it to 600 uA pp.
 
 ## Area
 
-biessa_core is drawn as one cell of 129 um by 46 um (5929 um²) with the IN pad, and
-its extraction holds 89.3 fF of wiring capacitance, 16.6 fF of it on IN (doc/layout.md,
+biessa_core is drawn as one cell of 234 um by 332 um (77,789 um²) with the IN pad and
+the pull-up's 71.5 pF supply filter, which takes most of it, and its extraction holds
+428.6 fF of wiring capacitance, 17.2 fF of it on IN (doc/layout.md,
 from `make layout` and `signoff extract signoff/biessa.toml biessa_core`). out_driver
 is 170 um by 84 um (14,245 um²) and bias_net 436 um by 268 um (116,757 um²), most of
 it capacitor (the lvs figures of `signoff run signoff/out_driver.toml` and

@@ -1,12 +1,13 @@
 # biessa_core layout
 
-biessa_core is drawn as one cell of 129 um by 46 um (5929 um², biessa_core.area_um2
-of `signoff run signoff/biessa_core.toml`): cb_input, gain_stage and the IN pad. The
-pad sets the height, and the rails stay inside it. Every device comes from the kit's
-KLayout PCells, which layout/devices.py writes into build/layout/devices.gds.
-layout/biessa_core.tcl reads that file into Magic with `gds readonly true`, so the
-devices keep the kit's layers, and then places and wires them and writes
-build/layout/biessa_core.gds. `make layout` runs both steps.
+biessa_core is drawn as one cell of 234 um by 332 um (77789 um², biessa_core.area_um2 of
+`signoff run signoff/biessa_core.toml`): cb_input, gain_stage, the IN pad, the pull-up's
+supply filter capacitor Cpu, which takes most of the area, and the ramp follower that
+charges Cpu while the supply comes up. Every device comes from the kit's KLayout PCells,
+which layout/devices.py writes into build/layout/devices.gds. layout/biessa_core.tcl
+reads that file into Magic with `gds readonly true`, so the devices keep the kit's
+layers, and then places and wires them and writes build/layout/biessa_core.gds. `make
+layout` runs both steps.
 
 ![biessa_core layout](plots/biessa_core_layout.png)
 
@@ -15,18 +16,50 @@ build/layout/biessa_core.gds.
 
 ## Floorplan
 
-The signal runs from left to right. The pad sits at the left edge, with Rq right
-beside its via stack, so IN is a few microns of Metal1. Re drops from the CB's emitter
-node to ground next to Rq. The CB transistor and its correction sink stand side by side
-and share the X bar, a Metal1 strip over their collectors that also takes Rc up to
-VCC, the base of Q1 and the top of Rf. Q1 and its cascode Q2 are stacked, both
-mirrored, so that Q1's base faces the X bar and its collector faces Q2's emitter. The
-follower Q3 sits under its cascode Q4, with Rf beside it and Cf on top of Rf's upper
-end, where its Metal5 plate is X and its TopMetal1 plate is F.
+The signal runs from left to right along the bottom 46 um of the cell. The pad sits at
+the left edge, with Rq right beside its via stack, so IN is a few microns of Metal1. Re
+drops from the CB's emitter node to ground next to Rq. The CB transistor and its
+correction sink stand side by side and share the X bar, a Metal1 strip over their
+collectors that also takes the pull-up, the base of Q1 and the top of Rf. Q1 and its
+cascode Q2 are stacked, both mirrored, so that Q1's base faces the X bar and its
+collector faces Q2's emitter. The follower Q3 sits under its cascode Q4, with Rf beside
+it and Cf on top of Rf's upper end, where its Metal5 plate is X and its TopMetal1 plate
+is F.
 
-GND runs along the bottom and VCC along the top, each as 4 um of Metal1, Metal2 and
-Metal3 joined by via arrays, and four ptap1 substrate taps sit under GND. Q1's emitter
-reaches ground and Rl reaches VCC on straps of Metal3 4.5 um wide, over the gain stage.
+The pull-up is split into two halves in one column above the X bar. Rcb runs from the
+X bar up to P, and Rca from P up to the VCC rail, so X is wired exactly as it was with
+a single pull-up. P leaves the column on Metal1 to the left, passes the end of the VCC
+rail and climbs a via stack to TopMetal1 under the lower left square of Cpu.
+
+Cpu is a grid of three by three cmim squares above the VCC rail, 3 um apart. The top
+plates (P) are joined on TopMetal1 across the two column gaps and the bottom plates
+(GND) on Metal5 across the two row gaps. GND reaches them on Metal3 up the right side
+of the core from the GND rail.
+
+The ramp follower sits under the lower right square of Cpu, right of the gain stage.
+Qsu stands with its collector towards VCC, and Rsu's two halves stand upright beside
+it, joined at their lower ends. That joint reaches 2.7 um below the pad and sets the
+bottom edge of the cell. P runs from Qsu's emitter on Metal2 and Metal3, and from the
+upper end of Rsu's first half on Metal1, to a via stack that climbs to TopMetal1 under
+the lower middle square of Cpu. B joins Qsu's base and the upper end of Rsu's second
+half on Metal1.
+
+Csu is too large for that corner, so its two squares sit side by side above Cpu, 3 um
+over its top row and flush with its right side. This adds 66 um to the height of the
+cell. Their top plates (VCC) are joined on TopMetal1 and their bottom plates (B) on
+Metal5, both across the 3 um gap between the squares. VCC and B reach them up the
+right side of the core, outside Cpu, which makes the cell 8 um wider. VCC leaves the
+end of the rail on 2 um of Metal2, under GND's Metal3 strap, passes Qsu's collector
+and climbs the right side on 3 um of Metal2 to a via stack. From there a TopMetal1
+strap meets the top plate of the right square near its upper edge. B leaves Rsu's
+corner on 3 um of Metal3 just under Cpu, climbs beside VCC and turns into the bottom
+plate of the right square on Metal5 near its lower edge. The corner right of Rsu is
+left empty apart from these two runs. The ramp follower's branches are ordinary
+widths, because Qsu carries its few mA only for the 20 ns or so of the supply ramp.
+
+GND runs along the bottom and VCC along the top, each 6 um of Metal1, Metal2 and Metal3
+joined by via arrays, and GND holds four ptap1 substrate taps. Q1's emitter reaches
+ground and Rl reaches VCC on straps of Metal3 4.5 um wide, over the gain stage.
 
 The pad is 46 um of TopMetal2 with a 32 um passivation opening, which leaves the 7 um
 of metal around the opening that the kit's pad rules recommend. It is brought down to
@@ -46,12 +79,26 @@ and gives the bandwidth and noise cost of the larger pad in doc/crossings.rst
 
 The sizes are set once, in the table at the top of layout/devices.py, and must agree
 with the schematics, because LVS compares them within 1%. devices.py also writes every
-resistor's width and length to build/layout/devices.tcl, and the Magic script finds
-each resistor's contacts from them, so a resistor of cb_input can change length
-without moving any other wire. A resistor that grows past the room around it will
-show up as a DRC or LVS failure.
+resistor's width and length to build/layout/devices.tcl, and the Magic script finds each
+resistor's contacts from them, so most resistors of cb_input can change length without
+moving any other wire. Rca and Rcb are the exception, because they are stacked in one
+column under the VCC rail, and so are Rsu's two halves, which fill the height under
+the lower right square of Cpu. A resistor that grows past the room around it will show
+up as a DRC or LVS failure.
 
 Rq is 4.6 um by 0.5 um (43.5 Ohm), since the rppd PCell draws no shorter body than 0.5 um.
+Rca and Rcb are 2 um by 3.965 um each.
+
+Rsu (25 kOhm) is drawn as two rppd of 1 um by 49 um in series, because a straight 98 um
+body is taller than the room under Cpu. LVS merges series resistors, so the two match the
+schematic's single 98 um device. The two ends in the middle add 35 Ohm each in the kit's
+model, about 0.3% on Rsu.
+
+Cpu (71.5 pF) is drawn as nine squares of 72.83 um in parallel, because the kit's rule
+MIM.g allows at most 5625 um² of MIM in one device. Their 47738 um² is within 0.01% of
+the schematic's 218.5 um by 218.5 um, and LVS merges the nine into one device. Csu
+(8 pF) is split into two squares of 51.64 um above Cpu, where there is room for them.
+Their 5333 um² matches the schematic's 73.03 um by 73.03 um, and LVS merges the two.
 
 ## Ports
 
@@ -73,21 +120,30 @@ The ports are labelled in the top cell, in the order of the .subckt line.
 `signoff extract signoff/biessa_core.toml biessa_core` writes the extracted netlist
 to build/extracted/biessa_core.spice (Magic, capacitance only). The wire loads that
 the schematics carried until the layout was drawn are given for comparison. The
-whole core carries 89.3 fF of wiring (biessa_core.wiring_fF of `signoff run
-signoff/biessa_core.toml`), of which 21.7 fF lies between VCC and GND, mostly the rails.
+whole core carries 428.6 fF of wiring (biessa_core.wiring_fF of `signoff run
+signoff/biessa_core.toml`). Of that, 134 fF lies between P and GND around Cpu, 0.2% on
+top of its 71.5 pF, 86 fF between B and GND, mostly Csu's two bottom plates over the
+substrate, and 90 fF between VCC and GND. Rsu's two bodies hold 8.3 fF each over the
+substrate, on nets of their own in the extraction.
 
 | node | to GND | with coupling | former schematic load |
 |---|---|---|---|
-| IN (pad) | 16.2 fF | 16.6 fF | 40 fF |
-| X (x in the netlist, the gain stage's input) | 9.0 fF | 11.8 fF | 5 fF |
+| IN (pad) | 16.3 fF | 17.2 fF | 40 fF |
+| X (x in the netlist, the gain stage's input) | 9.2 fF | 11.9 fF | 5 fF |
 | N (OUT) | 4.4 fF | 5.3 fF | 10 fF |
 | E (xinput_e, the CB's emitter) | 3.2 fF | 5.0 fF | none |
 | F (xgain_f, the follower's emitter) | 3.6 fF | 5.0 fF | none |
+| P (xinput_p, between Rca and Rcb) | 134.6 fF | 146.7 fF | none |
+| B (xinput_b, Qsu's base) | 85.6 fF | 109.0 fF | none |
 
 X carries more than its old 5 fF because the X bar spans the CB, the sink, Q1 and Rf.
-Its coupling is mostly to the CB's emitter node and the sink's emitter (0.7 fF each),
-VCC (0.6 fF, where Rl's strap crosses the X bar) and F (0.3 fF, besides Cf itself).
-The wider rails and straps added 0.3 fF to X and 0.1 fF to N.
+Its coupling is mostly to the sink's emitter and the CB's emitter node (0.8 and 0.7
+fF), F (0.3 fF, besides Cf itself) and VCC (0.3 fF). IN couples 0.6 fF to P, where the
+pad's upper edge faces the lower left square of Cpu. Cpu holds P at ground in the
+signal band, so this loads IN like its capacitance to GND. P couples 8.9 fF to VCC and
+2.3 fF to B, and B couples 20.6 fF to VCC besides Csu itself. None of these touch the
+signal nodes, whose loads are the same as before the ramp follower was drawn, and the
+same with Csu at 8 pF above Cpu as with 4 pF in the corner.
 
 ## Bandwidth of the extracted core
 
@@ -96,13 +152,24 @@ driver's input as the load on N). The limit is 6.0 GHz.
 
 | corner | 0.6 nH | 1.0 nH |
 |---|---|---|
-| tt | 8.87 GHz | 9.39 GHz |
-| ss_hot | 7.01 GHz | 7.60 GHz |
-| ff_cold | 10.53 GHz | 10.55 GHz |
+| tt | 8.76 GHz | 9.31 GHz |
+| ss_hot | 6.96 GHz | 7.58 GHz |
+| ff_cold | 10.42 GHz | 10.49 GHz |
 
 The same run reports zero DRC errors in the kit's KLayout deck, an LVS match and the
-planted fault (tests/faults/cb_emitter_open.patch, the CB's emitter via left out)
-caught by LVS.
+planted fault (tests/faults/cb_emitter_open.patch, the via from the CB's emitter strip
+to E left out) caught by LVS.
+
+The split pull-up costs the core a little speed and gain on its own. Rcb alone now
+ties X to a signal ground at P, where the single pull-up had twice its resistance to
+VCC. On the schematic, with no wire loads (`signoff sim signoff/biessa_core.toml core_ac
+--corner ss_hot --at lbond=0.6e-9 --schematic`), the bandwidth is 7.37 GHz with the
+split against 7.43 GHz with the single pull-up, and the transimpedance at 100 MHz is
+60.8 dBOhm against 61.8 dBOhm. The extracted core went from 7.01 to 6.95 GHz at ss_hot
+with 0.6 nH, the same 0.06 GHz, so the new wiring itself moves it by less than 0.01 GHz.
+The ramp follower carries no current once the supply has settled, and the extracted
+core with it gives 6.94 GHz there, with Csu at 4 pF in the corner as with the two
+squares of 8 pF above Cpu (6.96 GHz).
 
 ## Rails of the core
 
@@ -117,11 +184,11 @@ and 6.53 mA with ss, dark, and the same current returns through GND. These come 
 a one-off operating point of the extracted core in the core_ac bench's surroundings,
 with the core on a supply source of its own, and that deck is not kept.
 
-Each rail is 4 um of Metal1, 4 um of Metal2 and 4 um of Metal3, stacked and joined
-along its whole length by via arrays (707 cuts each of Via1 and Via2 on VCC, 1043 on
-GND). At half the rule that is 2 + 4 + 4 = 10 mA, so the 8.07 mA leaves a margin of
-24%. The rails widen away from the devices, VCC upwards and GND downwards, so the
-signal path keeps its place and the cell its size.
+Each rail is 6 um of Metal1, 6 um of Metal2 and 6 um of Metal3, stacked and joined
+along its whole length by via arrays. At half the rule that is 3 + 6 + 6 = 15 mA, so
+the 8.07 mA leaves a margin of 46%. The split pull-up and the ramp follower do not move
+these figures, because Rca carries Rc's former current and Qsu carries none once the
+supply has settled.
 
 A tap from a rail to a device carries only that device's current, not the whole
 8.07 mA. The tap currents below come from the same operating point at ff, 2.75 V and
@@ -129,7 +196,7 @@ A tap from a rail to a device carries only that device's current, not the whole
 
 | tap | rail | current | drawn as | half the rule |
 |---|---|---|---|---|
-| Rc | VCC | 1.95 mA | its contact lies under the rail | |
+| Rca | VCC | 1.95 mA | its contact lies under the rail | |
 | Rc4 | VCC | 1.94 mA | 4 um of Metal1 | 1.98 mA |
 | Rl | VCC | 4.18 mA | 4.5 um of Metal3, 24 cuts each of Via1 and Via2 | 4.5 mA, 4.8 mA |
 | Q1's emitter | GND | 4.19 mA | 4.5 um of Metal3, 51 cuts of Via2 | 4.5 mA, 10.2 mA |
@@ -140,12 +207,11 @@ A tap from a rail to a device carries only that device's current, not the whole
 Re and Rfe are the exceptions. Their Metal1 runs are as wide as their contacts, so
 they carry 0.72 and 0.98 mA/um, within the 105 C figure but above our half. The
 resistors themselves are held to 1.2 mA/um of width at 105 C (section 2.8), and Rl,
-Rc and Rfe run at about 1 mA/um, again above our half. Closing either gap needs wider
+Rca, Rcb and Rfe run at about 1 mA/um, again above our half. Closing either gap needs wider
 resistors, which is a change of the schematics and is not made here.
 
 The loads, bandwidths, DRC and LVS results above are from `signoff run
-signoff/biessa_core.toml` on the extracted layout with these rails. The whole chain's
-configuration, signoff/biessa.toml, was not rerun with them.
+signoff/biessa_core.toml` on the extracted layout with these rails.
 
 # out_driver layout
 
