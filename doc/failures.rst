@@ -258,9 +258,12 @@ vce_noiref (1.59 V) at 2.75 V and 125 C, on the driver pair's VREF side (Q2 of
 out_driver), in the supply ramp (`signoff run signoff/biessa.toml`). N came up faster
 than the quarter-scale dummy behind VREF, which has no such follower, so the VREF side
 of the pair was off while its collector rose. With VTAIL delayed (the note on the
-saturated driver tails above) the pair stays off until both sides are up, and the
-split now keeps both rows met with all three cells extracted. The split costs 0.6 dB
-of transimpedance at 100 MHz and about 1 pA/rtHz of noise.
+saturated driver tails above) the pair stays off until both sides are up. The gain
+stage's cascode Q2 then reached 1.51 V at tt, 2.75 V and -40 C in the ramp with IREF
+absent (`signoff sim signoff/biessa.toml vce --corner tt`), because VBCAS trailed VCC
+by 0.9 V while Q1 drew on the cascode. Rcas1 went from 3.4 to 2.2 kOhm, which gave
+1.47 V there, and the split now keeps both rows met with all three cells extracted.
+The split costs 0.6 dB of transimpedance at 100 MHz and about 1 pA/rtHz of noise.
 
 Giving the dummy the same filter and follower at quarter scale (17.9 pF at the
 midpoint of its pull-up, Qsd at Nx=1 with 2 pF and 100 kOhm) was tried on bias_net's

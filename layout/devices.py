@@ -83,7 +83,7 @@ BIAS = {
     "bias_cbcb":   ("cmim", {"w": "32.6u", "l": "163u"}),
     "bias_ctail":  ("cmim", {"w": "40.5u", "l": "81u"}),
     # VBCAS diodes
-    "bias_rcas1":  ("rppd", {"w": "1u", "l": "13u", "b": 0}),
+    "bias_rcas1":  ("rppd", {"w": "1u", "l": "8.4u", "b": 0}),
     "bias_qc1":    ("npn13G2", {"Nx": 1}),
     "bias_qc2":    ("npn13G2", {"Nx": 1}),
     "bias_ccas":   ("cmim", {"w": "25u", "l": "25u"}),

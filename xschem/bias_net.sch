@@ -59,10 +59,10 @@ C {sg13g2_pr/cap_cmim.sym} 720 400 0 0 {name=Ctail model=cap_cmim w=81u l=81u m=
 C {lab_pin.sym} 720 370 0 1 {name=l35 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 720 430 0 1 {name=l36 sig_type=std_logic lab=GND}
 T {10 pF holds VTAIL at AC ground, and with Rtd sets its delay} 810 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 400 0 0 {name=Rcas1 w=1u l=13u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 400 0 0 {name=Rcas1 w=1u l=8.4u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 370 0 1 {name=l37 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1080 430 0 1 {name=l38 sig_type=std_logic lab=VBCAS}
-T {3.4 kOhm feeds the VBCAS diodes, about 200 uA at 2.25 V, so VBCAS keeps up with the supply ramp} 1170 440 0 0 0.2 0.2 {}
+T {2.2 kOhm feeds the VBCAS diodes, about 300 uA at 2.25 V, so VBCAS keeps up with the supply ramp while the gain stage draws on it} 1170 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 600 0 0 {name=Ccas model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 360 570 0 1 {name=l41 sig_type=std_logic lab=VBCAS}
 C {lab_pin.sym} 360 630 0 1 {name=l42 sig_type=std_logic lab=GND}

@@ -2,9 +2,9 @@
 
 Biessa is a 10 Gb/s optical receiver front end on IHP SG13G2. It turns a photodiode's
 current into a single-ended voltage for a limiting amplifier, with about 61 dBOhm
-(1.2 kOhm) of transimpedance. Its bandwidth is 9.3 GHz at tt with a 0.8 nH
-bondwire, and 7.0 to 10.7 GHz over the corners and bondwires of the specification
-(extracted core and driver, `signoff run signoff/biessa.toml`). The reference the response is
+(1.2 kOhm) of transimpedance. Its bandwidth is 9.2 GHz at tt with a 0.8 nH
+bondwire, and 6.9 to 10.6 GHz over the corners and bondwires of the specification
+(all three cells extracted, `signoff run signoff/biessa.toml`). The reference the response is
 compared with is the ideal fourth-order Bessel of 7 GHz, whose pole pairs are 11.2 GHz
 with Q 0.81 and 10.0 GHz with Q 0.52 (Adeyemi, "The Design of GaAs HEMT and HBT
 Bessel-Type Transimpedance Amplifiers", Table 4.1). The built response is
@@ -61,16 +61,16 @@ bondwires is given.
 
 | figure | limit | at tt | testbench |
 |---|---|---|---|
-| transimpedance at 100 MHz | at least 58 dBOhm | 62.0 dBOhm | ac |
-| -3 dB bandwidth, 0.6 to 1.0 nH | at least 6.0 GHz | 8.9 to 9.4 GHz | ac |
-| group-delay variation, 100 MHz to 5 GHz, 0.6 to 1.0 nH | at most 20 ps | 13.0 to 14.1 ps | ac |
-| input-referred noise, average to 7 GHz, 0.6 and 1.0 nH | at most 25 pA/rtHz | 19.0 and 18.5 pA/rtHz | noise |
-| 127-bit PRBS eye height, 100 uA | at least 80 % | 99.7 % | eye |
-| 31-bit PRBS eye height, 0.6 and 1.0 nH | at least 70 % | 98.7 and 99.9 % | pattern |
-| overshoot on a 100 uA step, 0.6 and 1.0 nH | at most 5 % | 0.1 and 2.0 % | step |
-| ripple 1.5 to 2.5 ns after the step | at most 1 % | 0.33 % | step |
-| settling after a 20 ns supply ramp | at most 500 ns | 50 ns | startup |
-| power, VCC and IREF | at most 40 mW | 37.1 mW | startup |
+| transimpedance at 100 MHz | at least 58 dBOhm | 61.2 dBOhm | ac |
+| -3 dB bandwidth, 0.6 to 1.0 nH | at least 6.0 GHz | 8.7 to 9.3 GHz | ac |
+| group-delay variation, 100 MHz to 5 GHz, 0.6 to 1.0 nH | at most 20 ps | 5.4 to 6.6 ps | ac |
+| input-referred noise, average to 7 GHz, 0.6 and 1.0 nH | at most 25 pA/rtHz | 19.6 and 19.1 pA/rtHz | noise |
+| 127-bit PRBS eye height, 100 uA | at least 80 % | 97.9 % | eye |
+| 31-bit PRBS eye height, 0.6 and 1.0 nH | at least 70 % | 98.2 and 99.6 % | pattern |
+| overshoot on a 100 uA step, 0.6 and 1.0 nH | at most 5 % | 0.16 and 0.32 % | step |
+| ripple 1.5 to 2.5 ns after the step | at most 1 % | 0.78 % | step |
+| settling after a 20 ns supply ramp | at most 500 ns | 321 ns | startup |
+| power, VCC and IREF | at most 40 mW | 37.4 mW | startup |
 
 ## Over corners
 
@@ -82,30 +82,33 @@ both temperature ends. The worst figures of the same run:
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| zt_100mhz | at least 58 dBOhm | 59.7 dBOhm | hbt_slow_hot | met |
-| bw | at least 6.0 GHz | 6.96 GHz | ss_hot, 0.6 nH | met |
-| gd_var | at most 20 ps | 15.9 ps | hbt_slow_hot, 0.6 nH | met |
-| noise | at most 25 pA/rtHz | 22.7 pA/rtHz | hbt_slow_hot, 0.6 nH | met |
-| mm_bw, 30 samples | at least 6.0 GHz | 6.57 GHz | ss_hot, 0.6 nH | met |
-| mm_dc, 30 samples | within 250 mV | 97 mV | ss_hot, 0.6 nH | met |
-| vce_max | at most 1.5 V | 1.49 V | ss, 2.75 V, -40 C | met |
-| pattern | at least 70 % | 95.5 % | ss_cold, 0.6 nH | met |
-| overshoot | at most 5 % | 4.5 % | hbt_slow_hot, 1.0 nH | met |
-| ringing | at most 1 % | 0.46 % | ff_cold, 1.0 nH | met |
-| startup | at most 500 ns | 79 ns | ss_cold | met |
-| vce_noiref (project row) | at most 1.5 V | 1.49 V | ss, 2.75 V, -40 C | met |
+| zt_100mhz | at least 58 dBOhm | 58.5 dBOhm | hbt_slow_hot | met |
+| bw | at least 6.0 GHz | 6.91 GHz | ss_hot, 0.6 nH | met |
+| gd_var | at most 20 ps | 8.2 ps | ff_cold, 0.6 nH | met |
+| noise | at most 25 pA/rtHz | 23.6 pA/rtHz | hbt_slow_hot, 0.6 nH | met |
+| mm_bw, 30 samples | at least 6.0 GHz | 6.49 GHz | ss_hot, 0.6 nH | met |
+| mm_dc, 30 samples | within 250 mV | 78 mV | ss_hot, 0.6 nH | met |
+| vce_max | at most 1.5 V | 1.465 V | ss, 2.75 V, -40 C | met |
+| pattern | at least 70 % | 94.8 % | ss_cold, 0.6 nH | met |
+| overshoot | at most 5 % | 1.7 % | ff_cold, 1.0 nH | met |
+| ringing | at most 1 % | 0.90 % | ff_cold, 0.6 nH | met |
+| startup | at most 500 ns | 321 ns | tt | met |
+| vce_noiref (project row) | at most 1.5 V | 1.495 V | tt, 2.75 V, 125 C | met |
 | vce_iref_late (project row) | at most 1.5 V | 1.35 V | ff_cold, 2.75 V, -40 C | met |
-| model_bw | at most 10 % | 1.31 % | ss_hot | met |
+| model_bw | at most 10 % | 1.51 % | ss_hot | met |
 
 The ss rows of the vce testbench are the same at ss_hot and ss_cold, since each
 corner runs both supply ends and both temperature ends. The highest Vce comes in the
-20 ns supply ramp, on the driver cascode at the ss corners (doc/failures.rst explains
-the snap and its fix). At DC the highest is 1.33 V with IREF and 1.35 V without it,
-and through the largest input (300 uA peak) 1.33 V. The stretch rows (7.5 GHz at every
-corner, 15 pA/rtHz) are printed and missed: 6.96 GHz and 22.7 pA/rtHz at worst. The
-thinnest margins are vce_max and vce_noiref in the supply ramp (1.488 V, 12 mV) and the
-overshoot at hbt_slow_hot (0.5 %). No row is open and signoff/pending is empty. Every
-row is met on the three extracted cells, and the run ends SIGNOFF PASS.
+20 ns supply ramp: on the dummy's follower in bias_net at ss, 2.75 V and -40 C, and,
+with IREF absent, on the VREF side of the driver pair (out_driver's Q2) at 2.75 V and
+125 C, while VREF still trails N (doc/failures.rst, "Driver tails saturated in the
+supply ramp" and "Supply ripple through the CB pull-up"). At DC the highest is 1.33 V
+with IREF and 1.35 V without it, and through the largest input (300 uA peak) 1.33 V.
+The stretch rows (7.5 GHz at every corner, 15 pA/rtHz) are printed and missed:
+6.91 GHz and 23.6 pA/rtHz at worst. The thinnest margins are vce_noiref (5 mV),
+zt_100mhz at hbt_slow_hot (0.5 dB), vce_max (35 mV) and the ringing at ff_cold
+(0.1 %). No row is open and signoff/pending is empty. Every row is met on the three
+extracted cells, and the run ends SIGNOFF PASS.
 
 On the schematic with its former wire loads (40 fF on IN), before the core was drawn,
 the worst noise was 22.1 pA/rtHz at ss_hot with 0.6 nH (doc/design_review.rst,
@@ -142,9 +145,9 @@ output level with its soft limit, and the input noise. The model testbench
 (measure/model.py) fits its parameters at each corner from transistor runs at that
 corner, runs it with the bench photodiode at 0.6, 0.8 and 1.0 nH, and prints the
 largest bandwidth error against the transistors. In the sign-off run of this commit
-the error is 1.13 % at tt, 1.31 % at ss_hot, 1.26 % at ss_cold, 1.07 % at ff_cold and
-0.61 % at hbt_slow_hot, against the 10 % of row model_bw, and the model's .noise gives
-18.1 pA/rtHz at tt against the transistors' 18.7 pA/rtHz (0.8 nH). The fitted
+the error is 1.27 % at tt, 1.51 % at ss_hot, 1.40 % at ss_cold, 1.15 % at ff_cold and
+0.87 % at hbt_slow_hot, against the 10 % of row model_bw, and the model's .noise gives
+19.0 pA/rtHz at tt against the transistors' 19.3 pA/rtHz (0.8 nH). The fitted
 parameters of every corner, and how to instance the model, are in doc/datasheet.md.
 
 ## DC levels

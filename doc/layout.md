@@ -380,8 +380,8 @@ are counted from the bottom, channel 0 lying under the dummy's first row.
 bias_net draws at most 4.09 mA from VCC at 2.75 V and 125 C with fast models, against
 3.68 mA with tt and 3.34 mA with ss. These come from a one-off operating point of the
 extracted bias_net with the extracted core and driver as its loads, and that deck is not
-kept. Rcas1 at 3.4 kOhm has since added about 0.15 mA (the VCC current of the bias_ac
-bench below rose by that much at ff_cold), which the rails carry easily. The same current returns through GND, plus IREF's 0.1 mA. Each rail is 4 um of
+kept. Rcas1 at 2.2 kOhm has since added about 0.3 mA (the VCC current of the bias_ac
+bench below), which the rails carry easily. The same current returns through GND, plus IREF's 0.1 mA. Each rail is 4 um of
 Metal1, Metal2 and Metal3 joined by via arrays, good for 20 mA at the 105 C figure of
 section 2.15 and 10 mA at half of it. The trunks that carry VCC and GND to the inner
 channels are 5 um of Metal4 and the inner VCC and GND tracks 4.5 um of Metal3, so each
@@ -424,11 +424,11 @@ sets the impedance, so the figure follows the capacitor corner (wcs reads lowest
 
 | corner | at 7 GHz | at 100 MHz | VBCB | VCC current |
 |---|---|---|---|---|
-| tt | 0.567 Ohm | 39.7 Ohm | 1.112 V | 2.76 mA |
-| ss_hot | 0.516 Ohm | 36.2 Ohm | 1.101 V | 2.32 mA |
-| ss_cold | 0.516 Ohm | 36.2 Ohm | 1.093 V | 1.86 mA |
-| ff_cold | 0.630 Ohm | 43.9 Ohm | 1.110 V | 3.46 mA |
-| hbt_slow_hot | 0.629 Ohm | 44.1 Ohm | 1.096 V | 2.75 mA |
+| tt | 0.567 Ohm | 39.7 Ohm | 1.112 V | 2.89 mA |
+| ss_hot | 0.516 Ohm | 36.2 Ohm | 1.101 V | 2.41 mA |
+| ss_cold | 0.516 Ohm | 36.2 Ohm | 1.093 V | 1.93 mA |
+| ff_cold | 0.630 Ohm | 43.9 Ohm | 1.110 V | 3.62 mA |
+| hbt_slow_hot | 0.629 Ohm | 44.1 Ohm | 1.096 V | 2.87 mA |
 
 The same run reports zero DRC errors in the kit's KLayout deck, an LVS match and the
 planted fault (tests/faults/bias_net_qr2_emitter_grounded.patch, Qr2's emitter drawn to
