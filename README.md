@@ -10,7 +10,7 @@ with Q 0.81 and 10.0 GHz with Q 0.52 (Adeyemi, "The Design of GaAs HEMT and HBT
 Bessel-Type Transimpedance Amplifiers", Table 4.1). The built response is
 faster than that reference, so that the slow corner still keeps the 6 GHz limit. The
 model's fit at tt puts the bondwire pair at 11.4 GHz with Q 0.63 (0.8 nH) and the
-shunt-feedback pair at 18.9 GHz with Q 0.75 (model testbench of
+shunt-feedback pair at 19.2 GHz with Q 0.76 (model testbench of
 `signoff run signoff/biessa.toml`). The process corner moves the bandwidth most
 (doc/datasheet.md, "What moves the bandwidth"). doc/datasheet.md is the datasheet.
 
