@@ -254,7 +254,10 @@ Findings 19 to 23 come from the review of the first transistor chain.
        supply ramp and its output follower reached 1.52 V. VTAIL now comes through
        1 kOhm into Ctail, so the tails stay off until N is up, and VTOP and VBCAS
        come up faster (doc/failures.rst, "Driver tails saturated in the supply
-       ramp"). All three cells are extracted in the rows.
+       ramp"). All three cells are extracted in the rows. Open for the margin:
+       with the supply fix of finding 34 the rows keep 35 mV (vce_max) and 5 mV
+       (vce_noiref). A filtered dummy and a ramp follower on VREF were tried to
+       widen it and are not kept (doc/failures.rst).
      - vce_max and vce_noiref in `signoff run signoff/biessa.toml`, with every cell
        extracted.
    * - 29

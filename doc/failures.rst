@@ -265,6 +265,15 @@ by 0.9 V while Q1 drew on the cascode. Rcas1 went from 3.4 to 2.2 kOhm, which ga
 1.47 V there, and the split now keeps both rows met with all three cells extracted.
 The split costs 0.6 dB of transimpedance at 100 MHz and about 1 pA/rtHz of noise.
 
+A ramp follower on VREF (Qvr from VCC, driven through 1 pF from VCC and returned to
+VREF through 20 kOhm) was tried on bias_net's schematic and is not kept. It took the
+driver's Q2 from 1.49 to 1.01 V at tt, 2.75 V and 125 C with IREF absent (a one-off run
+of the vce deck, not kept) and left the supply rejection as it was, but Qvr itself then
+held 1.70 V at tt, 2.75 V and -40 C, and 1.63 V with 520 Ohm in its collector
+(`signoff sim` of vce at tt with a configuration that took bias_net's schematic and the
+other two cells' extractions). VREF is tied to the saturated dummy through Rref in the
+ramp, so Qvr has to carry milliamps while VCC runs ahead of VREF.
+
 Giving the dummy the same filter and follower at quarter scale (17.9 pF at the
 midpoint of its pull-up, Qsd at Nx=1 with 2 pF and 100 kOhm) was tried on bias_net's
 schematic and is not kept. OUT then rose to -0.24 dB of VCC at tt instead of -2.15 dB,
