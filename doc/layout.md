@@ -314,7 +314,7 @@ caught by LVS.
 
 bias_net is one cell of 436 um by 268 um (116,757 um², bias_net.area_um2 of
 `signoff run signoff/bias_net.toml`), and most of it is capacitor: its six cap_cmim
-hold 44,200 um² of MIM. `DEVICES_CELL=bias_net` makes layout/devices.py take the bias
+hold 43,607 um² of MIM. `DEVICES_CELL=bias_net` makes layout/devices.py take the bias
 network's own table and write build/layout/bias_net_devices.gds with its sizes, and
 layout/bias_net.tcl places and wires the devices into build/layout/bias_net.gds. The
 device cells are named bias_qr1, bias_rsu and so on. `make layout` builds all three
@@ -326,7 +326,7 @@ drawn cells.
 
 ## Floorplan
 
-The 21 transistors and 42 resistors stand upright in five rows at the left, and the
+The 21 transistors and 43 resistors stand upright in five rows at the left, and the
 capacitors fill the right. From the bottom, the first two rows hold the quarter-scale
 dummy, drawn as the core draws its devices: the resistor chains upright, Qdcb and Qds
 upright as the CB and its sink, Qd1 and Qd2 upside down as Q1 and Q2, and Qd3 and Qd4
