@@ -243,7 +243,11 @@ Findings 19 to 23 come from the review of the first transistor chain.
      - Open. The bandgap's Rr3, Qr1, Qr2 and Rr2 carry about three quarters of the
        power at 10 MHz. Three filters ahead of the followers were tried and each
        broke start-up, the supply ramp or the supply rejection (doc/failures.rst,
-       "Bias noise filtered ahead of the followers").
+       "Bias noise filtered ahead of the followers"). The 1 kOhm that now delays
+       VTAIL also filters that path: at tt with 0.6 nH the spectrum is 40.6
+       pA/rtHz at 10 MHz with it and 41.8 pA/rtHz with the supply fix as well,
+       against 15.4 pA/rtHz at 1 GHz (noise bench of `signoff run
+       signoff/biessa.toml`).
      - Row noise (met, 22.7 pA/rtHz at worst); the datasheet's noise spectrum
        (`make sim`).
    * - 28

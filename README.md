@@ -130,8 +130,9 @@ records`).
 ## Open items
 
 Two repairs are not complete, and doc/failures.rst keeps what was tried. The
-input-referred noise rises below 300 MHz, to about 46 pA/rtHz at 10 MHz at tt, mostly
-from the bandgap reference. vce_max and vce_noiref are met, but with less than the
+input-referred noise rises below 300 MHz, to 41.8 pA/rtHz at 10 MHz at tt (0.6 nH)
+against 15.4 pA/rtHz at 1 GHz (noise bench of `signoff run signoff/biessa.toml`),
+mostly from the bandgap reference. vce_max and vce_noiref are met, but with less than the
 50 mV of margin we aim for in the supply ramp (the worst figures are in the table
 above). The datasheet's supply rejection table, where OUT stays under VCC at every
 corner, comes from the psrr and startup benches that `make sim` runs at every corner.
