@@ -37,13 +37,13 @@ are biessa_core, out_driver and bias_net.
 
 | block | ports | what it does |
 |---|---|---|
-| cb_input | IN VBCB VCOR OUT VCC GND | CB (Nx=4, about 1.0 mA, PTAT), RQ 43.5 Ohm, RE 300 Ohm, pull-up RC 1.1 kOhm and a correction sink on VCOR; its pad is drawn with the core (doc/layout.md) |
+| cb_input | IN VBCB VCOR OUT VCC GND | CB (Nx=4, about 1.0 mA, PTAT), RQ 43.5 Ohm, RE 300 Ohm, pull-up RC 1.1 kOhm in two halves with 71.5 pF at their junction and a ramp follower that charges it, and a correction sink on VCOR; its pad is drawn with the core (doc/layout.md) |
 | gain_stage | IN VBCAS VTOP OUT VCC GND | cascoded CE with RL 303 Ohm, a follower cascoded from VTOP, Rf 1.5 kOhm with 3.6 fF across it |
 | out_driver | IN VREF VTAIL VTOP OUT VCC GND | Nx=8 pair with one sink under each emitter and 96 Ohm between the emitters, cascodes on VTOP, 140 Ohm loads, a follower into OUT |
-| bias_net | IREF VBCB VBCAS VCOR VTOP VREF VTAIL VCC GND | bandgap shunt reference fed by IREF and an 18 kOhm floor from VCC, followers for VBCB and VTAIL, VBCAS on two diodes, the VCOR replica, the 3 Vbe VTOP clamp, and the quarter-scale dummy behind VREF |
+| bias_net | IREF VBCB VBCAS VCOR VTOP VREF VTAIL VCC GND | bandgap shunt reference fed by IREF and an 18 kOhm floor from VCC, followers for VBCB and VTAIL (VTAIL delayed by 1 kOhm into its 10 pF), VBCAS on two diodes, the VCOR replica, the 3 Vbe VTOP clamp, and the quarter-scale dummy behind VREF |
 | biessa | IN OUT IREF VCC GND | the core, out_driver, bias_net and 60 pF of supply decoupling |
 
-Some budgets moved from the first plan. The supply current is 14.8 mA at tt (37.1 mW with
+Some budgets moved from the first plan. The supply current is 14.9 mA at tt (37.4 mW with
 IREF, against 40 mW), just under the planned 15 mA. The bias outputs come from a bandgap
 level near 1.1 V that is flat in temperature, which makes the CB current close to
 PTAT. VBCAS sits on two diodes rather than being derived from IREF, so it follows VCC
