@@ -131,8 +131,9 @@ layout-plot: $(LAYOUT)/biessa_core.gds $(LAYOUT)/out_driver.gds $(LAYOUT)/bias_n
 # Datasheet runs at the typical corner, one signoff folder for each, then the
 # sign-off run for the tables over corners and the model, the stability and
 # record runs, and last doc/datasheet.md and its plots. signoff sim exits 1
-# while a row such as gd_var misses, so the ac runs go on regardless, and
-# datasheet.py refuses a run without figures.
+# while a row such as gd_var misses, or the power row that holds at tt alone at
+# another corner, so the ac and supply runs go on regardless, and datasheet.py
+# refuses a run without figures.
 SHEET := build/signoff/datasheet
 BONDWIRES := 0.6 0.8 1.0
 # what moves the bandwidth, one condition at a time from tt at 0.8 nH: name:corner:vdd:temp
@@ -156,7 +157,8 @@ sim: venv netlists layout decks model
 	  signoff sim signoff/biessa.toml thermal_tail --corner $$corner --out $(SHEET)/tail_$$corner || exit 1; \
 	done
 	@for corner in $(SUPPLY_CORNERS); do \
-	  signoff sim signoff/biessa.toml psrr startup --corner $$corner --out $(SHEET)/supply_$$corner || exit 1; \
+	  signoff sim signoff/biessa.toml psrr startup --corner $$corner --out $(SHEET)/supply_$$corner \
+	    || echo "== psrr and startup at $$corner: signoff sim exited $$?"; \
 	done
 	signoff sim signoff/biessa.toml eye --corner tt --out $(SHEET)/tt
 	@# Magic's extraction keeps no block names on the core's passives, so the
