@@ -159,19 +159,19 @@ full tables, including the Vce of every npn13G2 at each condition).
 | node (V) | level | 2.25 V, -40 C | 2.5 V, 27 C | 2.75 V, 125 C | 2.25 V, 125 C | 2.75 V, -40 C |
 |---|---|---|---|---|---|---|
 | CB emitter | PTAT current x RE | 0.217 | 0.293 | 0.398 | 0.354 | 0.246 |
-| X, the CE base | 1 Vbe | 0.889 | 0.856 | 0.794 | 0.761 | 0.916 |
-| F, follower emitter | 1 Vbe - surplus x Rf | 0.822 | 0.805 | 0.781 | 0.775 | 0.833 |
-| N | 2 Vbe - surplus x Rf | 1.795 | 1.726 | 1.625 | 1.621 | 1.801 |
+| X, the CE base | 1 Vbe | 0.888 | 0.855 | 0.794 | 0.761 | 0.916 |
+| F, follower emitter | 1 Vbe - surplus x Rf | 0.825 | 0.804 | 0.771 | 0.768 | 0.837 |
+| N | 2 Vbe - surplus x Rf | 1.799 | 1.725 | 1.613 | 1.614 | 1.806 |
 | VTOP | min(VCC, 3 Vbe) | 2.246 | 2.392 | 2.291 | 2.115 | 2.604 |
-| pair emitters (E1, E2) | N - Vbe, VREF - Vbe | 0.921, 0.922 | 0.900, 0.897 | 0.874, 0.861 | 0.876, 0.863 | 0.924, 0.929 |
-| driver collectors (D1, D2) | VCC - tail/2 x Rc | 2.003, 1.998 | 2.158, 2.166 | 2.275, 2.315 | 1.833, 1.872 | 2.469, 2.455 |
-| OUT | D1 - Vbe | 1.098 | 1.298 | 1.491 | 1.068 | 1.548 |
+| pair emitters (E1, E2) | N - Vbe, VREF - Vbe | 0.924, 0.923 | 0.900, 0.897 | 0.866, 0.860 | 0.872, 0.864 | 0.929, 0.929 |
+| driver collectors (D1, D2) | VCC - tail/2 x Rc | 2.002, 2.006 | 2.167, 2.176 | 2.309, 2.328 | 1.859, 1.883 | 2.466, 2.466 |
+| OUT | D1 - Vbe | 1.097 | 1.308 | 1.524 | 1.094 | 1.546 |
 | VBCB | bandgap level | 1.085 | 1.112 | 1.138 | 1.089 | 1.118 |
-| VBCAS | 2 Vbe | 1.697 | 1.595 | 1.425 | 1.392 | 1.726 |
+| VBCAS | 2 Vbe | 1.748 | 1.666 | 1.523 | 1.479 | 1.787 |
 | VCOR | sink mirror | 1.059 | 1.000 | 0.870 | 0.730 | 1.207 |
-| VREF | dummy N | 1.797 | 1.722 | 1.607 | 1.603 | 1.808 |
-| VTAIL | bandgap level | 1.084 | 1.109 | 1.130 | 1.081 | 1.117 |
-| VCC current (mA) | | 11.41 | 14.79 | 18.89 | 14.40 | 15.54 |
+| VREF | dummy N | 1.797 | 1.721 | 1.605 | 1.603 | 1.807 |
+| VTAIL | bandgap level | 1.081 | 1.101 | 1.110 | 1.065 | 1.113 |
+| VCC current (mA) | | 11.50 | 14.91 | 18.96 | 14.38 | 15.76 |
 | lowest Vce | | 0.43 | 0.56 | 0.40 | 0.38 | 0.58 |
 | highest Vce | | 1.09 | 1.11 | 1.24 | 1.09 | 1.32 |
 
@@ -182,17 +182,17 @@ each device is summed by block, and each block's share of the output noise power
 applied to the input-referred average. This is an approximation, because the
 response weights each block's spectrum differently. The split is run on the
 schematic (without the drawn pad), because Magic's extraction keeps no block names on
-the core's resistors. Its total of 18.4 pA/rtHz at 0.8 nH is a little below the
-extracted core's 19.0 and 18.5 pA/rtHz at 0.6 and 1.0 nH.
+the core's resistors. Its total of 19.0 pA/rtHz at 0.8 nH is a little below the
+extracted chain's 19.6 and 19.1 pA/rtHz at 0.6 and 1.0 nH.
 
 | block | share of output noise power | input-referred |
 |---|---|---|
-| cb_input | 78.4 % | 16.3 pA/rtHz |
-| gain_stage | 7.4 % | 5.0 pA/rtHz |
-| bias_net | 6.8 % | 4.8 pA/rtHz |
-| out_driver | 1.9 % | 2.5 pA/rtHz |
-| bench photodiode shunt and bondwire | 5.5 % | 4.3 pA/rtHz |
-| total | 100 % | 18.4 pA/rtHz |
+| cb_input | 80.3 % | 17.0 pA/rtHz |
+| gain_stage | 8.3 % | 5.5 pA/rtHz |
+| bias_net | 4.1 % | 3.9 pA/rtHz |
+| out_driver | 2.1 % | 2.8 pA/rtHz |
+| bench photodiode shunt and bondwire | 5.2 % | 4.3 pA/rtHz |
+| total | 100 % | 19.0 pA/rtHz |
 
 In cb_input the CB transistor, RE, RQ and the pull-up dominate.
 

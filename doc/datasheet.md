@@ -11,8 +11,8 @@ to a fourth-order Bessel filter. It runs from one supply of 2.25 to 2.75 V, from
 
 Every figure below names the run that made it and says whether the core was simulated
 from its extracted layout, from its schematic, or as the Verilog-A model. Most come from
-the sign-off run (`signoff run signoff/biessa.toml`), in which biessa_core is extracted
-from its layout and out_driver and bias_net are simulated from their schematics.
+the sign-off run (`signoff run signoff/biessa.toml`), in which biessa_core, out_driver
+and bias_net are all extracted from their layouts.
 
 ## How it works
 
@@ -60,9 +60,15 @@ levels over supply and temperature are under "DC levels".
 | bondwire (bench) | 0.6 to 1.0 nH with Q 20 at 7 GHz |
 | load | the limiting amplifier's input follower (one npn13G2, Nx=2) and 20 fF |
 | bit rate | 10 Gb/s NRZ |
+| IN pad | 46 um of TopMetal2 with a 32 um passivation opening, drawn with the core |
 
 The photodiode's shunt returns to a bench source held at the dark level of IN, so it
 carries no bias current.
+
+Every figure assumes the IN pad as drawn (doc/layout.md). A ball bond usually needs an
+opening of 50 to 60 um, and a 60 um opening adds capacitance at IN. Its cost in
+bandwidth and noise is in doc/crossings.rst ("Standard bond pad"), from the standard-pad
+runs of `make crossings` on the extracted core.
 
 ## Performance over corners
 
@@ -70,39 +76,39 @@ Each cell is the worst value of the row at that corner, over the bondwires, supp
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | hbt_slow_hot | worst | where | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| zt_100mhz | at least 58 dBOhm | 62.00 | 61.73 | 62.16 | 61.78 | 59.70 | 59.70 | hbt_slow_hot | 1.70 dBOhm |
-| bw | at least 6 GHz | 8.89 | 6.99 | 7.35 | 10.58 | 8.59 | 6.99 | ss_hot lbond=6e-10 | 0.99 GHz |
-| gd_var | at most 20 ps | 14.1 | 14.5 | 14.3 | 14.5 | 15.9 | 15.9 | hbt_slow_hot lbond=6e-10 | 4.1 ps |
-| noise | at most 25 pA/rtHz | 19.0 | 21.8 | 17.4 | 16.8 | 22.7 | 22.7 | hbt_slow_hot lbond=6e-10 | 2.3 pA/rtHz |
-| pattern | at least 70 % | 98.7 | 95.9 | 95.5 | 99.9 | 99.8 | 95.5 | ss_cold lbond=6e-10 | 25.5 % |
-| eye_typical | at least 80 % | 99.7 | - | - | - | - | 99.7 | tt | 19.7 % |
-| overshoot | at most 5 % | 1.96 | 1.60 | 0.35 | 3.27 | 4.42 | 4.42 | hbt_slow_hot lbond=1e-09 | 0.58 % |
-| ringing | at most 1 % | 0.33 | 0.13 | 0.31 | 0.46 | 0.11 | 0.46 | ff_cold lbond=1e-09 | 0.54 % |
-| startup | at most 500 ns | 50 | 64 | 78 | 39 | 42 | 78 | ss_cold | 422 ns |
-| power | at most 40 mW | 37.1 | - | - | - | - | 37.1 | tt | 2.9 mW |
-| vce_max | at most 1.5 V | 1.440 | 1.488 | 1.488 | 1.463 | 1.345 | 1.488 | ss_hot temp=-40 vdd=2.75 | 0.012 V |
-| vce_noiref | at most 1.5 V | 1.466 | 1.487 | 1.487 | 1.461 | 1.375 | 1.487 | ss_hot temp=-40 vdd=2.75 | 0.013 V |
-| vce_iref_late | at most 1.5 V | 1.344 | 1.329 | 1.329 | 1.354 | 1.323 | 1.354 | ff_cold temp=-40 vdd=2.75 | 0.146 V |
-| mm_bw | at least 6 GHz | - | 6.69 | 6.96 | - | - | 6.69 | ss_hot lbond=6e-10 sample 4 | 0.69 GHz |
-| mm_dc | -250 to 250 mV | - | -99 | -75 | - | - | -99 | ss_hot lbond=6e-10 sample 5 | 151 mV |
-| model_bw | at most 10 % | 1.17 | 1.32 | 1.26 | 1.08 | 0.68 | 1.32 | ss_hot | 8.68 % |
+| zt_100mhz | at least 58 dBOhm | 61.23 | 60.66 | 61.23 | 61.20 | 58.50 | 58.50 | hbt_slow_hot | 0.50 dBOhm |
+| bw | at least 6 GHz | 8.74 | 6.91 | 7.24 | 10.43 | 8.47 | 6.91 | ss_hot lbond=6e-10 | 0.91 GHz |
+| gd_var | at most 20 ps | 6.6 | 5.8 | 6.5 | 8.2 | 6.0 | 8.2 | ff_cold lbond=6e-10 | 11.8 ps |
+| noise | at most 25 pA/rtHz | 19.6 | 22.7 | 18.0 | 17.2 | 23.6 | 23.6 | hbt_slow_hot lbond=6e-10 | 1.4 pA/rtHz |
+| pattern | at least 70 % | 98.2 | 95.0 | 94.8 | 99.6 | 99.4 | 94.8 | ss_cold lbond=6e-10 | 24.8 % |
+| eye_typical | at least 80 % | 97.9 | - | - | - | - | 97.9 | tt | 17.9 % |
+| overshoot | at most 5 % | 0.32 | 0.13 | 0.16 | 1.68 | 1.62 | 1.68 | ff_cold lbond=1e-09 | 3.32 % |
+| ringing | at most 1 % | 0.78 | 0.60 | 0.75 | 0.90 | 0.81 | 0.90 | ff_cold lbond=6e-10 | 0.10 % |
+| startup | at most 500 ns | 321 | 318 | 310 | 292 | 201 | 321 | tt | 179 ns |
+| power | at most 40 mW | 37.4 | - | - | - | - | 37.4 | tt | 2.6 mW |
+| vce_max | at most 1.5 V | 1.462 | 1.465 | 1.465 | 1.452 | 1.432 | 1.465 | ss_hot temp=-40 vdd=2.75 | 0.035 V |
+| vce_noiref | at most 1.5 V | 1.495 | 1.472 | 1.472 | 1.472 | 1.431 | 1.495 | tt temp=125 vdd=2.75 | 0.005 V |
+| vce_iref_late | at most 1.5 V | 1.344 | 1.330 | 1.330 | 1.354 | 1.324 | 1.354 | ff_cold temp=-40 vdd=2.75 | 0.146 V |
+| mm_bw | at least 6 GHz | - | 6.49 | 6.73 | - | - | 6.49 | ss_hot lbond=6e-10 sample 20 | 0.49 GHz |
+| mm_dc | -250 to 250 mV | - | 78 | -58 | - | - | 78 | ss_hot lbond=6e-10 sample 14 | 172 mV |
+| model_bw | at most 10 % | 1.27 | 1.51 | 1.40 | 1.15 | 0.87 | 1.51 | ss_hot | 8.49 % |
 
-Run: `signoff run signoff/biessa.toml`, folder `build/signoff/biessa` (bias_net schematic, biessa_core extracted, out_driver schematic)
+Run: `signoff run signoff/biessa.toml`, folder `build/signoff/biessa` (bias_net extracted, biessa_core extracted, out_driver extracted)
 
 ## Small-signal response at tt
 
 | figure | Lbond 0.6 nH | Lbond 0.8 nH | Lbond 1.0 nH |
 |---|---|---|---|
-| Transimpedance at 100 MHz (dBOhm) | 62.01 | 62.00 | 62.00 |
-| -3 dB bandwidth (GHz) | 8.89 | 9.28 | 9.40 |
-| Group-delay variation, 100 MHz to 5 GHz (ps) | 14.1 | 13.1 | 13.0 |
-| Peaking (dB) | 0.02 | 0.02 | 0.02 |
+| Transimpedance at 100 MHz (dBOhm) | 61.23 | 61.23 | 61.23 |
+| -3 dB bandwidth (GHz) | 8.74 | 9.15 | 9.29 |
+| Group-delay variation, 100 MHz to 5 GHz (ps) | 6.6 | 5.5 | 5.4 |
+| Peaking (dB) | 0.02 | 0.02 | 0.03 |
 
 Runs:
 
-- Lbond 0.6 nH: `build/signoff/datasheet/ac_0.6/spec/ac/tt_lbond_6e-10` (bias_net schematic, biessa_core extracted, out_driver schematic)
-- Lbond 0.8 nH: `build/signoff/datasheet/ac_0.8/spec/ac/tt_lbond_8e-10` (bias_net schematic, biessa_core extracted, out_driver schematic)
-- Lbond 1.0 nH: `build/signoff/datasheet/ac_1.0/spec/ac/tt_lbond_1e-09` (bias_net schematic, biessa_core extracted, out_driver schematic)
+- Lbond 0.6 nH: `build/signoff/datasheet/ac_0.6/spec/ac/tt_lbond_6e-10` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- Lbond 0.8 nH: `build/signoff/datasheet/ac_0.8/spec/ac/tt_lbond_8e-10` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- Lbond 1.0 nH: `build/signoff/datasheet/ac_1.0/spec/ac/tt_lbond_1e-09` (bias_net extracted, biessa_core extracted, out_driver extracted)
 
 ## What moves the bandwidth
 
@@ -110,27 +116,27 @@ One condition at a time is moved away from tt, with the ac bench. A process row 
 
 | condition | Transimpedance at 100 MHz (dBOhm) | -3 dB bandwidth (GHz) | Group-delay variation, 100 MHz to 5 GHz (ps) | Peaking (dB) | bandwidth change (GHz) |
 |---|---|---|---|---|---|
-| tt | 62.00 | 9.28 | 13.1 | 0.02 | +0.00 |
-| ss-models | 62.53 | 8.07 | 12.8 | 0.02 | -1.21 |
-| ff-models | 61.37 | 10.53 | 13.9 | 0.03 | +1.25 |
-| 2.25V | 61.47 | 8.85 | 12.9 | 0.02 | -0.43 |
-| 2.75V | 62.33 | 9.55 | 12.9 | 0.02 | +0.27 |
-| T=-40C | 62.13 | 9.35 | 13.1 | 0.02 | +0.07 |
-| T=125C | 61.85 | 9.05 | 13.0 | 0.02 | -0.23 |
-| 0.6nH | 62.01 | 8.89 | 14.1 | 0.02 | -0.39 |
-| 1.0nH | 62.00 | 9.40 | 13.0 | 0.02 | +0.12 |
+| tt | 61.23 | 9.15 | 5.5 | 0.02 | +0.00 |
+| ss-models | 61.69 | 7.95 | 5.9 | 0.02 | -1.20 |
+| ff-models | 60.66 | 10.40 | 5.4 | 0.03 | +1.25 |
+| 2.25V | 60.55 | 8.74 | 3.2 | 0.02 | -0.42 |
+| 2.75V | 61.64 | 9.42 | 6.4 | 0.02 | +0.27 |
+| T=-40C | 61.41 | 9.21 | 6.2 | 0.02 | +0.06 |
+| T=125C | 61.00 | 8.95 | 4.4 | 0.02 | -0.20 |
+| 0.6nH | 61.23 | 8.74 | 6.6 | 0.02 | -0.41 |
+| 1.0nH | 61.23 | 9.29 | 5.4 | 0.03 | +0.14 |
 
 Runs:
 
-- tt: `build/signoff/datasheet/ac_0.8/spec/ac/tt_lbond_8e-10` (bias_net schematic, biessa_core extracted, out_driver schematic)
-- ss-models: `build/signoff/datasheet/spread_ss-models/spec/ac/ss_cold_lbond_8e-10_temp_27.0_vdd_2.5` (bias_net schematic, biessa_core extracted, out_driver schematic)
-- ff-models: `build/signoff/datasheet/spread_ff-models/spec/ac/ff_cold_lbond_8e-10_temp_27.0_vdd_2.5` (bias_net schematic, biessa_core extracted, out_driver schematic)
-- 2.25V: `build/signoff/datasheet/spread_2.25V/spec/ac/tt_lbond_8e-10_temp_27.0_vdd_2.25` (bias_net schematic, biessa_core extracted, out_driver schematic)
-- 2.75V: `build/signoff/datasheet/spread_2.75V/spec/ac/tt_lbond_8e-10_temp_27.0_vdd_2.75` (bias_net schematic, biessa_core extracted, out_driver schematic)
-- T=-40C: `build/signoff/datasheet/spread_T=-40C/spec/ac/tt_lbond_8e-10_temp_-40.0_vdd_2.5` (bias_net schematic, biessa_core extracted, out_driver schematic)
-- T=125C: `build/signoff/datasheet/spread_T=125C/spec/ac/tt_lbond_8e-10_temp_125.0_vdd_2.5` (bias_net schematic, biessa_core extracted, out_driver schematic)
-- 0.6nH: `build/signoff/datasheet/ac_0.6/spec/ac/tt_lbond_6e-10` (bias_net schematic, biessa_core extracted, out_driver schematic)
-- 1.0nH: `build/signoff/datasheet/ac_1.0/spec/ac/tt_lbond_1e-09` (bias_net schematic, biessa_core extracted, out_driver schematic)
+- tt: `build/signoff/datasheet/ac_0.8/spec/ac/tt_lbond_8e-10` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- ss-models: `build/signoff/datasheet/spread_ss-models/spec/ac/ss_cold_lbond_8e-10_temp_27.0_vdd_2.5` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- ff-models: `build/signoff/datasheet/spread_ff-models/spec/ac/ff_cold_lbond_8e-10_temp_27.0_vdd_2.5` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- 2.25V: `build/signoff/datasheet/spread_2.25V/spec/ac/tt_lbond_8e-10_temp_27.0_vdd_2.25` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- 2.75V: `build/signoff/datasheet/spread_2.75V/spec/ac/tt_lbond_8e-10_temp_27.0_vdd_2.75` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- T=-40C: `build/signoff/datasheet/spread_T=-40C/spec/ac/tt_lbond_8e-10_temp_-40.0_vdd_2.5` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- T=125C: `build/signoff/datasheet/spread_T=125C/spec/ac/tt_lbond_8e-10_temp_125.0_vdd_2.5` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- 0.6nH: `build/signoff/datasheet/ac_0.6/spec/ac/tt_lbond_6e-10` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- 1.0nH: `build/signoff/datasheet/ac_1.0/spec/ac/tt_lbond_1e-09` (bias_net extracted, biessa_core extracted, out_driver extracted)
 
 ## Pole pairs at tt
 
@@ -138,12 +144,12 @@ The model's fit at tt splits the response into the pair that the bondwire and th
 
 | pole pair | fitted (GHz) | fitted Q | Bessel (GHz) | Bessel Q |
 |---|---|---|---|---|
-| bondwire, photodiode and IN | 11.38 | 0.630 | 10.0 | 0.52 |
-| shunt-feedback stage | 18.91 | 0.746 | 11.2 | 0.81 |
+| bondwire, photodiode and IN | 11.41 | 0.629 | 10.0 | 0.52 |
+| shunt-feedback stage | 19.20 | 0.759 | 11.2 | 0.81 |
 
-The driver's pole is at 28.8 GHz and the excess delay is 6.9 ps. The built pairs are faster than the ideal Bessel's, so that the slow corners still keep the 6 GHz limit.
+The driver's pole is at 24.0 GHz and the excess delay is 6.9 ps. The built pairs are faster than the ideal Bessel's, so that the slow corners still keep the 6 GHz limit.
 
-Run: the model testbench at tt in `signoff run signoff/biessa.toml`, folder `build/signoff/biessa/spec/model/tt` (transistor runs with bias_net schematic, biessa_core extracted, out_driver schematic)
+Run: the model testbench at tt in `signoff run signoff/biessa.toml`, folder `build/signoff/biessa/spec/model/tt` (transistor runs with bias_net extracted, biessa_core extracted, out_driver extracted)
 
 ## The model
 
@@ -162,31 +168,31 @@ with `osdi build/model/biessa.osdi` in the simulator's .spiceinit.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | hbt_slow_hot |
 |---|---|---|---|---|---|
-| -3 dB bandwidth at 0.8 nH, transistors (GHz) | 9.28 | 7.33 | 7.74 | 10.76 | 8.93 |
-| -3 dB bandwidth at 0.8 nH, model (GHz) | 9.19 | 7.25 | 7.66 | 10.67 | 8.89 |
-| largest bandwidth error at 0.6, 0.8 and 1.0 nH (%) | 1.17 | 1.32 | 1.26 | 1.08 | 0.68 |
-| input-referred noise to 7 GHz at 0.8 nH, transistors (pA/rtHz) | 18.7 | 21.6 | 17.2 | 16.6 | 22.4 |
-| input-referred noise to 7 GHz at 0.8 nH, model (pA/rtHz) | 18.1 | 21.0 | 16.6 | 15.8 | 21.7 |
+| -3 dB bandwidth at 0.8 nH, transistors (GHz) | 9.15 | 7.26 | 7.64 | 10.64 | 8.84 |
+| -3 dB bandwidth at 0.8 nH, model (GHz) | 9.05 | 7.17 | 7.54 | 10.55 | 8.79 |
+| largest bandwidth error at 0.6, 0.8 and 1.0 nH (%) | 1.27 | 1.51 | 1.40 | 1.15 | 0.87 |
+| input-referred noise to 7 GHz at 0.8 nH, transistors (pA/rtHz) | 19.3 | 22.4 | 17.8 | 16.9 | 23.3 |
+| input-referred noise to 7 GHz at 0.8 nH, model (pA/rtHz) | 19.0 | 22.1 | 17.4 | 16.5 | 22.9 |
 | vin_dc, IN dark level (V) | 0.293 | 0.355 | 0.219 | 0.243 | 0.344 |
 | r_in (Ohm) | 76.2 | 84.7 | 84.4 | 68.9 | 74.6 |
-| l_in (pH) | 58 | 109 | 78 | 26 | 99 |
-| c_in (fF) | 26.9 | 31.9 | 28.1 | 22.6 | 33.6 |
-| zt0 (Ohm) | 1361 | 1329 | 1395 | 1318 | 1043 |
-| f_pair (GHz) | 18.91 | 12.50 | 15.26 | 25.92 | 13.50 |
-| q_pair | 0.746 | 0.728 | 0.711 | 0.760 | 0.765 |
-| f_driver (GHz) | 28.8 | 19.9 | 24.2 | 40.0 | 25.3 |
-| delay (ps) | 6.88 | 10.54 | 8.37 | 5.06 | 9.58 |
-| vout_dc, OUT dark level (V) | 1.299 | 1.061 | 1.084 | 1.564 | 1.070 |
-| swing (V) | 0.327 | 0.392 | 0.243 | 0.262 | 0.372 |
-| knee | 8.65 | 9.18 | 8.65 | 8.36 | 8.92 |
-| r_out (Ohm) | 38.1 | 57.5 | 43.2 | 25.7 | 50.7 |
-| i_supply (mA) | 14.79 | 12.94 | 10.32 | 17.32 | 15.17 |
-| en_white (nV/rtHz) | 1.533 | 1.908 | 1.481 | 1.218 | 1.814 |
-| in_white (pA/rtHz) | 14.46 | 15.16 | 12.51 | 13.66 | 17.31 |
-| bondwire pair at 0.8 nH, frequency (GHz) | 11.38 | 11.61 | 11.62 | 11.21 | 11.31 |
-| bondwire pair at 0.8 nH, Q | 0.630 | 0.560 | 0.564 | 0.698 | 0.640 |
+| l_in (pH) | 54 | 103 | 73 | 23 | 92 |
+| c_in (fF) | 26.9 | 31.7 | 28.0 | 22.7 | 33.1 |
+| zt0 (Ohm) | 1245 | 1175 | 1254 | 1233 | 908 |
+| f_pair (GHz) | 19.20 | 13.43 | 15.90 | 25.69 | 14.49 |
+| q_pair | 0.759 | 0.745 | 0.727 | 0.760 | 0.771 |
+| f_driver (GHz) | 24.0 | 16.0 | 19.4 | 34.2 | 20.3 |
+| delay (ps) | 6.86 | 10.45 | 8.32 | 5.01 | 9.59 |
+| vout_dc, OUT dark level (V) | 1.308 | 1.102 | 1.091 | 1.549 | 1.098 |
+| swing (V) | 0.318 | 0.352 | 0.236 | 0.277 | 0.343 |
+| knee | 8.52 | 8.45 | 8.51 | 8.68 | 8.47 |
+| r_out (Ohm) | 37.9 | 56.0 | 43.1 | 26.0 | 49.8 |
+| i_supply (mA) | 14.91 | 12.80 | 10.38 | 17.56 | 14.99 |
+| en_white (nV/rtHz) | 1.621 | 2.007 | 1.562 | 1.302 | 1.928 |
+| in_white (pA/rtHz) | 15.05 | 16.04 | 13.05 | 14.07 | 18.24 |
+| bondwire pair at 0.8 nH, frequency (GHz) | 11.41 | 11.64 | 11.66 | 11.23 | 11.33 |
+| bondwire pair at 0.8 nH, Q | 0.629 | 0.560 | 0.564 | 0.697 | 0.640 |
 
-Runs: the model testbench in `signoff run signoff/biessa.toml`, folders `build/signoff/biessa/spec/model/tt`, `build/signoff/biessa/spec/model/ss_hot`, `build/signoff/biessa/spec/model/ss_cold`, `build/signoff/biessa/spec/model/ff_cold`, `build/signoff/biessa/spec/model/hbt_slow_hot` (transistor runs with bias_net schematic, biessa_core extracted, out_driver schematic)
+Runs: the model testbench in `signoff run signoff/biessa.toml`, folders `build/signoff/biessa/spec/model/tt`, `build/signoff/biessa/spec/model/ss_hot`, `build/signoff/biessa/spec/model/ss_cold`, `build/signoff/biessa/spec/model/ff_cold`, `build/signoff/biessa/spec/model/hbt_slow_hot` (transistor runs with bias_net extracted, biessa_core extracted, out_driver extracted)
 
 ## Input-referred noise by block
 
@@ -194,19 +200,19 @@ ngspice's noise analysis at tt with 0.8 nH gives the output noise of every devic
 
 | block | share of output noise power (%) | input-referred (pA/rtHz) |
 |---|---|---|
-| cb_input | 78.4 | 16.26 |
-| gain_stage | 7.4 | 4.99 |
-| out_driver | 1.9 | 2.54 |
-| bias_net | 6.8 | 4.78 |
+| cb_input | 80.3 | 16.98 |
+| gain_stage | 8.3 | 5.45 |
+| out_driver | 2.1 | 2.78 |
+| bias_net | 4.1 | 3.85 |
 | supply decoupling | 0.0 | 0.00 |
-| bench photodiode (Rsh) and bondwire (Rbond) | 5.5 | 4.32 |
-| bench LA input follower | 0.0 | 0.02 |
-| bench IREF source (1 MOhm) | 0.0 | 0.01 |
-| **total** | **100.0** | **18.36** |
+| bench photodiode (Rsh) and bondwire (Rbond) | 5.2 | 4.32 |
+| bench LA input follower | 0.0 | 0.03 |
+| bench IREF source (1 MOhm) | 0.0 | 0.00 |
+| **total** | **100.0** | **18.95** |
 
 Run: `build/signoff/datasheet/noise/spec/noise_split/tt` (bias_net schematic, biessa_core schematic, out_driver schematic)
 
-The spectrum below is the input-referred noise at tt with 0.8 nH, from the transistors' own .noise run and from .noise on the model fitted at tt, both of the model testbench in `signoff run signoff/biessa.toml` (folder `build/signoff/biessa/spec/model/tt`). Below a few hundred MHz the transistors' noise rises, to 59 pA/rtHz at 1 MHz, which the model's white sources leave out. Averaged to 7 GHz the model gives 18.1 pA/rtHz against the transistors' 18.7 pA/rtHz.
+The spectrum below is the input-referred noise at tt with 0.8 nH, from the transistors' own .noise run and from .noise on the model fitted at tt, both of the model testbench in `signoff run signoff/biessa.toml` (folder `build/signoff/biessa/spec/model/tt`). Below a few hundred MHz the transistors' noise rises, to 58 pA/rtHz at 1 MHz, which the model's white sources leave out. Averaged to 7 GHz the model gives 19.0 pA/rtHz against the transistors' 19.3 pA/rtHz.
 
 ![noise](plots/noise.png)
 
@@ -216,11 +222,11 @@ The model fitted at each corner plays two periods of a 1023-bit PRBS at 10 Gb/s,
 
 | corner | inner eye (mV) | crossing jitter (ps pp) | output noise estimate (mV rms) | Q | BER estimate | sensitivity at 1e-12 (uA pp) |
 |---|---|---|---|---|---|---|
-| tt | 126.2 | 0.05 | 3.09 | 20.4 | 3.5e-93 | 34.4 |
-| ss_hot | 120.6 | 0.09 | 2.70 | 22.3 | 1.5e-110 | 31.5 |
-| ss_cold | 126.5 | 0.07 | 2.46 | 25.7 | 3.5e-146 | 27.3 |
-| ff_cold | 123.0 | 0.03 | 3.10 | 19.8 | 1.1e-87 | 35.5 |
-| hbt_slow_hot | 96.8 | 0.02 | 2.51 | 19.3 | 2.1e-83 | 36.4 |
+| tt | 115.5 | 0.05 | 2.92 | 19.7 | 4.6e-87 | 35.6 |
+| ss_hot | 105.6 | 0.05 | 2.51 | 21.0 | 3.7e-98 | 33.5 |
+| ss_cold | 113.0 | 0.06 | 2.30 | 24.6 | 1.1e-133 | 28.6 |
+| ff_cold | 115.2 | 0.02 | 2.99 | 19.3 | 6.3e-83 | 36.5 |
+| hbt_slow_hot | 84.3 | 0.03 | 2.31 | 18.3 | 5.7e-75 | 38.5 |
 
 Runs (`make records`, the model bench records of signoff/biessa.toml): `build/records/tt/spec/records/tt`, `build/records/ss_hot/spec/records/ss_hot`, `build/records/ss_cold/spec/records/ss_cold`, `build/records/ff_cold/spec/records/ff_cold`, `build/records/hbt_slow_hot/spec/records/hbt_slow_hot`
 
@@ -232,11 +238,11 @@ PRBS7, 0/100 uA at 10 Gb/s, 2 periods, measured on the last one.
 
 | figure | tt, 0.8 nH |
 |---|---|
-| Inner eye height (%) | 99.7 |
-| Crossing jitter, peak to peak (ps) | 0.33 |
-| Settled swing (mV) | 126.1 |
+| Inner eye height (%) | 97.9 |
+| Crossing jitter, peak to peak (ps) | 0.68 |
+| Settled swing (mV) | 116.7 |
 
-Run: `build/signoff/datasheet/tt/spec/eye/tt` (bias_net schematic, biessa_core extracted, out_driver schematic)
+Run: `build/signoff/datasheet/tt/spec/eye/tt` (bias_net extracted, biessa_core extracted, out_driver extracted)
 
 ![eye](plots/eye.png)
 
@@ -246,18 +252,18 @@ A 100 uA photocurrent step is held for 100 ns at 0.8 nH in a transient, which ke
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Step at 0.5 ns (mV) | 126.3 | 124.0 | 127.9 | 121.8 |
-| Drift 1 ns after the step (%) | 0.22 | 0.10 | 0.20 | 0.29 |
-| Drift 10 ns after the step (%) | 1.88 | 0.49 | 1.80 | 2.63 |
-| Drift 50 ns after the step (%) | 1.97 | -0.25 | 2.00 | 2.91 |
-| Drift 100 ns after the step (%) | 1.96 | -0.34 | 1.98 | 2.90 |
+| Step at 0.5 ns (mV) | 116.1 | 109.8 | 115.9 | 115.1 |
+| Drift 1 ns after the step (%) | 0.47 | 0.36 | 0.45 | 0.56 |
+| Drift 10 ns after the step (%) | 5.38 | 4.28 | 5.34 | 5.95 |
+| Drift 50 ns after the step (%) | 9.62 | 9.23 | 10.61 | 9.08 |
+| Drift 100 ns after the step (%) | 10.23 | 10.45 | 11.70 | 9.33 |
 
 Runs:
 
-- tt: `build/signoff/datasheet/tail_tt/spec/thermal_tail/tt` (bias_net schematic, biessa_core extracted, out_driver schematic)
-- ss_hot: `build/signoff/datasheet/tail_ss_hot/spec/thermal_tail/ss_hot` (bias_net schematic, biessa_core extracted, out_driver schematic)
-- ss_cold: `build/signoff/datasheet/tail_ss_cold/spec/thermal_tail/ss_cold` (bias_net schematic, biessa_core extracted, out_driver schematic)
-- ff_cold: `build/signoff/datasheet/tail_ff_cold/spec/thermal_tail/ff_cold` (bias_net schematic, biessa_core extracted, out_driver schematic)
+- tt: `build/signoff/datasheet/tail_tt/spec/thermal_tail/tt` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- ss_hot: `build/signoff/datasheet/tail_ss_hot/spec/thermal_tail/ss_hot` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- ss_cold: `build/signoff/datasheet/tail_ss_cold/spec/thermal_tail/ss_cold` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- ff_cold: `build/signoff/datasheet/tail_ff_cold/spec/thermal_tail/ff_cold` (bias_net extracted, biessa_core extracted, out_driver extracted)
 
 ## Stability
 
@@ -265,11 +271,11 @@ The overshoot and ringing rows judge the closed loop. Here the shunt-feedback st
 
 | corner | gain loop UGF (GHz) | gain loop PM (deg) | gain loop GM (dB) | bias loop UGF (GHz) | bias loop PM (deg) | bias loop GM (dB) | VBCB settling to 1 % (ns) | VTAIL settling to 1 % (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15.50 | 80.2 | 25.8 | 1.48 | 100.4 | 47.0 | 84 | 18 |
-| ss_hot | 8.23 | 86.3 | 29.2 | 0.79 | 107.6 | 50.0 | 126 | 23 |
-| ss_cold | 11.27 | 84.7 | 27.0 | 1.48 | 104.6 | 46.0 | 80 | 18 |
-| ff_cold | 25.20 | 75.9 | 24.2 | 2.27 | 96.9 | 45.4 | 54 | 12 |
-| hbt_slow_hot | 8.65 | 86.0 | 30.9 | 0.80 | 109.2 | 49.6 | 86 | 15 |
+| tt | 15.03 | 88.1 | 25.9 | 1.74 | 98.0 | 46.4 | 84 | 64 |
+| ss_hot | 7.80 | 98.5 | 29.1 | 0.94 | 104.3 | 49.4 | 126 | 72 |
+| ss_cold | 10.70 | 94.9 | 27.1 | 1.71 | 101.6 | 45.5 | 80 | 73 |
+| ff_cold | 24.79 | 81.8 | 24.3 | 2.74 | 95.2 | 44.9 | 54 | 51 |
+| hbt_slow_hot | 7.95 | 100.3 | 31.0 | 0.96 | 106.1 | 49.0 | 86 | 48 |
 
 Runs (`make stability`):
 
@@ -296,90 +302,138 @@ Dark input, IREF 100 uA, typical models, with the photodiode shunt returned to t
 | node | level | cold-low, 2.25 V, -40 C (V) | tt, 2.5 V, 27 C (V) | hot-high, 2.75 V, 125 C (V) | low-hot, 2.25 V, 125 C (V) | high-cold, 2.75 V, -40 C (V) |
 |---|---|---|---|---|---|---|
 | CB emitter (IN side of RQ) | PTAT current x RE | 0.217 | 0.293 | 0.398 | 0.354 | 0.246 |
-| gain_stage IN (X), the CE base | 1 Vbe | 0.889 | 0.856 | 0.794 | 0.761 | 0.916 |
-| follower emitter (F), Rf | 1 Vbe - surplus x Rf | 0.822 | 0.805 | 0.781 | 0.775 | 0.833 |
-| N, gain_stage OUT | 2 Vbe - surplus x Rf | 1.795 | 1.726 | 1.625 | 1.621 | 1.801 |
+| gain_stage IN (X), the CE base | 1 Vbe | 0.888 | 0.855 | 0.794 | 0.761 | 0.916 |
+| follower emitter (F), Rf | 1 Vbe - surplus x Rf | 0.825 | 0.804 | 0.771 | 0.768 | 0.837 |
+| N, gain_stage OUT | 2 Vbe - surplus x Rf | 1.799 | 1.725 | 1.613 | 1.614 | 1.806 |
 | VTOP | min(VCC, about 3 Vbe) | 2.246 | 2.392 | 2.291 | 2.115 | 2.604 |
-| pair emitter, N side (E1) | N - Vbe | 0.921 | 0.900 | 0.874 | 0.876 | 0.924 |
-| pair emitter, VREF side (E2) | VREF - Vbe | 0.922 | 0.897 | 0.861 | 0.863 | 0.929 |
-| driver collector, N side (D1) | VCC - tail/2 x Rc | 2.003 | 2.158 | 2.275 | 1.833 | 2.469 |
-| driver collector, VREF side (D2) | VCC - tail/2 x Rc | 1.998 | 2.166 | 2.315 | 1.872 | 2.455 |
-| OUT | collector - Vbe | 1.098 | 1.298 | 1.491 | 1.068 | 1.548 |
+| pair emitter, N side (E1) | N - Vbe | 0.924 | 0.900 | 0.866 | 0.872 | 0.929 |
+| pair emitter, VREF side (E2) | VREF - Vbe | 0.923 | 0.897 | 0.860 | 0.864 | 0.929 |
+| driver collector, N side (D1) | VCC - tail/2 x Rc | 2.002 | 2.167 | 2.309 | 1.859 | 2.466 |
+| driver collector, VREF side (D2) | VCC - tail/2 x Rc | 2.006 | 2.176 | 2.328 | 1.883 | 2.466 |
+| OUT | collector - Vbe | 1.097 | 1.308 | 1.524 | 1.094 | 1.546 |
 
 ### Bias outputs and supply current
 
 | output (V) | cold-low, 2.25 V, -40 C | tt, 2.5 V, 27 C | hot-high, 2.75 V, 125 C | low-hot, 2.25 V, 125 C | high-cold, 2.75 V, -40 C |
 |---|---|---|---|---|---|
 | VBCB | 1.085 | 1.112 | 1.138 | 1.089 | 1.118 |
-| VBCAS | 1.697 | 1.595 | 1.425 | 1.392 | 1.726 |
+| VBCAS | 1.748 | 1.666 | 1.523 | 1.479 | 1.787 |
 | VCOR | 1.059 | 1.000 | 0.870 | 0.730 | 1.207 |
-| VREF | 1.797 | 1.722 | 1.607 | 1.603 | 1.808 |
-| VTAIL | 1.084 | 1.109 | 1.130 | 1.081 | 1.117 |
+| VREF | 1.797 | 1.721 | 1.605 | 1.603 | 1.807 |
+| VTAIL | 1.081 | 1.101 | 1.110 | 1.065 | 1.113 |
 | IN pad | 0.217 | 0.293 | 0.398 | 0.354 | 0.246 |
-| VCC current (mA) | 11.41 | 14.79 | 18.89 | 14.40 | 15.54 |
+| VCC current (mA) | 11.50 | 14.91 | 18.96 | 14.38 | 15.76 |
 
 ### Vce of every npn13G2 of the IP
 
 | device (V) | cold-low, 2.25 V, -40 C | tt, 2.5 V, 27 C | hot-high, 2.75 V, 125 C | low-hot, 2.25 V, 125 C | high-cold, 2.75 V, -40 C |
 |---|---|---|---|---|---|
-| `xcore.xgain.xq4` | 0.622 | 0.676 | 0.944 | 0.621 | 0.761 |
-| `xcore.xinput.xqcb` | 0.672 | 0.563 | 0.396 | 0.407 | 0.670 |
-| `xcore.xgain.xq2` | 1.011 | 1.020 | 1.039 | 1.026 | 1.026 |
-| `xcore.xgain.xq1` | 0.784 | 0.706 | 0.586 | 0.595 | 0.775 |
-| `xcore.xinput.xqsink` | 0.689 | 0.652 | 0.616 | 0.688 | 0.581 |
-| `xcore.xgain.xq3` | 0.527 | 0.744 | 0.757 | 0.585 | 0.874 |
-| `xdriver.xq1` | 0.431 | 0.638 | 0.630 | 0.457 | 0.781 |
-| `xdriver.xq2` | 0.428 | 0.641 | 0.649 | 0.476 | 0.774 |
-| `xdriver.xq3` | 0.759 | 0.681 | 0.580 | 0.619 | 0.738 |
-| `xdriver.xq4` | 0.761 | 0.679 | 0.566 | 0.606 | 0.743 |
-| `xdriver.xq5` | 0.652 | 0.620 | 0.771 | 0.499 | 0.764 |
-| `xdriver.xq6` | 0.647 | 0.628 | 0.806 | 0.532 | 0.751 |
-| `xdriver.xq7` | 0.798 | 0.783 | 0.779 | 0.838 | 0.702 |
+| `xcore.xgain.xq4` | 0.620 | 0.676 | 0.947 | 0.623 | 0.759 |
+| `xcore.xinput.xqcb` | 0.672 | 0.562 | 0.396 | 0.407 | 0.670 |
+| `xcore.xgain.xq2` | 0.964 | 0.950 | 0.931 | 0.933 | 0.971 |
+| `xcore.xgain.xq1` | 0.835 | 0.775 | 0.682 | 0.681 | 0.835 |
+| `xcore.xinput.xqsu` | 0.681 | 0.822 | 0.978 | 0.745 | 0.917 |
+| `xcore.xinput.xqsink` | 0.688 | 0.651 | 0.615 | 0.688 | 0.581 |
+| `xcore.xgain.xq3` | 0.523 | 0.745 | 0.768 | 0.593 | 0.869 |
+| `xdriver.xq1` | 0.427 | 0.639 | 0.642 | 0.466 | 0.775 |
+| `xdriver.xq5` | 0.651 | 0.629 | 0.800 | 0.522 | 0.761 |
+| `xdriver.xq7` | 0.800 | 0.771 | 0.736 | 0.805 | 0.706 |
+| `xdriver.xq4` | 0.764 | 0.685 | 0.581 | 0.619 | 0.746 |
+| `xdriver.xq2` | 0.429 | 0.643 | 0.651 | 0.478 | 0.775 |
+| `xdriver.xq6` | 0.655 | 0.636 | 0.816 | 0.542 | 0.761 |
+| `xdriver.xq3` | 0.765 | 0.688 | 0.587 | 0.627 | 0.746 |
+| `xbias.xqd1` | 0.859 | 0.811 | 0.731 | 0.719 | 0.871 |
 | `xbias.xqr2` | 0.818 | 0.749 | 0.638 | 0.619 | 0.828 |
-| `xbias.xqr3` | 1.092 | 1.106 | 1.118 | 1.088 | 1.108 |
-| `xbias.xqs` | 0.841 | 0.707 | 0.472 | 0.377 | 0.960 |
-| `xbias.xqdcb` | 0.672 | 0.563 | 0.397 | 0.408 | 0.671 |
-| `xbias.xqds` | 0.689 | 0.652 | 0.616 | 0.689 | 0.582 |
-| `xbias.xqd1` | 0.809 | 0.741 | 0.633 | 0.632 | 0.811 |
-| `xbias.xqd2` | 0.989 | 0.983 | 0.977 | 0.974 | 0.997 |
-| `xbias.xqd3` | 0.449 | 0.668 | 0.682 | 0.509 | 0.796 |
+| `xbias.xqds` | 0.689 | 0.652 | 0.616 | 0.689 | 0.581 |
+| `xbias.xqfb` | 0.859 | 1.058 | 1.232 | 0.806 | 1.315 |
 | `xbias.xqd4` | 0.649 | 0.701 | 0.966 | 0.643 | 0.789 |
-| `xbias.xqfb` | 0.859 | 1.057 | 1.228 | 0.803 | 1.315 |
-| `xbias.xqft` | 0.859 | 1.059 | 1.237 | 0.810 | 1.316 |
-| lowest | 0.428 (`xdriver.xq2`) | 0.563 (`xcore.xinput.xqcb`) | 0.396 (`xcore.xinput.xqcb`) | 0.377 (`xbias.xqs`) | 0.581 (`xcore.xinput.xqsink`) |
-| highest | 1.092 (`xbias.xqr3`) | 1.106 (`xbias.xqr3`) | 1.237 (`xbias.xqft`) | 1.088 (`xbias.xqr3`) | 1.316 (`xbias.xqft`) |
+| `xbias.xqdcb` | 0.672 | 0.563 | 0.396 | 0.408 | 0.670 |
+| `xbias.xqd2` | 0.938 | 0.912 | 0.877 | 0.887 | 0.936 |
+| `xbias.xqs` | 0.841 | 0.707 | 0.472 | 0.377 | 0.960 |
+| `xbias.xqr3` | 1.092 | 1.106 | 1.118 | 1.088 | 1.108 |
+| `xbias.xqft` | 0.860 | 1.060 | 1.240 | 0.813 | 1.316 |
+| `xbias.xqd3` | 0.450 | 0.669 | 0.684 | 0.510 | 0.797 |
+| lowest | 0.427 (`xdriver.xq1`) | 0.562 (`xcore.xinput.xqcb`) | 0.396 (`xcore.xinput.xqcb`) | 0.377 (`xbias.xqs`) | 0.581 (`xcore.xinput.xqsink`) |
+| highest | 1.092 (`xbias.xqr3`) | 1.106 (`xbias.xqr3`) | 1.240 (`xbias.xqft`) | 1.088 (`xbias.xqr3`) | 1.316 (`xbias.xqft`) |
 
 Diode-connected devices have Vce equal to Vbe and cannot saturate, so they are left out of the lowest and highest above. A Vce near zero marks a device that is off in normal operation.
 
 | diode-connected device (V) | cold-low, 2.25 V, -40 C | tt, 2.5 V, 27 C | hot-high, 2.75 V, 125 C | low-hot, 2.25 V, 125 C | high-cold, 2.75 V, -40 C |
 |---|---|---|---|---|---|
-| `xdriver.xqcl1` | 0.247 | 0.342 | 0.475 | 0.417 | 0.281 |
-| `xdriver.xqcl2` | 0.252 | 0.334 | 0.435 | 0.378 | 0.295 |
-| `xbias.xqr1` | 0.830 | 0.766 | 0.668 | 0.666 | 0.831 |
-| `xbias.xqcr` | 0.863 | 0.802 | 0.699 | 0.663 | 0.877 |
+| `xdriver.xqcl1` | 0.248 | 0.333 | 0.441 | 0.391 | 0.284 |
+| `xdriver.xqcl2` | 0.244 | 0.324 | 0.422 | 0.367 | 0.284 |
 | `xbias.xqt1` | 0.749 | 0.797 | 0.764 | 0.705 | 0.868 |
-| `xbias.xqt2` | 0.749 | 0.797 | 0.764 | 0.705 | 0.868 |
 | `xbias.xqt3` | 0.749 | 0.797 | 0.764 | 0.705 | 0.868 |
+| `xbias.xqcf` | 0.306 | 0.331 | 0.380 | 0.355 | 0.317 |
+| `xbias.xqsr` | 0.001 | 0.001 | 0.003 | 0.003 | 0.001 |
+| `xbias.xqt2` | 0.749 | 0.797 | 0.764 | 0.705 | 0.868 |
+| `xbias.xqcr` | 0.863 | 0.802 | 0.699 | 0.663 | 0.877 |
 | `xbias.xqdl` | 0.802 | 0.740 | 0.637 | 0.615 | 0.819 |
-| `xbias.xqcf` | 0.306 | 0.332 | 0.384 | 0.358 | 0.317 |
-| `xbias.xqsr` | 0.001 | 0.002 | 0.003 | 0.003 | 0.001 |
-| `xbias.xqc1` | 0.849 | 0.798 | 0.712 | 0.696 | 0.863 |
-| `xbias.xqc2` | 0.849 | 0.798 | 0.712 | 0.696 | 0.863 |
+| `xbias.xqc2` | 0.874 | 0.833 | 0.762 | 0.740 | 0.893 |
+| `xbias.xqc1` | 0.874 | 0.833 | 0.762 | 0.740 | 0.893 |
+| `xbias.xqr1` | 0.830 | 0.766 | 0.668 | 0.666 | 0.831 |
 
 Runs:
 
-- cold-low, 2.25 V, -40 C: `build/signoff/datasheet/levels_cold-low/spec/levels/tt_temp_-40.0_vdd_2.25` (bias_net schematic, biessa_core extracted, out_driver schematic)
-- tt, 2.5 V, 27 C: `build/signoff/datasheet/levels_tt/spec/levels/tt_temp_27.0_vdd_2.5` (bias_net schematic, biessa_core extracted, out_driver schematic)
-- hot-high, 2.75 V, 125 C: `build/signoff/datasheet/levels_hot-high/spec/levels/tt_temp_125.0_vdd_2.75` (bias_net schematic, biessa_core extracted, out_driver schematic)
-- low-hot, 2.25 V, 125 C: `build/signoff/datasheet/levels_low-hot/spec/levels/tt_temp_125.0_vdd_2.25` (bias_net schematic, biessa_core extracted, out_driver schematic)
-- high-cold, 2.75 V, -40 C: `build/signoff/datasheet/levels_high-cold/spec/levels/tt_temp_-40.0_vdd_2.75` (bias_net schematic, biessa_core extracted, out_driver schematic)
+- cold-low, 2.25 V, -40 C: `build/signoff/datasheet/levels_cold-low/spec/levels/tt_temp_-40.0_vdd_2.25` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- tt, 2.5 V, 27 C: `build/signoff/datasheet/levels_tt/spec/levels/tt_temp_27.0_vdd_2.5` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- hot-high, 2.75 V, 125 C: `build/signoff/datasheet/levels_hot-high/spec/levels/tt_temp_125.0_vdd_2.75` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- low-hot, 2.25 V, 125 C: `build/signoff/datasheet/levels_low-hot/spec/levels/tt_temp_125.0_vdd_2.25` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- high-cold, 2.75 V, -40 C: `build/signoff/datasheet/levels_high-cold/spec/levels/tt_temp_-40.0_vdd_2.75` (bias_net extracted, biessa_core extracted, out_driver extracted)
+
+## Supply rejection
+
+An ac source on VCC with a dark input, 1 MHz to 5 GHz (psrr bench). The design aims at 0 dB or less, so that supply ripple never reaches OUT amplified, and doc/failures.rst says where that stands. The last two columns come from the startup bench at the same corner: N, the gain stage's output, at its highest in the 20 ns supply ramp and where it settles.
+
+| corner | OUT/VCC, highest (dB) | at (MHz) | at 1 MHz (dB) | at 100 MHz (dB) | N/VCC, highest (dB) | N in the ramp, highest (V) | N settled (V) |
+|---|---|---|---|---|---|---|---|
+| tt | -2.15 | 1 | -2.15 | -3.24 | -0.67 | 1.957 | 1.725 |
+| ss_hot | -3.21 | 1 | -3.21 | -3.98 | -1.68 | 1.810 | 1.639 |
+| ss_cold | -2.52 | 1 | -2.52 | -3.58 | -0.18 | 2.161 | 1.817 |
+| ff_cold | -1.52 | 1 | -1.52 | -2.80 | -0.68 | 2.089 | 1.780 |
+| hbt_slow_hot | -3.16 | 1 | -3.16 | -4.64 | -1.20 | 1.994 | 1.669 |
+
+Runs:
+
+- tt psrr: `build/signoff/datasheet/supply_tt/spec/psrr/tt` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- ss_hot psrr: `build/signoff/datasheet/supply_ss_hot/spec/psrr/ss_hot` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- ss_cold psrr: `build/signoff/datasheet/supply_ss_cold/spec/psrr/ss_cold` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- ff_cold psrr: `build/signoff/datasheet/supply_ff_cold/spec/psrr/ff_cold` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- hbt_slow_hot psrr: `build/signoff/datasheet/supply_hbt_slow_hot/spec/psrr/hbt_slow_hot` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- tt startup: `build/signoff/datasheet/supply_tt/spec/startup/tt` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- ss_hot startup: `build/signoff/datasheet/supply_ss_hot/spec/startup/ss_hot` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- ss_cold startup: `build/signoff/datasheet/supply_ss_cold/spec/startup/ss_cold` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- ff_cold startup: `build/signoff/datasheet/supply_ff_cold/spec/startup/ff_cold` (bias_net extracted, biessa_core extracted, out_driver extracted)
+- hbt_slow_hot startup: `build/signoff/datasheet/supply_hbt_slow_hot/spec/startup/hbt_slow_hot` (bias_net extracted, biessa_core extracted, out_driver extracted)
+
+![supply rejection](plots/supply.png)
+
+## Overload
+
+The specification's largest input is 300 uA peak. Above it the gain stage's feedback
+follower is the first npn13G2 to reach 1.5 V of Vce, at the high supply. The absolute
+maximum input, the smallest PRBS current at which any Vce reaches 1.5 V over tt, ss_hot,
+ss_cold and ff_cold at their own supply and at 2.75 V, is 486 uA pp, at ss_cold, 2.75 V
+and -40 C. After a burst of up to 1000 uA pp, OUT is back within 5 % of its 100 uA swing
+at most 0.204 ns after the burst's last bit, delay of the chain included. Both figures
+come from the overload runs of `make crossings` (bench overload of
+signoff/crossings/biessa_crossings.toml) on the extracted core, with out_driver and
+bias_net from their schematics, and doc/crossings.rst ("Overload") holds them by corner,
+supply and burst. In those runs four of the 1000 uA pp bursts stopped with 'timestep
+too small' (tt at 2.5 V, ss_cold at both supplies, ff_cold), so their Vce and recovery
+are not in these figures. The absolute maximum does not depend on them, because each of
+those corners crosses 1.5 V between 400 and 600 uA pp, except ss_cold at 2.25 V, which
+stays under it to 600 uA pp.
 
 ## Area
 
-biessa_core is drawn as one cell of 129 um by 46 um (5929 um²) with the IN pad, and
-its extraction holds 89.3 fF of wiring capacitance, 16.6 fF of it on IN (doc/layout.md,
+biessa_core is drawn as one cell of 234 um by 332 um (77,789 um²) with the IN pad and
+the pull-up's 71.5 pF supply filter, which takes most of it, and its extraction holds
+428.6 fF of wiring capacitance, 17.2 fF of it on IN (doc/layout.md,
 from `make layout` and `signoff extract signoff/biessa.toml biessa_core`). out_driver
-and bias_net are not drawn yet, and neither is the 60 pF of supply decoupling.
+is 170 um by 84 um (14,245 um²) and bias_net 436 um by 268 um (116,757 um²), most of
+it capacitor (the lvs figures of `signoff run signoff/out_driver.toml` and
+`signoff run signoff/bias_net.toml`). The 60 pF of supply decoupling is not drawn.
 
 ![biessa_core layout](plots/biessa_core_layout.png)
 

@@ -18,11 +18,11 @@ Q is half the noiseless inner eye height over the total rms output noise from .n
 
 | Corner | Eye height (%) | Eye height (mV) | Jitter (ps pp) | Output noise estimate, .noise (mV rms) | Model's share, .noise estimate (mV rms) | Noisy transient estimate (mV rms) | Q | BER estimate | Sensitivity estimate (uA pp) | Model run folder |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 99.98 | 126.2 | 0.05 | 3.09 | 3.03 | 3.09 | 20.4 | 3.5e-93 | 34.4 | build/records/tt/spec/records/tt |
-| ss_hot | 98.63 | 120.6 | 0.09 | 2.70 | 2.65 | 2.60 | 22.3 | 1.5e-110 | 31.5 | build/records/ss_hot/spec/records/ss_hot |
-| ss_cold | 98.54 | 126.5 | 0.07 | 2.46 | 2.41 | 2.39 | 25.7 | 3.5e-146 | 27.3 | build/records/ss_cold/spec/records/ss_cold |
-| ff_cold | 99.98 | 123.0 | 0.03 | 3.10 | 3.05 | 3.16 | 19.8 | 1.1e-87 | 35.5 | build/records/ff_cold/spec/records/ff_cold |
-| hbt_slow_hot | 99.96 | 96.8 | 0.02 | 2.51 | 2.46 | 2.46 | 19.3 | 2.1e-83 | 36.4 | build/records/hbt_slow_hot/spec/records/hbt_slow_hot |
+| tt | 99.98 | 115.5 | 0.05 | 2.92 | 2.88 | 2.93 | 19.7 | 4.6e-87 | 35.6 | build/records/tt/spec/records/tt |
+| ss_hot | 97.69 | 105.6 | 0.05 | 2.51 | 2.47 | 2.42 | 21.0 | 3.7e-98 | 33.5 | build/records/ss_hot/spec/records/ss_hot |
+| ss_cold | 97.92 | 113.0 | 0.06 | 2.30 | 2.26 | 2.24 | 24.6 | 1.1e-133 | 28.6 | build/records/ss_cold/spec/records/ss_cold |
+| ff_cold | 99.98 | 115.2 | 0.02 | 2.99 | 2.94 | 3.04 | 19.3 | 6.3e-83 | 36.5 | build/records/ff_cold/spec/records/ff_cold |
+| hbt_slow_hot | 99.97 | 84.3 | 0.03 | 2.31 | 2.27 | 2.27 | 18.3 | 5.7e-75 | 38.5 | build/records/hbt_slow_hot/spec/records/hbt_slow_hot |
 
 ![1023-bit eye on the model at tt, with the noise estimate](plots/eye_model_1023.png)
 

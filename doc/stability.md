@@ -20,11 +20,11 @@ whole chain as in biessa: cb_input ahead of it with the photodiode on IN through
 
 | Corner | Loop gain at 1 kHz (dB) | Unity-gain frequency (GHz) | Phase margin (deg) | Gain margin (dB) |
 |---|---|---|---|---|
-| tt | 14.0 | 15.50 | 80.2 | 25.8 |
-| ss_hot | 10.5 | 8.23 | 86.3 | 29.2 |
-| ss_cold | 12.0 | 11.27 | 84.7 | 27.0 |
-| ff_cold | 16.6 | 25.20 | 75.9 | 24.2 |
-| hbt_slow_hot | 9.6 | 8.65 | 86.0 | 30.9 |
+| tt | 13.9 | 15.03 | 88.1 | 25.9 |
+| ss_hot | 10.5 | 7.80 | 98.5 | 29.1 |
+| ss_cold | 12.0 | 10.70 | 94.9 | 27.1 |
+| ff_cold | 16.5 | 24.79 | 81.8 | 24.3 |
+| hbt_slow_hot | 9.5 | 7.95 | 100.3 | 31.0 |
 
 ## Bias reference loop
 
@@ -36,11 +36,11 @@ driver on its outputs (benches/loop_bias.spice).
 
 | Corner | Loop gain at 1 kHz (dB) | Unity-gain frequency (GHz) | Phase margin (deg) | Gain margin (dB) |
 |---|---|---|---|---|
-| tt | 19.5 | 1.48 | 100.4 | 47.0 |
-| ss_hot | 14.3 | 0.79 | 107.6 | 50.0 |
-| ss_cold | 20.4 | 1.48 | 104.6 | 46.0 |
-| ff_cold | 23.5 | 2.27 | 96.9 | 45.4 |
-| hbt_slow_hot | 12.8 | 0.80 | 109.2 | 49.6 |
+| tt | 19.5 | 1.74 | 98.0 | 46.4 |
+| ss_hot | 14.3 | 0.94 | 104.3 | 49.4 |
+| ss_cold | 20.4 | 1.71 | 101.6 | 45.5 |
+| ff_cold | 23.5 | 2.74 | 95.2 | 44.9 |
+| hbt_slow_hot | 12.8 | 0.96 | 106.1 | 49.0 |
 
 ## Bias followers
 
@@ -53,11 +53,11 @@ of the step (measure/settling.py).
 
 | Corner | VBCB step (mV) | VBCB settling to 1 % (ns) | VBCB overshoot (%) | VTAIL step (mV) | VTAIL settling to 1 % (ns) | VTAIL overshoot (%) |
 |---|---|---|---|---|---|---|
-| tt | -2.37 | 84.2 | 0.00 | -2.13 | 18.4 | 0.00 |
-| ss_hot | -3.22 | 125.9 | 0.00 | -2.35 | 22.5 | 0.00 |
-| ss_cold | -2.06 | 80.1 | 0.00 | -1.93 | 18.1 | 0.00 |
-| ff_cold | -1.69 | 53.9 | 0.00 | -1.64 | 12.4 | 0.05 |
-| hbt_slow_hot | -2.68 | 86.5 | 0.00 | -1.96 | 15.2 | 0.01 |
+| tt | -2.37 | 84.2 | 0.00 | -7.03 | 63.6 | 0.00 |
+| ss_hot | -3.22 | 125.9 | 0.00 | -7.19 | 71.7 | 0.00 |
+| ss_cold | -2.06 | 80.1 | 0.00 | -7.35 | 73.1 | 0.00 |
+| ff_cold | -1.69 | 53.9 | 0.00 | -6.28 | 51.2 | 0.00 |
+| hbt_slow_hot | -2.68 | 86.5 | 0.00 | -5.94 | 48.4 | 0.00 |
 
 ## How the loops are opened
 
