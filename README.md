@@ -112,19 +112,21 @@ extracted cells, and the run ends SIGNOFF PASS.
 
 On the schematic with its former wire loads (40 fF on IN), before the core was drawn,
 the worst noise was 22.1 pA/rtHz at ss_hot with 0.6 nH (doc/design_review.rst,
-finding 19). The extracted core's own row, core_bw, is met at 7.01 GHz at worst
+finding 19). The extracted core's own row, core_bw, is met at 6.96 GHz at worst
 (`signoff run signoff/biessa_core.toml`, which also runs DRC, LVS and the layout's
-planted fault). The extracted driver's own row, driver_bw, is met at 29.2 GHz at worst
+planted fault). The extracted driver's own row, driver_bw, is met at 29.7 GHz at worst
 (ss_hot) against a floor of 20 GHz (`signoff run signoff/out_driver.toml`). The extracted bias
 network's own row, vbcb_z, holds VBCB at 0.63 Ohm at worst at 7 GHz (ff_cold) against
-5 Ohm (`signoff run signoff/bias_net.toml`). The same
-chain at crossings of process, supply, temperature and passives, and on a 10 us supply
-ramp, is in doc/crossings.rst (`make crossings`). The gain stage's shunt-feedback loop
+5 Ohm (`signoff run signoff/bias_net.toml`). The chain at crossings of process,
+supply, temperature and passives, and on a 10 us supply ramp, is in doc/crossings.rst
+(`make crossings`). Those runs were made before the split pull-up, VTAIL's delay and
+bias_net's extraction went in, with out_driver and bias_net from their schematics, and
+have not been run again on this design. The gain stage's shunt-feedback loop
 and the bias reference's shunt loop, each opened by a Tian probe on the schematic, keep
-at least 75.9 and 96.9 degrees of phase margin at every corner (doc/stability.md, `make
+at least 81.8 and 95.2 degrees of phase margin at every corner (doc/stability.md, `make
 stability`). The fitted model also plays a 1023-bit PRBS at every corner, noiseless and
 with its noise as seeded transient sources (an estimate from .noise), and keeps an inner
-eye of at least 98.5 % with a BER estimate under 1e-80 at 100 uA (doc/records.md, `make
+eye of at least 97.7 % with a BER estimate under 1e-74 at 100 uA (doc/records.md, `make
 records`).
 
 ## Open items

@@ -107,7 +107,9 @@ supply and burst. In those runs four of the 1000 uA pp bursts stopped with 'time
 too small' (tt at 2.5 V, ss_cold at both supplies, ff_cold), so their Vce and recovery
 are not in these figures. The absolute maximum does not depend on them, because each of
 those corners crosses 1.5 V between 400 and 600 uA pp, except ss_cold at 2.25 V, which
-stays under it to 600 uA pp.
+stays under it to 600 uA pp. These overload and standard-pad runs were made before the split pull-up,
+VTAIL's delay and bias_net's extraction went into the design, and `make crossings` has
+not been run on it since.
 
 ## Area
 
