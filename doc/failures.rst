@@ -262,7 +262,8 @@ saturated driver tails above) the pair stays off until both sides are up. The ga
 stage's cascode Q2 then reached 1.51 V at tt, 2.75 V and -40 C in the ramp with IREF
 absent (`signoff sim signoff/biessa.toml vce --corner tt`), because VBCAS trailed VCC
 by 0.9 V while Q1 drew on the cascode. Rcas1 went from 3.4 to 2.2 kOhm, which gave
-1.47 V there, and the split now keeps both rows met with all three cells extracted.
+1.48 V there (`signoff run signoff/biessa.toml`), and the split now keeps both rows
+met with all three cells extracted.
 The split costs 0.6 dB of transimpedance at 100 MHz and about 1 pA/rtHz of noise.
 
 A ramp follower on VREF (Qvr from VCC, driven through 1 pF from VCC and returned to
