@@ -7,8 +7,8 @@ import pya
 # device cell name: PCell and parameters, one table a drawn cell
 # Cpu is drawn as nine squares of 72.83 um in parallel, a third of the schematic's
 # 218.5 um side each, because MIM.g allows at most 5625 um² a device.
-# Csu is drawn as two squares of 63.29 um in parallel for the same reason, which
-# LVS merges into the schematic's 89.5 um square.
+# Csu is drawn as two squares of 51.64 um in parallel for the same reason, which
+# LVS merges into the schematic's 73.03 um square.
 # Rsu is drawn as two halves of 49 um in series, which LVS merges into the
 # schematic's 98 um, so that it stands in the height beside Qsu.
 CORE = {
