@@ -21,10 +21,10 @@ set out_op = "$&v(out)"
 set in_op = "$&v(in)"
 
 * The run lasts 1.98 us past the ramp's end (2 us at the usual 20 ns ramp), and the
-* step limit follows the ramp, so a slow ramp does not take 20 ps steps throughout.
+* step limit follows the ramp, so a slow ramp does not take 100 ps steps throughout.
 set ramp_end = "$&v(ramp_time)"
 let tran_stop = $ramp_end + 1.98u
-let tran_step = $ramp_end / 1000
+let tran_step = $ramp_end / 200
 let average_from = tran_stop - 100n
 set tran_stop = "$&tran_stop"
 set tran_step = "$&tran_step"

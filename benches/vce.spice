@@ -26,9 +26,12 @@ let vce_window = 1
 set op_max = "$&vce_worst"
 set op_device = "$&vce_worst_index"
 
-* supply and IREF ramp together, then the largest input, 300 uA peak, from 300 ns
+* supply and IREF ramp together, then the largest input, 300 uA peak, from 300 ns.
+* The step limit is half a bit, and the pattern's corners are breakpoints. Against
+* 10 and 20 ps limits each maximum reads between 0.6 mV lower and 15 mV higher,
+* because coarse steps overshoot the ramp's peaks.
 save $vce_nets
-tran 10p 310n 0 10p
+tran 50p 310n 0 50p
 let vce_window = time ge 0
 * @vce maxima@
 set ramp_max = "$&vce_worst"
@@ -52,7 +55,7 @@ alterparam pattern_at = 2u
 reset
 alter vpdref dc = $in_op
 save $vce_nets
-tran 20p 1.2u 0 20p
+tran 100p 1.2u 0 100p
 let vce_window = time lt 1u
 * @vce maxima@
 set noiref_ramp_max = "$&vce_worst"
