@@ -9,13 +9,17 @@
 // The first pole pair is not in here: the bondwire and the photodiode form it
 // with the input impedance (r_in + s*l_in) || c_in. Referred to the photocurrent,
 // en_white behind a photodiode of Cpd || Rsh gives en^2 * (1/Rsh^2 + (2*pi*f*Cpd)^2),
-// so the input noise is in_white^2 plus that white and f-squared part.
+// so the input noise is in_white^2 plus that white and f-squared part, plus the
+// bias network's share, a shunt current at IN of in_lf^2 / (1 + (f / f_lf)^2).
 module biessa(in, out, vcc, gnd);
     inout in, out, vcc, gnd;
     electrical in, out, vcc, gnd;
 
     // states, held in volts at the output's scale
     electrical sense, pair, pair_rate, driver, delayed;
+
+    // low-frequency noise shape, held in volts at unit density
+    electrical lf_shape;
 
     // input
     parameter real vin_dc = 0.3 from (-10:10);
@@ -41,11 +45,16 @@ module biessa(in, out, vcc, gnd);
     parameter real en_white = 1e-9 from [0:inf);
     parameter real in_white = 10e-12 from [0:inf);
 
-    real w_pair, w_driver, i_core, ideal;
+    // low-frequency input noise, a shunt current with a first-order corner
+    parameter real in_lf = 0 from [0:inf);
+    parameter real f_lf = 30e6 from (0:inf);
+
+    real w_pair, w_driver, w_lf, i_core, ideal;
 
     analog begin
         w_pair = 2 * `M_PI * f_pair;
         w_driver = 2 * `M_PI * f_driver;
+        w_lf = 2 * `M_PI * f_lf;
 
         // input impedance and the core current, held as sense = zt0 * i_core
         i_core = V(sense) / zt0;
@@ -55,6 +64,13 @@ module biessa(in, out, vcc, gnd);
         // input noise
         I(sense) <+ white_noise(en_white * en_white / (zt0 * zt0), "series");
         I(in, gnd) <+ white_noise(in_white * in_white, "shunt");
+
+        // low-frequency noise, unit white noise through a pole at f_lf. The node is
+        // tied to gnd, not to the implicit ground: a node that no terminal reaches
+        // loses its ddt under OpenVAF, and .noise then comes out flat.
+        I(lf_shape, gnd) <+ ddt(V(lf_shape, gnd)) / w_lf + V(lf_shape, gnd);
+        I(lf_shape, gnd) <+ white_noise(1, "lf_shape");
+        I(in, gnd) <+ in_lf * V(lf_shape, gnd);
 
         // shunt-feedback pole pair
         I(pair) <+ ddt(V(pair)) / w_pair - V(pair_rate);
