@@ -22,10 +22,14 @@ CARD = "biessa_fit"
 BONDWIRES = (0.6e-9, 0.8e-9, 1.0e-9)
 NOMINAL_WIRE = 0.8e-9
 FIT_BAND = (1e8, 20e9)
-NOISE_BAND = (1e8, noise.TOP)
+NOISE_BAND = (1e6, noise.TOP)
+NOISE_CHECK = 10e6
 
-# unit strengths of the two noise sources for the shape runs
+# unit strengths of the two white noise sources for the shape runs
 NOISE_UNITS = {"en_white": 1e-9, "in_white": 1e-12}
+
+# corners tried for the low-frequency noise, 50 a decade
+LF_CORNERS = np.logspace(5, 9.5, 226)
 
 
 def section(s, frequency, q):
@@ -159,17 +163,34 @@ def fit_swing(current, output):
     return {"swing": float(found.x[1]), "knee": float(found.x[2])}
 
 
-def fit_noise(frequency, density, bench, shapes):
+def lowpass(frequency, corner):
+    """Power of a first-order low-pass, 1 / (1 + (f / corner)^2)."""
+    return 1 / (1 + (np.asarray(frequency, dtype=float) / corner) ** 2)
+
+
+def fit_noise(frequency, density, bench, shapes, corners=LF_CORNERS):
     """Noise source strengths whose shapes, added as powers to the bench's own, best match the density.
 
     bench is the input-referred density of the model chain with every source off, and
-    each shape that of one source at its unit strength, bench noise included.
+    each shape that of one source at its unit strength, bench noise included. The
+    low-frequency current in_lf enters IN like in_white, so its shape is in_white's
+    times the low-pass, and f_lf is the corner that fits best.
     """
     frequency = np.asarray(frequency, dtype=float)
-    inside = (frequency >= NOISE_BAND[0]) & (frequency <= NOISE_BAND[1] * (1 + 1e-9))
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.ndim != 1:
+        raise MeasureError("the noise run has a different number of frequencies and densities")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise MeasureError("the noise run is not finite at some frequency")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the noise run's frequencies do not rise")
+    inside = (frequency >= NOISE_BAND[0] * (1 - 1e-9)) & (frequency <= NOISE_BAND[1] * (1 + 1e-9))
     if np.count_nonzero(inside) < 10:
         raise MeasureError("fewer than 10 noise points in the fitted band")
-    power = np.asarray(density, dtype=float)[inside] ** 2
+    if frequency[0] > NOISE_BAND[0] * (1 + 1e-6) or frequency[-1] < NOISE_BAND[1] * (1 - noise.REACH):
+        raise MeasureError(f"the noise run ({frequency[0]:.4g} to {frequency[-1]:.4g} Hz) does not cover "
+                           f"{NOISE_BAND[0]:.4g} to {NOISE_BAND[1]:.4g} Hz")
+    power = density[inside] ** 2
     if np.any(power <= 0):
         raise MeasureError("the noise density is zero in the fitted band")
 
@@ -182,8 +203,36 @@ def fit_noise(frequency, density, bench, shapes):
     floor = own("bench", bench)
     names = list(shapes)
     columns = [(own(name, shapes[name]) - floor) / power for name in names]
-    weights, _ = nnls(np.array(columns).T, 1 - floor / power)
-    return {name: float(NOISE_UNITS[name] * math.sqrt(weight)) for name, weight in zip(names, weights)}
+    if "in_white" not in names:
+        raise MeasureError("the low-frequency noise needs the in_white shape")
+    if len(corners) == 0:
+        raise MeasureError("no corner to try for the low-frequency noise")
+    shunt = columns[names.index("in_white")]
+    target = 1 - floor / power
+
+    # every corner in turn, keeping the closest
+    best = None
+    for corner in corners:
+        matrix = np.array(columns + [shunt * lowpass(frequency[inside], corner)]).T
+        weights, miss = nnls(matrix, target)
+        if best is None or miss < best[0]:
+            best = (miss, corner, weights)
+    _, corner, weights = best
+
+    found = {name: float(NOISE_UNITS[name] * math.sqrt(weight)) for name, weight in zip(names, weights)}
+    found.update(in_lf=float(NOISE_UNITS["in_white"] * math.sqrt(weights[-1])), f_lf=float(corner))
+    return found
+
+
+def density_at(frequency, density, at):
+    """Noise density at one frequency, on the power law through the points either side."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if not frequency[0] * (1 - 1e-9) <= at <= frequency[-1] * (1 + 1e-9):
+        raise MeasureError(f"the noise run ({frequency[0]:.4g} to {frequency[-1]:.4g} Hz) does not reach "
+                           f"{at:.4g} Hz")
+    index = min(max(int(np.searchsorted(frequency, at)) - 1, 0), frequency.size - 2)
+    return math.sqrt(noise.power_at(at, frequency[index], frequency[index + 1], power[index], power[index + 1]))
 
 
 def worst_error(errors):
@@ -256,7 +305,7 @@ def fit(runs):
     parameters.update(fit_swing(sweep.axis("i-sweep"), sweep.real("v(out)")))
     parameters.update(r_out=float(abs(output.complex("v(out)")[0])), i_supply=levels["i_supply"])
 
-    silent = {name: 0.0 for name in NOISE_UNITS}
+    silent = {**{name: 0.0 for name in NOISE_UNITS}, "in_lf": 0.0}
     folder = runs.model("shape_bench", {**parameters, **silent}, NOMINAL_WIRE)
     bench = noise.load(folder / "noise.txt", "inoise_spectrum")
     shapes = {}
@@ -289,7 +338,7 @@ def measure():
         chain_bw = response.bandwidth(*chain[wire])
         errors[wire] = (abs(model_bw - chain_bw) / chain_bw * 100, model_bw, chain_bw)
         if wire == NOMINAL_WIRE:
-            model_noise = noise.average_density(*noise.load(folder / "noise.txt", "inoise_spectrum"))
+            model_spectrum = noise.load(folder / "noise.txt", "inoise_spectrum")
     pair = fit_input_pair(*chain[NOMINAL_WIRE], transfer_parameters)
 
     _, model_bw, chain_bw = errors[NOMINAL_WIRE]
@@ -297,8 +346,10 @@ def measure():
         "bw_err_pct": worst_error(errors),
         "bw_model_ghz": model_bw / 1e9,
         "bw_transistors_ghz": chain_bw / 1e9,
-        "noise_model_pa": model_noise * 1e12,
+        "noise_model_pa": noise.average_density(*model_spectrum) * 1e12,
         "noise_transistors_pa": noise.average_density(noise_frequency, chain_noise) * 1e12,
+        "noise_10mhz_model_pa": density_at(*model_spectrum, NOISE_CHECK) * 1e12,
+        "noise_10mhz_transistors_pa": density_at(noise_frequency, chain_noise, NOISE_CHECK) * 1e12,
         "f_input_pair_ghz": pair["f_input_pair"] / 1e9,
         "q_input_pair": pair["q_input_pair"],
         "zt0_ohm": parameters["zt0"],
@@ -317,6 +368,8 @@ def measure():
         "i_supply_ma": parameters["i_supply"] * 1e3,
         "en_white_nv": parameters["en_white"] * 1e9,
         "in_white_pa": parameters["in_white"] * 1e12,
+        "in_lf_pa": parameters["in_lf"] * 1e12,
+        "f_lf_mhz": parameters["f_lf"] / 1e6,
     }
 
 

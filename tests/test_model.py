@@ -107,6 +107,77 @@ def test_noise_strengths():
     assert found["en_white"] == pytest.approx(1.5e-9, rel=1e-3)
 
 
+def low_frequency_case(in_lf, f_lf):
+    """A spectrum of the bench, en_white, in_white and a low-frequency current, with each unit shape."""
+    frequency = np.logspace(6, np.log10(8e9), 340)
+    bench = shape(frequency, 4e-12, 0.0)
+    shapes = {"en_white": shape(frequency, 4e-12, 2e-21), "in_white": shape(frequency, math.hypot(4e-12, 1e-12), 0.0)}
+    density = np.sqrt(4e-12 ** 2 + (14e-12) ** 2 + (1.5 * 2e-21 * frequency) ** 2
+                      + in_lf ** 2 * model.lowpass(frequency, f_lf))
+    return frequency, density, bench, shapes
+
+
+def test_low_frequency_noise_is_recovered():
+    # 10^7.4 Hz is one of the corners tried
+    frequency, density, bench, shapes = low_frequency_case(42e-12, 10 ** 7.4)
+    found = model.fit_noise(frequency, density, bench, shapes)
+    assert found["in_lf"] == pytest.approx(42e-12, rel=1e-3)
+    assert found["f_lf"] == pytest.approx(10 ** 7.4, rel=1e-6)
+    assert found["en_white"] == pytest.approx(1.5e-9, rel=1e-3)
+    assert found["in_white"] == pytest.approx(14e-12, rel=1e-3)
+
+    # a corner between two tried ones lands within half a step of 4.7 %
+    frequency, density, bench, shapes = low_frequency_case(42e-12, 33e6)
+    found = model.fit_noise(frequency, density, bench, shapes)
+    assert found["f_lf"] == pytest.approx(33e6, rel=0.024)
+    assert found["in_lf"] == pytest.approx(42e-12, rel=0.02)
+    assert found["in_white"] == pytest.approx(14e-12, rel=0.02)
+
+
+def test_low_frequency_noise_in_either_order():
+    frequency, density, bench, shapes = low_frequency_case(30e-12, 50e6)
+    forward = model.fit_noise(frequency, density, bench, shapes)
+    backward = model.fit_noise(frequency, density, bench, dict(reversed(list(shapes.items()))))
+    assert forward == pytest.approx(backward, rel=1e-9)
+
+
+def test_white_spectrum_has_no_low_frequency_noise():
+    frequency, density, bench, shapes = low_frequency_case(0.0, 30e6)
+    found = model.fit_noise(frequency, density, bench, shapes)
+    assert found["in_lf"] < 0.1e-12
+    assert found["in_white"] == pytest.approx(14e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "late", "backwards", "no_in_white"])
+def test_garbled_noise_fails(garble):
+    frequency, density, bench, shapes = low_frequency_case(42e-12, 30e6)
+    if garble == "nan":
+        density[100] = np.nan
+    elif garble == "short":
+        frequency, density = frequency[:5], density[:5]
+    elif garble == "late":
+        # a run that starts at 100 MHz leaves the low-frequency term unseen
+        keep = frequency >= 1e8
+        frequency, density = frequency[keep], density[keep]
+        bench = (bench[0][keep], bench[1][keep])
+        shapes = {name: (run[0][keep], run[1][keep]) for name, run in shapes.items()}
+    elif garble == "backwards":
+        frequency = frequency[::-1]
+    else:
+        shapes = {"en_white": shapes["en_white"]}
+    with pytest.raises(MeasureError):
+        model.fit_noise(frequency, density, bench, shapes)
+
+
+def test_density_at():
+    frequency = np.logspace(6, 9, 31)
+    density = 1e-11 / np.sqrt(frequency / 1e6)
+    assert model.density_at(frequency, density, 10e6) == pytest.approx(1e-11 / math.sqrt(10), rel=1e-9)
+    assert model.density_at(frequency, density, 12e6) == pytest.approx(1e-11 / math.sqrt(12), rel=1e-9)
+    with pytest.raises(MeasureError):
+        model.density_at(frequency, density, 0.5e6)
+
+
 def test_noise_runs_must_share_frequencies():
     frequency = np.logspace(6, np.log10(8e9), 200)
     other = shape(frequency[:-1], 4e-12, 0.0)
