@@ -2,11 +2,11 @@
 
 * The script that runs this deck appends the .model card of biessa_fit, the pattern
 * subcircuit prbs10_100u and the noise parameters. Noise is an estimate: the model's
-* en_white and in_white as seeded Gaussian sources held for noise_step, both zero in
-* the noiseless run.
+* en_white, in_white and in_lf as seeded Gaussian sources held for noise_step, in_lf
+* through an RC with its corner at f_lf, all zero in the noiseless run.
 .include benches/photodiode.spice
 .include benches/la_load.spice
-.param lbond=0.8n noise_step=5p sigma_en=0 sigma_in=0
+.param lbond=0.8n noise_step=5p sigma_en=0 sigma_in=0 sigma_lf=0 f_lf=30meg
 
 Xpd wire pd pdref photodiode
 Ven wire in dc 0 trrandom(2 {noise_step} 0 {sigma_en})
@@ -17,6 +17,12 @@ Xla out vla 0 la_load
 * a trrandom current source that shares the deck with a trrandom voltage source
 Vshunt shunt 0 dc 0 trrandom(2 {noise_step} 0 {sigma_in})
 Gshunt in 0 shunt 0 1
+
+* in_lf, low-passed at f_lf
+Vlf lf_drive 0 dc 0 trrandom(2 {noise_step} 0 {sigma_lf})
+Rlf lf_drive lf 1k
+Clf lf 0 {1 / (2 * 3.14159265 * 1k * f_lf)}
+Glf in 0 lf 0 1
 
 VCC vcc 0 {vdd}
 VLA vla 0 {vdd}
