@@ -6,6 +6,8 @@ import shlex
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 import crossings
 import eye
 import noise
@@ -87,6 +89,8 @@ MODEL = [
     ("bw_err_pct", "largest bandwidth error at 0.6, 0.8 and 1.0 nH (%)", 2),
     ("noise_transistors_pa", "input-referred noise to 7 GHz at 0.8 nH, transistors (pA/rtHz)", 1),
     ("noise_model_pa", "input-referred noise to 7 GHz at 0.8 nH, model (pA/rtHz)", 1),
+    ("noise_10mhz_transistors_pa", "input-referred noise at 10 MHz and 0.8 nH, transistors (pA/rtHz)", 1),
+    ("noise_10mhz_model_pa", "input-referred noise at 10 MHz and 0.8 nH, model (pA/rtHz)", 1),
     ("vin_dc_v", "vin_dc, IN dark level (V)", 3),
     ("r_in_ohm", "r_in (Ohm)", 1),
     ("l_in_ph", "l_in (pH)", 0),
@@ -103,6 +107,8 @@ MODEL = [
     ("i_supply_ma", "i_supply (mA)", 2),
     ("en_white_nv", "en_white (nV/rtHz)", 3),
     ("in_white_pa", "in_white (pA/rtHz)", 2),
+    ("in_lf_pa", "in_lf (pA/rtHz)", 1),
+    ("f_lf_mhz", "f_lf (MHz)", 1),
     ("f_input_pair_ghz", "bondwire pair at 0.8 nH, frequency (GHz)", 2),
     ("q_input_pair", "bondwire pair at 0.8 nH, Q", 3),
 ]
@@ -511,15 +517,21 @@ def model_table(signoff):
              "/ (1 + s / wd) (1 - s delay / 2) / (1 + s delay / 2)",
              "",
              "with w = 2 pi f_pair and wd = 2 pi f_driver. The limit is x / (1 + |x / swing|^knee)^(1 / knee), "
-             "and OUT is driven through r_out. The input noise is a series voltage en_white and a "
-             "shunt current in_white at IN, so that .noise on the model returns white noise plus the "
-             "part that rises with frequency behind the photodiode's capacitance. The bondwire pair is "
-             "not inside the model, since the bench's bondwire and photodiode form it with the input.",
+             "and OUT is driven through r_out. The bondwire pair is not inside the model, since the "
+             "bench's bondwire and photodiode form it with the input.",
+             "",
+             "The input noise is a series voltage en_white and two shunt currents at IN. en_white and the "
+             "white current in_white give white noise plus the part that rises with frequency behind the "
+             "photodiode's capacitance. The second current carries the bias network's noise. The bandgap "
+             "(Rr3, Qr1, Qr2 and Rr2) reaches OUT through the bias followers, which low-pass it, so the "
+             "transistors' noise rises below about 100 MHz. The model gives this current a power of "
+             "in_lf^2 / (1 + (f / f_lf)^2), built as white noise on an internal node with one pole at f_lf.",
              "",
              "The model testbench (`measure/model.py`, the bench model of signoff/biessa.toml) fits every "
              "parameter at each corner from transistor runs at that corner: a current driven into IN "
              "gives the input impedance and the transfer to OUT (.ac), and the output's swing (a DC "
-             "sweep to 1 mA), and the chain's own .noise gives the noise sources. It then runs the model "
+             "sweep to 1 mA). The chain's own .noise from 1 MHz to 7 GHz gives the three noise sources, "
+             "with f_lf taken from a grid of 50 corners a decade. It then runs the model "
              "with the bench photodiode at 0.6, 0.8 and 1.0 nH and compares its bandwidth with the "
              "transistors'. The row model_bw allows 10 %. Each run leaves the fitted card in "
              "biessa_fit.lib, which an instance uses as",
@@ -545,13 +557,27 @@ def noise_curves(signoff):
             ("model", noise.load(folder / "model_0p8nH" / "noise.txt", "inoise_spectrum"))], folder
 
 
+def low_frequency_miss(curves, band=(1e6, 100e6)):
+    """Largest difference in percent between the model's density and the transistors' within band."""
+    (_, (frequency, density)), (_, (model_frequency, model_density)) = curves
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if not np.any(inside) or model_frequency[0] > band[0] * (1 + 1e-9) or model_frequency[-1] < band[1]:
+        raise MeasureError(f"the noise runs do not cover {band[0]:.4g} to {band[1]:.4g} Hz")
+    model_at = np.exp(np.interp(np.log(frequency[inside]), np.log(model_frequency), np.log(model_density)))
+    return float(np.max(np.abs(model_at / density[inside] - 1)) * 100)
+
+
 def noise_spectrum_text(curves, folder, figures):
     (_, (frequency, density)), _ = curves
     return ["", "The spectrum below is the input-referred noise at tt with 0.8 nH, from the transistors' own "
             ".noise run and from .noise on the model fitted at tt, both of the model testbench in "
             f"`signoff run signoff/biessa.toml` (folder `{folder}`). Below a few hundred MHz the transistors' "
-            f"noise rises, to {density[0] * 1e12:.0f} pA/rtHz at {frequency[0] / 1e6:g} MHz, which the "
-            "model's white sources leave out. Averaged to 7 GHz the model gives "
+            f"noise rises, to {density[0] * 1e12:.0f} pA/rtHz at {frequency[0] / 1e6:g} MHz, and the "
+            "model's low-frequency current follows it with one pole. At 10 MHz the model gives "
+            f"{figures['noise_10mhz_model_pa']:.1f} pA/rtHz against the transistors' "
+            f"{figures['noise_10mhz_transistors_pa']:.1f} pA/rtHz, and from 1 to 100 MHz the two differ by "
+            f"at most {low_frequency_miss(curves):.0f} %, because one pole cannot follow every bend of the "
+            "transistors' spectrum. Averaged to 7 GHz the model gives "
             f"{figures['noise_model_pa']:.1f} pA/rtHz against the transistors' "
             f"{figures['noise_transistors_pa']:.1f} pA/rtHz.", "", "![noise](plots/noise.png)"]
 

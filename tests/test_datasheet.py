@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import datasheet
@@ -248,3 +249,19 @@ def test_records_section_keeps_a_failed_corner(tmp_path):
     assert len(rows) == 2
     assert not rows[0].startswith("| tt | failed")
     assert rows[1].startswith("| ss_hot | failed: ")
+
+
+def test_low_frequency_miss():
+    frequency = np.logspace(6, 9, 301)
+    transistors = np.full(frequency.size, 20e-12)
+    model = transistors * np.where(frequency < 3e6, 1.12, 0.95)
+    curves = [("transistors", (frequency, transistors)), ("model", (frequency, model))]
+    assert datasheet.low_frequency_miss(curves) == pytest.approx(12.0, rel=1e-6)
+
+    # 10 % off only above the band does not count
+    model = transistors * np.where(frequency > 2e8, 1.1, 1.0)
+    assert datasheet.low_frequency_miss([curves[0], ("model", (frequency, model))]) == pytest.approx(0.0, abs=1e-9)
+
+    short = [curves[0], ("model", (frequency[100:], model[100:]))]
+    with pytest.raises(MeasureError):
+        datasheet.low_frequency_miss(short)
