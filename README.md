@@ -144,14 +144,23 @@ corner, comes from the psrr and startup benches that `make sim` runs at every co
 model/biessa.va is a Verilog-A model of the IP, written as ddt state nodes and
 compiled by OpenVAF (`make model`). It presents the input impedance to the bondwire
 and carries the shunt-feedback pole pair, the driver's pole, a small excess delay, the
-output level with its soft limit, and the input noise. The model testbench
+output level with its soft limit, and the input noise. Besides its white sources, the
+input noise holds a shunt current with one pole (in_lf and f_lf) for the bias network's
+noise, which the transistors show below about 100 MHz. The model testbench
 (measure/model.py) fits its parameters at each corner from transistor runs at that
 corner, runs it with the bench photodiode at 0.6, 0.8 and 1.0 nH, and prints the
 largest bandwidth error against the transistors. In the sign-off run of this commit
 the error is 1.27 % at tt, 1.51 % at ss_hot, 1.40 % at ss_cold, 1.15 % at ff_cold and
 0.87 % at hbt_slow_hot, against the 10 % of row model_bw, and the model's .noise gives
-19.0 pA/rtHz at tt against the transistors' 19.3 pA/rtHz (0.8 nH). The fitted
-parameters of every corner, and how to instance the model, are in doc/datasheet.md.
+19.0 pA/rtHz at tt against the transistors' 19.3 pA/rtHz (0.8 nH). With the
+low-frequency current, the model bench alone (`signoff sim signoff/biessa.toml model`,
+extracted cells, 0.8 nH) fits in_lf = 47.1 pA/rtHz with f_lf = 24.0 MHz at tt and
+gives 45.9 pA/rtHz at 10 MHz against the transistors' 40.6 pA/rtHz. At hbt_slow_hot
+it fits 54.5 pA/rtHz and 25.1 MHz, and gives 53.5 against 49.2 pA/rtHz. One pole
+cannot follow the transistors' spectrum exactly, so the two differ by up to 15 %
+between 1 and 100 MHz at tt. The other corners have not been run with this term. The
+fitted parameters of every corner, and how to instance the model, are in
+doc/datasheet.md.
 
 ## DC levels
 
