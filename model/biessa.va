@@ -66,8 +66,8 @@ module biessa(in, out, vcc, gnd);
         I(in, gnd) <+ white_noise(in_white * in_white, "shunt");
 
         // low-frequency noise, unit white noise through a pole at f_lf. The node is
-        // tied to gnd, not to the implicit ground: a node that no terminal reaches
-        // loses its ddt under OpenVAF, and .noise then comes out flat.
+        // tied to gnd because against the implicit ground, with no terminal in its
+        // equation, it lost its pole in ngspice's .noise and came out flat.
         I(lf_shape, gnd) <+ ddt(V(lf_shape, gnd)) / w_lf + V(lf_shape, gnd);
         I(lf_shape, gnd) <+ white_noise(1, "lf_shape");
         I(in, gnd) <+ in_lf * V(lf_shape, gnd);
