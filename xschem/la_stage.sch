@@ -13,7 +13,7 @@ C {iopin.sym} -400 -480 0 0 {name=p5 lab=OUTM}
 C {iopin.sym} -400 -450 0 0 {name=p6 lab=VCC}
 C {iopin.sym} -400 -420 0 0 {name=p7 lab=GND}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=3}
-T {Nx=3: rci x I about 0.14 V at 7.9 mA limited, and 35 GHz at ss_hot, which Nx=4 misses} 60 40 0 0 0.2 0.2 {}
+T {Nx=3: rci x I 0.14 V at 7.9 mA limited; at the same gain Nx=4 gives 33 GHz at ss_hot against 35 and loads the driver more} 60 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=p8 lab=OUTM}
 C {lab_pin.sym} -20 0 0 0 {name=p9 lab=INP}
 C {lab_pin.sym} 20 30 0 1 {name=p10 lab=E}
