@@ -10,7 +10,7 @@ EXTRACTED := build/extracted
 
 # leaf schematics, and the cells that signoff lists
 CORE_LEAVES := cb_input gain_stage
-CELLS := biessa_core out_driver bias_net
+CELLS := biessa_core out_driver bias_net diff_driver la_stage offset_loop
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -51,13 +51,20 @@ netlists: $(CELLS:%=$(NETLISTS)/cells/%.spice)
 # simulate, which for every cell is its extraction (x1/n becomes x1_n).
 DECK_CELLS := $(EXTRACTED)/biessa_core.spice $(EXTRACTED)/out_driver.spice $(EXTRACTED)/bias_net.spice
 DECKS := build/benches/vce.spice build/benches/levels.spice build/benches/startup_vce.spice \
-  build/benches/core_tian.spice build/benches/bias_net_tian.spice
+  build/benches/core_tian.spice build/benches/bias_net_tian.spice build/benches/diff_vce.spice
 
 decks: $(DECKS)
 
 # the vce testbench probes every npn13G2 that the cells hold
 build/benches/vce.spice: benches/vce.spice spice/biessa.spice $(DECK_CELLS) measure/vce_deck.py | venv
 	$(VPY) measure/vce_deck.py -o $@ benches/vce.spice spice/biessa.spice $(DECK_CELLS)
+
+# biessa_diff's vce testbench, from the same template with its own chain
+DIFF_DECK_CELLS := $(EXTRACTED)/biessa_core.spice $(EXTRACTED)/bias_net.spice \
+  $(NETLISTS)/cells/diff_driver.spice $(NETLISTS)/cells/la_stage.spice $(NETLISTS)/cells/offset_loop.spice
+build/benches/diff_vce.spice: benches/vce.spice spice/biessa_diff.spice $(DIFF_DECK_CELLS) measure/vce_deck.py | venv
+	$(VPY) measure/vce_deck.py -o $@ --subckt biessa_diff --chain benches/diff_chain.spice \
+	  benches/vce.spice spice/biessa_diff.spice $(DIFF_DECK_CELLS)
 
 build/benches/startup_vce.spice: benches/startup_vce.spice spice/biessa.spice $(DECK_CELLS) measure/vce_deck.py | venv
 	$(VPY) measure/vce_deck.py -o $@ benches/startup_vce.spice spice/biessa.spice $(DECK_CELLS)

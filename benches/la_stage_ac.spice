@@ -1,25 +1,12 @@
 * la_stage ac bench: the first stage from the driver's collectors, loaded by the second and third
 
-* la_stage is the cell of this bench and comes from signoff, while bias_net, which
-* sets VTAIL, comes from its own netlist.
-.include build/netlists/cells/bias_net.spice
-
-* decision input: a bench npn13G2 pair with 20 fF on each side
-.subckt decision_load INP INM VCC GND
-XQ1 CP INP E GND npn13G2 Nx=2
-XQ2 CM INM E GND npn13G2 Nx=2
-RCP VCC CP 150
-RCM VCC CM 150
-ITAIL E GND 2m
-CP INP GND 20f
-CM INM GND 20f
-.ends decision_load
+.include benches/decision_input.spice
 
 Xbias iref vbcb vbcas vcor vtop vref vtail vcc 0 bias_net
 X1 inp inm vtail p1 m1 vccs 0 la_stage
 X2 p1 m1 vtail p2 m2 vcc 0 la_stage
 X3 p2 m2 vtail p3 m3 vcc 0 la_stage
-Xdec p3 m3 vcc 0 decision_load
+Xdec p3 m3 vcc 0 decision_input
 
 * the first stage on a supply source of its own, for its current
 VCCS vccs 0 {vdd}

@@ -1,7 +1,8 @@
 * Biessa vce bench: highest npn13G2 collector-emitter voltage of the IP
 
 * This is the template of build/benches/vce.spice, which measure/vce_deck.py
-* writes with a probe for every npn13G2 of the cells.
+* writes with a probe for every npn13G2 of the cells, and of diff_vce.spice, which
+* has biessa_diff's chain in place of benches/chain.spice.
 .include benches/chain.spice
 .include benches/prbs5_300u.spice
 .param iref_at=0 pattern_at=300n

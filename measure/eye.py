@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+import oplog
 import prbs
 import waves
 from waves import MeasureError
@@ -167,9 +168,12 @@ def add_pattern_options(parser, required=True):
 def main():
     parser = argparse.ArgumentParser(description="Inner eye height and jitter of a noiseless PRBS transient.")
     parser.add_argument("file", help="wrdata file with time and the output voltage")
+    parser.add_argument("--log", help="ngspice log whose operating points must have converged")
     add_pattern_options(parser)
     arguments = parser.parse_args()
 
+    if arguments.log:
+        oplog.check(arguments.log)
     time, wave = load(arguments.file, arguments.column)
     eye = measure(time, wave, arguments.order, arguments.rate, arguments.delay, arguments.periods,
                   arguments.polarity, arguments.rise)

@@ -10,7 +10,9 @@ from waves import MeasureError
 
 REFERENCE = 100e6
 DELAY_TOP = 5e9
-FIGURES = ("zt_dbohm", "bw_ghz", "gd_var_ps", "peaking_db")
+FIGURES = ("zt_dbohm", "bw_ghz", "gd_var_ps", "peaking_db", "hp_khz")
+# the lower corner only where the sweep reaches below a high-pass
+DEFAULT_FIGURES = FIGURES[:4]
 
 
 def load(path, column="v(out)"):
@@ -57,6 +59,24 @@ def bandwidth(frequency, response):
     return math.exp(left + share * (right - left))
 
 
+def lower_corner(frequency, response):
+    """First frequency below REFERENCE, searching down, at which the magnitude is 3 dB below its REFERENCE value."""
+    level = magnitude_db(response)
+    target = transimpedance_db(frequency, response) - 3.0
+
+    below_reference = frequency < REFERENCE
+    points = np.concatenate(([REFERENCE], frequency[below_reference][::-1]))
+    values = np.concatenate(([target + 3.0], level[below_reference][::-1]))
+    under = np.nonzero(values <= target)[0]
+    if under.size == 0:
+        raise MeasureError(f"the magnitude never falls 3 dB below its {REFERENCE / 1e6:g} MHz value "
+                           f"down to {frequency[0]:.4g} Hz")
+    index = under[0]
+    left, right = np.log(points[index - 1]), np.log(points[index])
+    share = (values[index - 1] - target) / (values[index - 1] - values[index])
+    return math.exp(left + share * (right - left))
+
+
 def delay_variation(frequency, response):
     """max - min of the group delay from REFERENCE to DELAY_TOP."""
     if frequency[-1] < DELAY_TOP * (1 - 1e-9):
@@ -88,12 +108,13 @@ def peaking(frequency, response):
     return max(0.0, float(highest - reference))
 
 
-def measure(frequency, response, figures=FIGURES):
+def measure(frequency, response, figures=DEFAULT_FIGURES):
     makers = {
         "zt_dbohm": lambda: transimpedance_db(frequency, response),
         "bw_ghz": lambda: bandwidth(frequency, response) / 1e9,
         "gd_var_ps": lambda: delay_variation(frequency, response) * 1e12,
         "peaking_db": lambda: peaking(frequency, response),
+        "hp_khz": lambda: lower_corner(frequency, response) / 1e3,
     }
     return {name: makers[name]() for name in figures}
 
@@ -103,7 +124,7 @@ def main():
                                                  "(1 A AC at the input, so |v(out)| is in Ohm).")
     parser.add_argument("file", help="wrdata file with frequency and the complex output")
     parser.add_argument("--column", default="v(out)", help="output vector (default v(out))")
-    parser.add_argument("--figures", default=",".join(FIGURES),
+    parser.add_argument("--figures", default=",".join(DEFAULT_FIGURES),
                         help=f"comma-separated figures to print, of {','.join(FIGURES)}")
     arguments = parser.parse_args()
 

@@ -7,6 +7,7 @@ from waves import MeasureError, run
 
 TOP = "biessa"
 PROBES = "* @vce probes@"
+CHAIN = ".include benches/chain.spice"
 GROUNDS = {"0", "gnd"}
 
 
@@ -107,16 +108,18 @@ def command_line(description, template_help):
     parser.add_argument("cells", nargs="+", help="netlists of the cells")
     parser.add_argument("--output", "-o", required=True)
     parser.add_argument("--instance", default="xdut", help="the top level's instance in the testbench")
+    parser.add_argument("--subckt", default=TOP, help=f"the top level's subcircuit (default {TOP})")
+    parser.add_argument("--chain", help=f"bench chain to include in place of the template's '{CHAIN}'")
     return parser.parse_args()
 
 
-def ip_transistors(top, cells, instance):
+def ip_transistors(top, cells, instance, name=TOP):
     """(subcircuits, testbench nets of the top ports, npn13G2 list) for the IP below instance."""
     circuits = subcircuits([top, *cells])
-    if TOP not in circuits:
-        raise MeasureError(f"no .subckt {TOP} in {top}")
-    bench_nets = {port: ("0" if port.upper() == "GND" else port.lower()) for port in circuits[TOP][0]}
-    devices = transistors(circuits, TOP, bench_nets, instance.lower())
+    if name not in circuits:
+        raise MeasureError(f"no .subckt {name} in {top}")
+    bench_nets = {port: ("0" if port.upper() == "GND" else port.lower()) for port in circuits[name][0]}
+    devices = transistors(circuits, name, bench_nets, instance.lower())
     if not devices:
         raise MeasureError("no npn13G2 found below the top level")
     return circuits, bench_nets, devices
@@ -124,14 +127,18 @@ def ip_transistors(top, cells, instance):
 
 def main():
     arguments = command_line(__doc__, "testbench with the probe marker lines")
-    _, _, devices = ip_transistors(arguments.top, arguments.cells, arguments.instance)
+    _, _, devices = ip_transistors(arguments.top, arguments.cells, arguments.instance, arguments.subckt)
 
     template = Path(arguments.template).read_text().splitlines()
     if PROBES not in template or "* @vce maxima@" not in template:
         raise MeasureError(f"{arguments.template} lacks the marker lines")
+    if arguments.chain and CHAIN not in template:
+        raise MeasureError(f"{arguments.template} lacks the line '{CHAIN}' that --chain replaces")
     output = []
     for line in template:
-        if line == PROBES:
+        if line == CHAIN and arguments.chain:
+            output.append(f".include {arguments.chain}")
+        elif line == PROBES:
             output += probe_lines(devices)
         elif line == "* @vce maxima@":
             output += maxima_lines(devices)

@@ -196,3 +196,15 @@ def test_short_record_is_refused():
     time, output = filtered(5, 2, 7e9)
     with pytest.raises(MeasureError, match="does not cover"):
         eye.measure(time, output, 5, RATE, DELAY, 3)
+
+
+@pytest.mark.parametrize("log, passes", [("converged.log", True), ("transient_op.log", False)])
+def test_cli_reads_the_log_first(tmp_path, log, passes):
+    time, output = filtered(5, 2, 7e9)
+    waves.write(tmp_path / "tran.txt", ["time", "vdiff"], [time[::4], output[::4]])
+    done = subprocess.run([sys.executable, "measure/eye.py", str(tmp_path / "tran.txt"), "--order", "5",
+                           "--periods", "2", "--column", "vdiff", "--log", str(CASES / "oplog" / log)],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert (done.returncode == 0) == passes, done.stderr
+    if not passes:
+        assert "did not converge" in done.stderr and done.stdout == ""

@@ -169,3 +169,38 @@ def test_cli_fails_on_a_real_column(tmp_path):
     done = subprocess.run([sys.executable, "measure/response.py", str(path)], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode != 0
     assert "complex" in done.stderr
+
+
+def band_pass(low, high=7e9, gain=1000.0):
+    """A first-order high-pass at low in front of the Bessel low-pass at high."""
+    numerator, denominator = bessel(high, gain)
+    return np.polymul(numerator, [1, 0]), np.polymul(denominator, [1, 2 * np.pi * low])
+
+
+@pytest.mark.parametrize("low", [300e3, 2e6])
+def test_lower_corner_of_a_high_pass(low):
+    frequency = np.logspace(2, 10, 801)
+    values = evaluate(band_pass(low), frequency)
+    assert response.lower_corner(frequency, values) == pytest.approx(low, rel=0.01)
+    assert response.bandwidth(frequency, values) == pytest.approx(7e9, rel=0.01)
+
+
+def test_lower_corner_takes_the_highest_dip_below_the_reference():
+    frequency = np.logspace(2, 10, 801)
+    values = evaluate(band_pass(300e3), frequency)
+    # a notch of 6 dB around 10 MHz comes first on the way down
+    values = values * np.where((frequency > 8e6) & (frequency < 12e6), 0.5, 1.0)
+    assert 8e6 < response.lower_corner(frequency, values) < 12e6
+
+
+def test_no_lower_corner_fails():
+    frequency = np.logspace(6, 10, 401)
+    with pytest.raises(MeasureError, match="never falls"):
+        response.lower_corner(frequency, evaluate(bessel(7e9), frequency))
+
+
+def test_cli_default_leaves_the_lower_corner_out(tmp_path):
+    path = write_ac(tmp_path / "ac.txt", FREQUENCY, evaluate(bessel(7e9)))
+    done = subprocess.run([sys.executable, "measure/response.py", str(path)], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    assert "hp_khz" not in done.stdout

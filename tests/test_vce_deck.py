@@ -63,3 +63,31 @@ def test_extracted_core_is_probed_by_its_flat_net_names():
     assert found == [("xdut.xcore.xinput_xq1", "xdut.n", "xdut.xcore.xinput_e"),
                      ("xdut.xcore.xinput_xq2", "xdut.xcore.xinput_c2", "0"),
                      ("xdut.xqout", "vcc", "out")]
+
+
+def test_other_top_and_chain(tmp_path):
+    output = tmp_path / "vce.spice"
+    done = subprocess.run([sys.executable, "measure/vce_deck.py", "-o", str(output),
+                           str(CASES / "vce_template_chain.spice"), str(CASES / "vce_top_other.spice"),
+                           str(CASES / "vce_cells.spice"), "--subckt", "biessa_other",
+                           "--chain", "benches/other_chain.spice"], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    text = output.read_text().splitlines()
+    assert ".include benches/other_chain.spice" in text
+    assert ".include benches/chain.spice" not in text
+    assert "set vce_count = 3" in text
+
+
+def test_other_top_missing_fails():
+    with pytest.raises(MeasureError, match="no .subckt biessa_other"):
+        vce_deck.ip_transistors(CASES / "vce_top.spice", [CASES / "vce_cells.spice"], "xdut", "biessa_other")
+
+
+def test_chain_without_its_line_fails(tmp_path):
+    output = tmp_path / "vce.spice"
+    done = subprocess.run([sys.executable, "measure/vce_deck.py", "-o", str(output), str(CASES / "vce_template.spice"),
+                           str(CASES / "vce_top.spice"), str(CASES / "vce_cells.spice"),
+                           "--chain", "benches/other_chain.spice"], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode != 0
+    assert "--chain replaces" in done.stderr
+    assert not output.exists()

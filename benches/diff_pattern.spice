@@ -1,0 +1,31 @@
+* Biessa_diff pattern bench: 31-bit PRBS at 10 Gb/s from 0 to {amp}, four pattern periods
+
+.include benches/diff_chain.spice
+.include benches/prbs5_unit_mean.spice
+.param amp=100u
+
+VCC vcc 0 {vdd}
+IREF 0 iref 100u
+Vpdref pdref 0 0.25
+
+* The pattern's .op value is its average, so the offset loop starts settled.
+Xunit 0 unit prbs5_unit_mean
+Runit unit 0 1
+Bpattern pdref pd i = {amp} * v(unit)
+
+.control
+op
+alter vpdref dc = v(in)
+op
+alter vpdref dc = v(in)
+op
+echo "op_in_v = $&v(in)"
+
+save v(outp) v(outm)
+tran 1p 13.5n 0 1p
+let vdiff = v(outp) - v(outm)
+set wr_singlescale
+set wr_vecnames
+wrdata pattern.txt vdiff
+.endc
+.end
