@@ -311,3 +311,23 @@ kept.
 Rref at 2 kOhm alone had been tried before (the note on VREF and the pair's base
 current above), so VREF keeps 500 Ohm. The filter would have to be charged from
 VCC without loading T, or the bandgap's own noise has to come down.
+
+Differential eye started from the dark level
+--------------------------------------------
+The first 127-bit eye of biessa_diff was 46 % with a settled swing of 25 mV, because
+OUTP - OUTM sat at its upper limit for the whole run. The pattern source carried a dc
+value of half its swing so that the .op would take the average photocurrent, and the
+.op commands did. The transient's own operating point took the PWL's value at time
+zero instead, so the offset loop started settled for a dark input and N sat 113 mV
+under VR once the pattern played. measure/prbs.py now writes a rest level, held
+until the first bit, and the differential patterns rest at their average. The eye at
+tt went to 99.6 % (diff_eye bench, `signoff sim signoff/biessa_diff.toml diff_eye
+--corner tt`, with diff_driver, la_stage and offset_loop as schematics).
+
+Decision input saturated at 300 uA
+----------------------------------
+The 31-bit pattern at 300 uA pp stopped at tt with 'timestep too small' in the bench's
+decision pair. Its collector resistors were about 0.9 kOhm, so with the whole tail on
+one side that collector fell to 1.50 V against an emitter near 1.5 V. At about
+0.4 kOhm the conducting side keeps about 0.5 V of Vce, and the run finishes with a
+99.99 % eye (diff_pattern bench at tt).
