@@ -139,6 +139,64 @@ mostly from the bandgap reference. vce_max and vce_noiref are met, but with less
 above). The datasheet's supply rejection table, where OUT stays under VCC at every
 corner, comes from the psrr and startup benches that `make sim` runs at every corner.
 
+## Differential mode
+
+biessa_diff is a second product on the same core and bias network. In place of the
+single-ended driver it has a differential driver and three limiting stages, so it
+drives a decision circuit with a limited pair OUTP and OUTM, and an offset loop holds
+the decision threshold at the centre of the eye. spice/biessa_diff.spice is its top
+level (IN OUTP OUTM IREF VCC GND), and signoff/biessa_diff.toml holds its rows, which
+are the project's own.
+
+```
+ IN --> biessa_core --N--> diff_driver --DP/DM--> la_stage --> la_stage --> la_stage --+--> OUTP/OUTM --> decision input
+                              ^ VR                                                     |
+ VREF (bias_net) --RVR---+----+                                                        |
+                         +<------------- offset_loop: divider, gm-C integrator <-------+
+```
+
+| block | ports | what it does |
+|---|---|---|
+| diff_driver | IN VR VTAIL VTOP DP DM VCC GND | out_driver's degenerated pair, sinks, cascodes, 140 Ohm loads and clamps, with both collectors brought out and no follower; N on one base, VR on the other |
+| la_stage | INP INM VTAIL OUTP OUTM VCC GND | npn13G2 Nx=3 pair with 63 Ohm loads, direct-coupled, about 5.4 mA from an Nx=5 sink on VTAIL with 60 Ohm in its collector for the limited state; gain 2.8 and 41 GHz at tt with the next stage as load |
+| offset_loop | SP SM VREF VR VTAIL VCC GND | SP and SM through 150k/100k dividers and 0.2 pF into an HV PMOS pair, a 20 pF integrator between two mirror nodes that rise together in the supply ramp, and two mirrored sinks that push and pull current into RVR (2 kOhm, 5 pF on VR) |
+
+The decision input of the benches is an npn13G2 pair (Nx = 2) with 20 fF a side
+(benches/decision_input.spice). The eye benches start from the .op at the pattern's
+average current, and measure/eye.py reads each run's log first and refuses a run whose
+operating point did not converge. The Vce bench is the single-ended template with
+biessa_diff's chain (build/benches/diff_vce.spice).
+
+Results of `signoff run signoff/biessa_diff.toml`, with biessa_core and bias_net
+extracted and diff_driver, la_stage and offset_loop from their schematics:
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| diff_zt | at least 90 dBOhm | 81.4 dBOhm | hbt_slow_hot | pending |
+| diff_bw | at least 6.0 GHz | 5.76 GHz | ss_hot, 0.6 nH | pending |
+| diff_eye | at least 80 % | 99.99 % | tt | met |
+| diff_pattern (20 and 300 uA pp) | at least 70 % | 93.1 % | ss_hot, 20 uA | met |
+| diff_pattern_jitter | at most 20 ps | 1.38 ps | ff_cold, 20 uA | met |
+| diff_offset (0, 50, 150 uA) | within 20 mV | 3.3 mV | ss_hot, 150 uA | met |
+| diff_offset_mm (30 samples) | within 20 mV | 92.7 mV | ss_cold, 150 uA | pending |
+| diff_hp | at most 500 kHz | 12.9 MHz | ff_cold | pending |
+| diff_loop | at least 60 deg | 82.8 deg | ff_cold | met |
+| diff_vce | at most 1.5 V | 2.24 V | ss_hot, 2.75 V, 125 C | pending |
+| diff_vce_noiref | at most 1.5 V | 2.26 V | ss, 2.75 V, 125 C | pending |
+| diff_vce_iref_late | at most 1.5 V | 1.39 V | ss_hot, 2.75 V, 125 C | met |
+| diff_startup | at most 20 us | 7.73 us | ss_hot | met |
+| diff_power | at most 75 mW | 72.2 mW | tt | met |
+| diff_noise | at most 25 pA/rtHz | 23.4 pA/rtHz | hbt_slow_hot, 0.6 nH | met |
+| diff_psrr | at most 0.5 uA/mV | 1.29 uA/mV | hbt_slow_hot | pending |
+
+The plan's Vce line is three rows here (IREF present, absent and late), and its
+offset and pattern lines two each, so that every limit is a row of its own. The rows
+still missed stand in signoff/pending with their reasons. The offset loop's unity gain
+is 150 kHz at tt with 86 degrees of margin (diff_loop bench), but the differential
+response sits 2.3 to 3.1 dB under its 100 MHz value from 1 to 30 MHz, which is where
+diff_hp finds its 3 dB point. The limiting stages' sinks take the largest Vce in the
+20 ns supply ramp, while VTAIL still lags.
+
 ## The model
 
 model/biessa.va is a Verilog-A model of the IP, written as ddt state nodes and
