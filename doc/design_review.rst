@@ -269,8 +269,8 @@ Findings 19 to 23 come from the review of the first transistor chain.
      - medium
      - doc/layout.md and the datasheet state the pad every figure assumes (46 um of
        TopMetal2, 32 um opening). A pad with a 60 um opening is drawn and
-       extracted beside it: 14.4 fF more at IN, which costs up to 2.8 % of
-       bandwidth and 0.4 pA/rtHz of noise on the extracted core.
+       extracted beside it: 14.4 fF more at IN, which costs up to 2.9 % of
+       bandwidth and 0.42 pA/rtHz of noise with all three cells extracted.
      - doc/crossings.rst, "Standard bond pad" (`make crossings`).
    * - 34
      - Supply ripple reaches OUT amplified: +6.3 dB from 100 MHz to 5 GHz at tt.
@@ -285,9 +285,10 @@ Findings 19 to 23 come from the review of the first transistor chain.
      - Overload above the largest input puts the gain stage's feedback follower
        past 1.5 V.
      - medium
-     - The absolute maximum input is stated: 486 uA pp, at ss_cold, 2.75 V and
-       -40 C, with recovery within 0.204 ns of the burst's end. Four 1000 uA pp
-       runs stop with 'timestep too small' and are listed as failed runs.
+     - The absolute maximum input is stated: 529 uA pp, at ss_cold, 2.75 V and
+       -40 C, with all three cells extracted. OUT recovers within 1.64 ns of a
+       400 uA pp burst's end, 4.04 ns of 600 uA pp and 12.3 ns of 1000 uA pp.
+       Every burst ran to its end.
      - doc/crossings.rst, "Overload" (`make crossings`); the datasheet's
        "Overload".
    * - 36

@@ -119,9 +119,9 @@ planted fault). The extracted driver's own row, driver_bw, is met at 29.7 GHz at
 network's own row, vbcb_z, holds VBCB at 0.63 Ohm at worst at 7 GHz (ff_cold) against
 5 Ohm (`signoff run signoff/bias_net.toml`). The chain at crossings of process,
 supply, temperature and passives, and on a 10 us supply ramp, is in doc/crossings.rst
-(`make crossings`). Those runs were made before the split pull-up, VTAIL's delay and
-bias_net's extraction went in, with out_driver and bias_net from their schematics, and
-have not been run again on this design. The gain stage's shunt-feedback loop
+(`make crossings`, all three cells extracted). Past the largest input, a Vce first
+reaches 1.5 V at 529 uA pp (ss_cold, 2.75 V, -40 C), and OUT recovers within 12.3 ns
+of a 1000 uA pp burst, within 1.64 ns of 400 uA pp. The gain stage's shunt-feedback loop
 and the bias reference's shunt loop, each opened by a Tian probe on the schematic, keep
 at least 81.8 and 95.2 degrees of phase margin at every corner (doc/stability.md, `make
 stability`). The fitted model also plays a 1023-bit PRBS at every corner, noiseless and

@@ -66,7 +66,7 @@ carries no bias current.
 Every figure assumes the IN pad as drawn (doc/layout.md). A ball bond usually needs an
 opening of 50 to 60 um, and a 60 um opening adds capacitance at IN. Its cost in
 bandwidth and noise is in doc/crossings.rst ("Standard bond pad"), from the standard-pad
-runs of `make crossings` on the extracted core.
+runs of `make crossings` with all three cells extracted.
 
 {{corners}}
 
@@ -97,19 +97,14 @@ runs of `make crossings` on the extracted core.
 The specification's largest input is 300 uA peak. Above it the gain stage's feedback
 follower is the first npn13G2 to reach 1.5 V of Vce, at the high supply. The absolute
 maximum input, the smallest PRBS current at which any Vce reaches 1.5 V over tt, ss_hot,
-ss_cold and ff_cold at their own supply and at 2.75 V, is 486 uA pp, at ss_cold, 2.75 V
-and -40 C. After a burst of up to 1000 uA pp, OUT is back within 5 % of its 100 uA swing
-at most 0.204 ns after the burst's last bit, delay of the chain included. Both figures
-come from the overload runs of `make crossings` (bench overload of
-signoff/crossings/biessa_crossings.toml) on the extracted core, with out_driver and
-bias_net from their schematics, and doc/crossings.rst ("Overload") holds them by corner,
-supply and burst. In those runs four of the 1000 uA pp bursts stopped with 'timestep
-too small' (tt at 2.5 V, ss_cold at both supplies, ff_cold), so their Vce and recovery
-are not in these figures. The absolute maximum does not depend on them, because each of
-those corners crosses 1.5 V between 400 and 600 uA pp, except ss_cold at 2.25 V, which
-stays under it to 600 uA pp. These overload and standard-pad runs were made before the split pull-up,
-VTAIL's delay and bias_net's extraction went into the design, and `make crossings` has
-not been run on it since.
+ss_cold and ff_cold at their own supply and at 2.75 V, is 529 uA pp, at ss_cold, 2.75 V
+and -40 C. After a burst of 400 uA pp, OUT is back within 5 % of its 100 uA swing at most
+1.64 ns after the burst's last bit, delay of the chain included. After 600 uA pp it takes
+up to 4.04 ns and after 1000 uA pp up to 12.3 ns (tt, 2.5 V). These figures come
+from the overload runs of `make crossings` (bench overload of
+signoff/crossings/biessa_crossings.toml) with all three cells extracted, and
+doc/crossings.rst ("Overload") holds them by corner, supply and burst. Every burst ran
+to its end.
 
 ## Area
 
