@@ -10,7 +10,8 @@
 // with the input impedance (r_in + s*l_in) || c_in. Referred to the photocurrent,
 // en_white behind a photodiode of Cpd || Rsh gives en^2 * (1/Rsh^2 + (2*pi*f*Cpd)^2),
 // so the input noise is in_white^2 plus that white and f-squared part, plus the
-// bias network's share, a shunt current at IN of in_lf^2 / (1 + (f / f_lf)^2).
+// bias network's share, a shunt current at IN of
+//   in_lf^2 / (1 + (f / f_lf)^2) + in_lf2^2 / (1 + (f / f_lf2)^2).
 module biessa(in, out, vcc, gnd);
     inout in, out, vcc, gnd;
     electrical in, out, vcc, gnd;
@@ -18,8 +19,8 @@ module biessa(in, out, vcc, gnd);
     // states, held in volts at the output's scale
     electrical sense, pair, pair_rate, driver, delayed;
 
-    // low-frequency noise shape, held in volts at unit density
-    electrical lf_shape;
+    // low-frequency noise shapes, held in volts at unit density
+    electrical lf_shape, lf2_shape;
 
     // input
     parameter real vin_dc = 0.3 from (-10:10);
@@ -45,16 +46,19 @@ module biessa(in, out, vcc, gnd);
     parameter real en_white = 1e-9 from [0:inf);
     parameter real in_white = 10e-12 from [0:inf);
 
-    // low-frequency input noise, a shunt current with a first-order corner
+    // low-frequency input noise, two shunt currents with a first-order corner each
     parameter real in_lf = 0 from [0:inf);
     parameter real f_lf = 30e6 from (0:inf);
+    parameter real in_lf2 = 0 from [0:inf);
+    parameter real f_lf2 = 100e6 from (0:inf);
 
-    real w_pair, w_driver, w_lf, i_core, ideal;
+    real w_pair, w_driver, w_lf, w_lf2, i_core, ideal;
 
     analog begin
         w_pair = 2 * `M_PI * f_pair;
         w_driver = 2 * `M_PI * f_driver;
         w_lf = 2 * `M_PI * f_lf;
+        w_lf2 = 2 * `M_PI * f_lf2;
 
         // input impedance and the core current, held as sense = zt0 * i_core
         i_core = V(sense) / zt0;
@@ -65,12 +69,16 @@ module biessa(in, out, vcc, gnd);
         I(sense) <+ white_noise(en_white * en_white / (zt0 * zt0), "series");
         I(in, gnd) <+ white_noise(in_white * in_white, "shunt");
 
-        // low-frequency noise, unit white noise through a pole at f_lf. The node is
-        // tied to gnd because against the implicit ground, with no terminal in its
-        // equation, it lost its pole in ngspice's .noise and came out flat.
+        // low-frequency noise, unit white noise through a pole at f_lf and another at
+        // f_lf2. Each node is tied to gnd because against the implicit ground, with no
+        // terminal in its equation, it lost its pole in ngspice's .noise and came out flat.
         I(lf_shape, gnd) <+ ddt(V(lf_shape, gnd)) / w_lf + V(lf_shape, gnd);
         I(lf_shape, gnd) <+ white_noise(1, "lf_shape");
         I(in, gnd) <+ in_lf * V(lf_shape, gnd);
+
+        I(lf2_shape, gnd) <+ ddt(V(lf2_shape, gnd)) / w_lf2 + V(lf2_shape, gnd);
+        I(lf2_shape, gnd) <+ white_noise(1, "lf2_shape");
+        I(in, gnd) <+ in_lf2 * V(lf2_shape, gnd);
 
         // shunt-feedback pole pair
         I(pair) <+ ddt(V(pair)) / w_pair - V(pair_rate);

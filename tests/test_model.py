@@ -224,7 +224,7 @@ def test_command_without_settings_fails(run_without_settings):
 PARAMETERS = {"vin_dc": 0.3, "r_in": 76.0, "l_in": 60e-12, "c_in": 27e-15, "zt0": 1360.0, "f_pair": 19e9,
               "q_pair": 0.75, "f_driver": 29e9, "delay": 7e-12, "vout_dc": 1.3, "swing": 0.33, "knee": 8.0,
               "r_out": 38.0, "i_supply": 15e-3, "en_white": 1.5e-9, "in_white": 14e-12, "in_lf": 40e-12,
-              "f_lf": 30e6}
+              "f_lf": 30e6, "in_lf2": 25e-12, "f_lf2": 200e6}
 
 DECK = """* biessa model against its equations
 Nbiessa in out vcc 0 biessa_fit
@@ -295,5 +295,6 @@ def test_model_noise_into_an_open_input(model_run):
     frequency = table.axis("frequency")
     series = PARAMETERS["en_white"] * 2 * np.pi * frequency * PARAMETERS["c_in"]
     low = PARAMETERS["in_lf"] / np.sqrt(1 + (frequency / PARAMETERS["f_lf"]) ** 2)
-    expected = np.sqrt(PARAMETERS["in_white"] ** 2 + low ** 2 + series ** 2)
+    higher = PARAMETERS["in_lf2"] / np.sqrt(1 + (frequency / PARAMETERS["f_lf2"]) ** 2)
+    expected = np.sqrt(PARAMETERS["in_white"] ** 2 + low ** 2 + higher ** 2 + series ** 2)
     assert np.allclose(table.real("inoise_spectrum"), expected, rtol=1e-3, atol=0)
