@@ -10,6 +10,7 @@ import numpy as np
 
 import crossings
 import eye
+import model
 import noise
 import plots
 import records
@@ -557,14 +558,10 @@ def noise_curves(signoff):
             ("model", noise.load(folder / "model_0p8nH" / "noise.txt", "inoise_spectrum"))], folder
 
 
-def low_frequency_miss(curves, band=(1e6, 100e6)):
+def low_frequency_miss(curves, band=model.LF_BAND):
     """Largest difference in percent between the model's density and the transistors' within band."""
-    (_, (frequency, density)), (_, (model_frequency, model_density)) = curves
-    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
-    if not np.any(inside) or model_frequency[0] > band[0] * (1 + 1e-9) or model_frequency[-1] < band[1]:
-        raise MeasureError(f"the noise runs do not cover {band[0]:.4g} to {band[1]:.4g} Hz")
-    model_at = np.exp(np.interp(np.log(frequency[inside]), np.log(model_frequency), np.log(model_density)))
-    return float(np.max(np.abs(model_at / density[inside] - 1)) * 100)
+    (_, transistors), (_, fitted) = curves
+    return model.density_miss(*transistors, *fitted, band)
 
 
 def noise_spectrum_text(curves, folder, figures):

@@ -30,6 +30,8 @@ NOISE_UNITS = {"en_white": 1e-9, "in_white": 1e-12}
 
 # corners tried for the low-frequency noise, 50 a decade
 LF_CORNERS = np.logspace(5, 9.5, 226)
+ONE_TERM_MISS = 0.01
+LF_BAND = (1e6, 100e6)
 
 
 def section(s, frequency, q):
@@ -173,8 +175,8 @@ def fit_noise(frequency, density, bench, shapes, corners=LF_CORNERS):
 
     bench is the input-referred density of the model chain with every source off, and
     each shape that of one source at its unit strength, bench noise included. The
-    low-frequency current in_lf enters IN like in_white, so its shape is in_white's
-    times the low-pass, and f_lf is the corner that fits best.
+    low-frequency currents in_lf and in_lf2 enter IN like in_white, so their shapes are
+    in_white's times a low-pass, with f_lf below f_lf2 taken from the grid of corners.
     """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
@@ -205,22 +207,40 @@ def fit_noise(frequency, density, bench, shapes, corners=LF_CORNERS):
     columns = [(own(name, shapes[name]) - floor) / power for name in names]
     if "in_white" not in names:
         raise MeasureError("the low-frequency noise needs the in_white shape")
-    if len(corners) == 0:
-        raise MeasureError("no corner to try for the low-frequency noise")
+    corners = np.asarray(corners, dtype=float)
+    if corners.size < 2:
+        raise MeasureError("fewer than two corners to try for the low-frequency noise")
     shunt = columns[names.index("in_white")]
     target = 1 - floor / power
+    low = [shunt * lowpass(frequency[inside], corner) for corner in corners]
 
-    # every corner in turn, keeping the closest
-    best = None
-    for corner in corners:
-        matrix = np.array(columns + [shunt * lowpass(frequency[inside], corner)]).T
-        weights, miss = nnls(matrix, target)
-        if best is None or miss < best[0]:
-            best = (miss, corner, weights)
-    _, corner, weights = best
+    # one term at every corner, then two at every pair of corners
+    def solve(indices):
+        matrix = np.array(columns + [low[index] for index in indices]).T
+        weights, _ = nnls(matrix, target)
+        miss = matrix @ weights - target
+        return float(np.linalg.norm(miss)), float(np.max(np.abs(miss))), weights
 
+    single = min((solve((index,)) + (index,) for index in range(corners.size)), key=lambda found: found[0])
+    _, worst, weights, index = single
     found = {name: float(NOISE_UNITS[name] * math.sqrt(weight)) for name, weight in zip(names, weights)}
-    found.update(in_lf=float(NOISE_UNITS["in_white"] * math.sqrt(weights[-1])), f_lf=float(corner))
+    found.update(in_lf=float(NOISE_UNITS["in_white"] * math.sqrt(weights[-1])), f_lf=float(corners[index]),
+                 in_lf2=0.0, f_lf2=float(corners[index]))
+
+    # A spectrum that one term follows within 1 % of its power keeps one term, because
+    # two would split it between the corners either side of its own.
+    if worst <= ONE_TERM_MISS:
+        return found
+    pairs = ((first, second) for first in range(corners.size) for second in range(first + 1, corners.size))
+    best = None
+    for pair in pairs:
+        miss, _, weights = solve(pair)
+        if best is None or miss < best[0]:
+            best = (miss, pair, weights)
+    _, (first, second), weights = best
+    found = {name: float(NOISE_UNITS[name] * math.sqrt(weight)) for name, weight in zip(names, weights)}
+    found.update(in_lf=float(NOISE_UNITS["in_white"] * math.sqrt(weights[-2])), f_lf=float(corners[first]),
+                 in_lf2=float(NOISE_UNITS["in_white"] * math.sqrt(weights[-1])), f_lf2=float(corners[second]))
     return found
 
 
@@ -233,6 +253,18 @@ def density_at(frequency, density, at):
                            f"{at:.4g} Hz")
     index = min(max(int(np.searchsorted(frequency, at)) - 1, 0), frequency.size - 2)
     return math.sqrt(noise.power_at(at, frequency[index], frequency[index + 1], power[index], power[index + 1]))
+
+
+def density_miss(frequency, density, model_frequency, model_density, band=LF_BAND):
+    """Largest difference in percent between the model's density and the transistors' within band."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    model_frequency = np.asarray(model_frequency, dtype=float)
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if not np.any(inside) or model_frequency[0] > band[0] * (1 + 1e-9) or model_frequency[-1] < band[1]:
+        raise MeasureError(f"the noise runs do not cover {band[0]:.4g} to {band[1]:.4g} Hz")
+    model_at = np.exp(np.interp(np.log(frequency[inside]), np.log(model_frequency), np.log(model_density)))
+    return float(np.max(np.abs(model_at / density[inside] - 1)) * 100)
 
 
 def worst_error(errors):
@@ -305,7 +337,7 @@ def fit(runs):
     parameters.update(fit_swing(sweep.axis("i-sweep"), sweep.real("v(out)")))
     parameters.update(r_out=float(abs(output.complex("v(out)")[0])), i_supply=levels["i_supply"])
 
-    silent = {**{name: 0.0 for name in NOISE_UNITS}, "in_lf": 0.0}
+    silent = {**{name: 0.0 for name in NOISE_UNITS}, "in_lf": 0.0, "in_lf2": 0.0}
     folder = runs.model("shape_bench", {**parameters, **silent}, NOMINAL_WIRE)
     bench = noise.load(folder / "noise.txt", "inoise_spectrum")
     shapes = {}
@@ -350,6 +382,7 @@ def measure():
         "noise_transistors_pa": noise.average_density(noise_frequency, chain_noise) * 1e12,
         "noise_10mhz_model_pa": density_at(*model_spectrum, NOISE_CHECK) * 1e12,
         "noise_10mhz_transistors_pa": density_at(noise_frequency, chain_noise, NOISE_CHECK) * 1e12,
+        "lf_miss_pct": density_miss(noise_frequency, chain_noise, *model_spectrum),
         "f_input_pair_ghz": pair["f_input_pair"] / 1e9,
         "q_input_pair": pair["q_input_pair"],
         "zt0_ohm": parameters["zt0"],
@@ -370,6 +403,8 @@ def measure():
         "in_white_pa": parameters["in_white"] * 1e12,
         "in_lf_pa": parameters["in_lf"] * 1e12,
         "f_lf_mhz": parameters["f_lf"] / 1e6,
+        "in_lf2_pa": parameters["in_lf2"] * 1e12,
+        "f_lf2_mhz": parameters["f_lf2"] / 1e6,
     }
 
 

@@ -107,13 +107,13 @@ def test_noise_strengths():
     assert found["en_white"] == pytest.approx(1.5e-9, rel=1e-3)
 
 
-def low_frequency_case(in_lf, f_lf):
-    """A spectrum of the bench, en_white, in_white and a low-frequency current, with each unit shape."""
+def low_frequency_case(in_lf, f_lf, in_lf2=0.0, f_lf2=1e8):
+    """A spectrum of the bench, en_white, in_white and up to two low-frequency currents, with each unit shape."""
     frequency = np.logspace(6, np.log10(8e9), 340)
     bench = shape(frequency, 4e-12, 0.0)
     shapes = {"en_white": shape(frequency, 4e-12, 2e-21), "in_white": shape(frequency, math.hypot(4e-12, 1e-12), 0.0)}
     density = np.sqrt(4e-12 ** 2 + (14e-12) ** 2 + (1.5 * 2e-21 * frequency) ** 2
-                      + in_lf ** 2 * model.lowpass(frequency, f_lf))
+                      + in_lf ** 2 * model.lowpass(frequency, f_lf) + in_lf2 ** 2 * model.lowpass(frequency, f_lf2))
     return frequency, density, bench, shapes
 
 
@@ -134,6 +134,58 @@ def test_low_frequency_noise_is_recovered():
     assert found["in_white"] == pytest.approx(14e-12, rel=0.02)
 
 
+def test_one_pole_keeps_one_term():
+    frequency, density, bench, shapes = low_frequency_case(42e-12, 33e6)
+    found = model.fit_noise(frequency, density, bench, shapes)
+    assert found["in_lf2"] == 0.0
+    assert found["f_lf2"] == found["f_lf"]
+
+
+def test_two_poles_are_recovered():
+    # 10^6.66 and 10^7.6 Hz, about 4.6 and 40 MHz, are corners tried
+    frequency, density, bench, shapes = low_frequency_case(30e-12, 10 ** 6.66, 25e-12, 10 ** 7.6)
+    found = model.fit_noise(frequency, density, bench, shapes)
+    assert found["in_lf"] == pytest.approx(30e-12, rel=1e-3)
+    assert found["f_lf"] == pytest.approx(10 ** 6.66, rel=1e-6)
+    assert found["in_lf2"] == pytest.approx(25e-12, rel=1e-3)
+    assert found["f_lf2"] == pytest.approx(10 ** 7.6, rel=1e-6)
+    assert found["en_white"] == pytest.approx(1.5e-9, rel=1e-3)
+    assert found["in_white"] == pytest.approx(14e-12, rel=1e-3)
+
+    # corners off the grid land within a step, and the lower one always goes in in_lf
+    frequency, density, bench, shapes = low_frequency_case(20e-12, 45e6, 35e-12, 4.2e6)
+    found = model.fit_noise(frequency, density, bench, shapes)
+    assert found["f_lf"] == pytest.approx(4.2e6, rel=0.05)
+    assert found["f_lf2"] == pytest.approx(45e6, rel=0.05)
+    assert found["in_lf"] == pytest.approx(35e-12, rel=0.05)
+    assert found["in_lf2"] == pytest.approx(20e-12, rel=0.05)
+    fitted = np.sqrt(4e-12 ** 2 + found["in_white"] ** 2 + (found["en_white"] / 1e-9 * 2e-21 * frequency) ** 2
+                     + found["in_lf"] ** 2 * model.lowpass(frequency, found["f_lf"])
+                     + found["in_lf2"] ** 2 * model.lowpass(frequency, found["f_lf2"]))
+    assert model.density_miss(frequency, density, frequency, fitted) < 1.0
+
+
+def test_two_poles_in_either_order():
+    frequency, density, bench, shapes = low_frequency_case(30e-12, 5e6, 25e-12, 50e6)
+    forward = model.fit_noise(frequency, density, bench, shapes)
+    backward = model.fit_noise(frequency, density, bench, dict(reversed(list(shapes.items()))))
+    assert forward == pytest.approx(backward, rel=1e-9)
+    assert forward["in_lf2"] > 10e-12
+
+
+def test_density_miss():
+    frequency = np.logspace(6, 9, 61)
+    transistors = np.full(frequency.size, 40e-12)
+    fitted = transistors * np.where(frequency < 5e6, 1.08, 0.97)
+    assert model.density_miss(frequency, transistors, frequency, fitted) == pytest.approx(8.0, rel=1e-6)
+
+    # what lies past 100 MHz is not counted
+    fitted = transistors * np.where(frequency > 2e8, 1.5, 1.0)
+    assert model.density_miss(frequency, transistors, frequency, fitted) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(MeasureError, match="do not cover"):
+        model.density_miss(frequency, transistors, frequency[20:], fitted[20:])
+
+
 def test_low_frequency_noise_in_either_order():
     frequency, density, bench, shapes = low_frequency_case(30e-12, 50e6)
     forward = model.fit_noise(frequency, density, bench, shapes)
@@ -148,9 +200,11 @@ def test_white_spectrum_has_no_low_frequency_noise():
     assert found["in_white"] == pytest.approx(14e-12, rel=1e-3)
 
 
-@pytest.mark.parametrize("garble", ["nan", "short", "late", "backwards", "no_in_white"])
-def test_garbled_noise_fails(garble):
-    frequency, density, bench, shapes = low_frequency_case(42e-12, 30e6)
+@pytest.mark.parametrize("poles", [1, 2])
+@pytest.mark.parametrize("garble", ["nan", "short", "late", "backwards", "no_in_white", "one_corner"])
+def test_garbled_noise_fails(garble, poles):
+    frequency, density, bench, shapes = low_frequency_case(42e-12, 30e6, 30e-12 if poles == 2 else 0.0, 5e6)
+    corners = model.LF_CORNERS
     if garble == "nan":
         density[100] = np.nan
     elif garble == "short":
@@ -163,10 +217,12 @@ def test_garbled_noise_fails(garble):
         shapes = {name: (run[0][keep], run[1][keep]) for name, run in shapes.items()}
     elif garble == "backwards":
         frequency = frequency[::-1]
+    elif garble == "one_corner":
+        corners = model.LF_CORNERS[:1]
     else:
         shapes = {"en_white": shapes["en_white"]}
     with pytest.raises(MeasureError):
-        model.fit_noise(frequency, density, bench, shapes)
+        model.fit_noise(frequency, density, bench, shapes, corners)
 
 
 def test_density_at():
