@@ -2,11 +2,13 @@
 
 * The script that runs this deck appends the .model card of biessa_fit, the pattern
 * subcircuit prbs10_100u and the noise parameters. Noise is an estimate: the model's
-* en_white, in_white and in_lf as seeded Gaussian sources held for noise_step, in_lf
-* through an RC with its corner at f_lf, all zero in the noiseless run.
+* en_white, in_white, in_lf and in_lf2 as seeded Gaussian sources held for noise_step,
+* in_lf and in_lf2 through an RC each with its corner at f_lf or f_lf2, all zero in the
+* noiseless run.
 .include benches/photodiode.spice
 .include benches/la_load.spice
 .param lbond=0.8n noise_step=5p sigma_en=0 sigma_in=0 sigma_lf=0 f_lf=30meg
++ sigma_lf2=0 f_lf2=100meg
 
 Xpd wire pd pdref photodiode
 Ven wire in dc 0 trrandom(2 {noise_step} 0 {sigma_en})
@@ -23,6 +25,12 @@ Vlf lf_drive 0 dc 0 trrandom(2 {noise_step} 0 {sigma_lf})
 Rlf lf_drive lf 1k
 Clf lf 0 {1 / (2 * 3.14159265 * 1k * f_lf)}
 Glf in 0 lf 0 1
+
+* in_lf2, low-passed at f_lf2
+Vlf2 lf2_drive 0 dc 0 trrandom(2 {noise_step} 0 {sigma_lf2})
+Rlf2 lf2_drive lf2 1k
+Clf2 lf2 0 {1 / (2 * 3.14159265 * 1k * f_lf2)}
+Glf2 in 0 lf2 0 1
 
 VCC vcc 0 {vdd}
 VLA vla 0 {vdd}

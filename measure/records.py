@@ -160,7 +160,7 @@ def record():
     parameters, _ = model.fit(runs)
 
     # output noise from .noise, with the model's sources and without them
-    silent = {**parameters, "en_white": 0.0, "in_white": 0.0, "in_lf": 0.0}
+    silent = {**parameters, "en_white": 0.0, "in_white": 0.0, "in_lf": 0.0, "in_lf2": 0.0}
     spectra = {}
     for name, card in (("noise", parameters), ("noise_bench", silent)):
         folder = runs.model(name, card, WIRE, "records_noise.spice", ("noise.txt",))
@@ -176,11 +176,14 @@ def record():
     sigma_en = held_sigma(parameters["en_white"], NOISE_STEP)
     sigma_in = held_sigma(parameters["in_white"], NOISE_STEP)
     sigma_lf = held_sigma(parameters["in_lf"], NOISE_STEP)
+    sigma_lf2 = held_sigma(parameters["in_lf2"], NOISE_STEP)
     transients = {}
-    for name, (en, current, low) in (("eye", (0.0, 0.0, 0.0)), ("eye_noisy", (sigma_en, sigma_in, sigma_lf))):
+    for name, (en, current, low, higher) in (("eye", (0.0, 0.0, 0.0, 0.0)),
+                                             ("eye_noisy", (sigma_en, sigma_in, sigma_lf, sigma_lf2))):
         extra = (f".include '{pattern}'\n"
                  f".param noise_step={NOISE_STEP:g} sigma_en={en:.8g} sigma_in={current:.8g} "
-                 f"sigma_lf={low:.8g} f_lf={parameters['f_lf']:.8g}\n")
+                 f"sigma_lf={low:.8g} f_lf={parameters['f_lf']:.8g} "
+                 f"sigma_lf2={higher:.8g} f_lf2={parameters['f_lf2']:.8g}\n")
         folder = runs.model(name, parameters, WIRE, "records_eye.spice", ("eye.txt",), extra)
         transients[name] = load_wave(folder / "eye.txt")
     result = eye.measure(*transients["eye"], ORDER, RATE, DELAY, PERIODS, rise=RISE)
@@ -204,6 +207,8 @@ def record():
         "in_white_pa": parameters["in_white"] * 1e12,
         "in_lf_pa": parameters["in_lf"] * 1e12,
         "f_lf_mhz": parameters["f_lf"] / 1e6,
+        "in_lf2_pa": parameters["in_lf2"] * 1e12,
+        "f_lf2_mhz": parameters["f_lf2"] / 1e6,
     }
     if height > 0:
         figures["sensitivity_ua"] = sensitivity(height, total) * 1e6
@@ -216,6 +221,7 @@ def record():
     (runs.work / RESULT).write_text(json.dumps({
         "corner": runs.corner, "folder": str(runs.work), "seed": seed, "noise_step": NOISE_STEP,
         "sigma_en": sigma_en, "sigma_in": sigma_in, "sigma_lf": sigma_lf,
+        "sigma_lf2": sigma_lf2,
         "figures": figures}, indent=1) + "\n")
     return figures
 
@@ -278,13 +284,13 @@ def page(records):
         "is integrated from a .noise run of the fitted model between 1 MHz and 40 GHz. That total holds "
         "the bench's own resistors too (photodiode shunt, bondwire loss and the load), as do the "
         "transistor runs that the model is fitted to. The model's share is the total less a run with "
-        "en_white, in_white and in_lf at zero, taken in power.",
+        "en_white, in_white, in_lf and in_lf2 at zero, taken in power.",
         "",
         "For the noisy transient, en_white is placed as a voltage source between the bondwire and IN, "
-        "and in_white and in_lf as currents into IN. Each is a Gaussian from trrandom, held for 5 ps, with "
+        "and in_white, in_lf and in_lf2 as currents into IN. Each is a Gaussian from trrandom, held for 5 ps, with "
         "sigma = density / sqrt(2 x 5 ps) and the header's fixed seed, so a rerun repeats exactly. The "
-        "draw of in_lf passes a 1 kOhm RC with its corner at f_lf before it drives IN, which gives the "
-        "model's low-frequency shape. The figure is the rms of the noisy run less the noiseless one, "
+        "draws of in_lf and in_lf2 pass a 1 kOhm RC each, with its corner at f_lf or f_lf2, before they "
+        "drive IN, which gives the model's low-frequency shape. The figure is the rms of the noisy run less the noiseless one, "
         "sampled at the eye centre of every bit of the measured period. It should land near the model's "
         "share from .noise. It is not exact, because the source of en_white sits at the pin here but "
         "behind c_in inside the model, and 1023 samples leave about 2 % of scatter. The low-frequency "

@@ -192,6 +192,7 @@ def test_command_without_settings_fails(tmp_path, run_without_settings):
 SOURCES = """* records noise sources
 .option seed={seed}
 .param noise_step=5p sigma_en={sigma_en} sigma_in={sigma_in} sigma_lf={sigma_lf} f_lf=1g
++ sigma_lf2={sigma_lf2} f_lf2=1g
 Ven wire in dc 0 trrandom(2 {{noise_step}} 0 {{sigma_en}})
 Rwire wire 0 1
 Rin in 0 1e9
@@ -203,26 +204,32 @@ Rlf lf_drive lf 1k
 Clf lf 0 {{1 / (2 * 3.14159265 * 1k * f_lf)}}
 Glf low 0 lf 0 1
 Rlow low 0 1
+Vlf2 lf2_drive 0 dc 0 trrandom(2 {{noise_step}} 0 {{sigma_lf2}})
+Rlf2 lf2_drive lf2 1k
+Clf2 lf2 0 {{1 / (2 * 3.14159265 * 1k * f_lf2)}}
+Glf2 higher 0 lf2 0 1
+Rhigher higher 0 1
 .control
 tran 1p 20n 0 1p
-wrdata sources.txt v(in) v(load) v(lf_drive) v(low)
+wrdata sources.txt v(in) v(load) v(lf_drive) v(low) v(lf2_drive) v(higher)
 .endc
 .end
 """
 
 
-def draw(folder, seed, sigma_en, sigma_in, sigma_lf):
+def draw(folder, seed, sigma_en, sigma_in, sigma_lf, sigma_lf2):
     folder.mkdir()
     (folder / ".spiceinit").write_text("set num_threads=1\nset wr_singlescale\nset wr_vecnames\n")
     (folder / "deck.spice").write_text(SOURCES.format(seed=seed, sigma_en=sigma_en, sigma_in=sigma_in,
-                                                      sigma_lf=sigma_lf))
+                                                      sigma_lf=sigma_lf, sigma_lf2=sigma_lf2))
     done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     assert done.returncode == 0, done.stdout + done.stderr
     table = waves.read(folder / "sources.txt")
     time = table.data[:, 0]
     middles = (np.arange(4000) + 0.5) * 5e-12
-    return ([np.interp(middles, time, table.real(name)) for name in ("v(in)", "v(load)", "v(lf_drive)", "v(low)")],
+    return ([np.interp(middles, time, table.real(name)) for name in
+             ("v(in)", "v(load)", "v(lf_drive)", "v(low)", "v(lf2_drive)", "v(higher)")],
             (folder / "sources.txt").read_bytes())
 
 
@@ -232,20 +239,25 @@ def test_seeded_sources(tmp_path):
     sigma_en = records.held_sigma(1.5e-9, 5e-12)
     sigma_in = records.held_sigma(14e-12, 5e-12)
     sigma_lf = records.held_sigma(40e-12, 5e-12)
-    (voltage, current, drive, low), first = draw(tmp_path / "first", 1, sigma_en, sigma_in, sigma_lf)
+    sigma_lf2 = records.held_sigma(25e-12, 5e-12)
+    (voltage, current, drive, low, drive2, higher), first = draw(tmp_path / "first", 1, sigma_en, sigma_in,
+                                                                  sigma_lf, sigma_lf2)
 
     # every source keeps drawing, at its own sigma (4000 draws, so within 6 %), and apart
     assert np.std(voltage) == pytest.approx(sigma_en, rel=0.06)
     assert np.std(current) == pytest.approx(sigma_in, rel=0.06)
     assert np.std(drive) == pytest.approx(sigma_lf, rel=0.06)
-    for one, other in ((voltage, current), (voltage, drive), (current, drive)):
+    assert np.std(drive2) == pytest.approx(sigma_lf2, rel=0.06)
+    for one, other in ((voltage, current), (voltage, drive), (current, drive), (voltage, drive2),
+                       (current, drive2), (drive, drive2)):
         assert abs(np.corrcoef(one, other)[0, 1]) < 0.1
 
     # 40 pA/rtHz through the RC's 1 GHz pole is 40 pA x sqrt(pi / 2 x 1 GHz) rms; about 125 time
     # constants in the run leave some 10 % of scatter
     assert np.std(low) == pytest.approx(40e-12 * math.sqrt(math.pi / 2 * 1e9), rel=0.2)
+    assert np.std(higher) == pytest.approx(25e-12 * math.sqrt(math.pi / 2 * 1e9), rel=0.2)
 
     # the same seed repeats exactly, another one does not
-    assert draw(tmp_path / "again", 1, sigma_en, sigma_in, sigma_lf)[1] == first
-    (other, _, _, _), _ = draw(tmp_path / "other", 2, sigma_en, sigma_in, sigma_lf)
+    assert draw(tmp_path / "again", 1, sigma_en, sigma_in, sigma_lf, sigma_lf2)[1] == first
+    (other, *_), _ = draw(tmp_path / "other", 2, sigma_en, sigma_in, sigma_lf, sigma_lf2)
     assert not np.allclose(other, voltage)
