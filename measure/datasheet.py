@@ -92,6 +92,7 @@ MODEL = [
     ("noise_model_pa", "input-referred noise to 7 GHz at 0.8 nH, model (pA/rtHz)", 1),
     ("noise_10mhz_transistors_pa", "input-referred noise at 10 MHz and 0.8 nH, transistors (pA/rtHz)", 1),
     ("noise_10mhz_model_pa", "input-referred noise at 10 MHz and 0.8 nH, model (pA/rtHz)", 1),
+    ("lf_miss_pct", "largest noise density miss from 1 to 100 MHz at 0.8 nH, model against transistors (%)", 1),
     ("vin_dc_v", "vin_dc, IN dark level (V)", 3),
     ("r_in_ohm", "r_in (Ohm)", 1),
     ("l_in_ph", "l_in (pH)", 0),
@@ -110,6 +111,8 @@ MODEL = [
     ("in_white_pa", "in_white (pA/rtHz)", 2),
     ("in_lf_pa", "in_lf (pA/rtHz)", 1),
     ("f_lf_mhz", "f_lf (MHz)", 1),
+    ("in_lf2_pa", "in_lf2 (pA/rtHz)", 1),
+    ("f_lf2_mhz", "f_lf2 (MHz)", 1),
     ("f_input_pair_ghz", "bondwire pair at 0.8 nH, frequency (GHz)", 2),
     ("q_input_pair", "bondwire pair at 0.8 nH, Q", 3),
 ]
@@ -521,18 +524,22 @@ def model_table(signoff):
              "and OUT is driven through r_out. The bondwire pair is not inside the model, since the "
              "bench's bondwire and photodiode form it with the input.",
              "",
-             "The input noise is a series voltage en_white and two shunt currents at IN. en_white and the "
+             "The input noise is a series voltage en_white and three shunt currents at IN. en_white and the "
              "white current in_white give white noise plus the part that rises with frequency behind the "
-             "photodiode's capacitance. The second current carries the bias network's noise. The bandgap "
+             "photodiode's capacitance. The other two currents carry the bias network's noise. The bandgap "
              "(Rr3, Qr1, Qr2 and Rr2) reaches OUT through the bias followers, which low-pass it, so the "
-             "transistors' noise rises below about 100 MHz. The model gives this current a power of "
-             "in_lf^2 / (1 + (f / f_lf)^2), built as white noise on an internal node with one pole at f_lf.",
+             "transistors' noise rises below about 100 MHz. One pole cannot follow that rise, which falls "
+             "slowly from 1 to 10 MHz and steeply from 30 to 100 MHz, so the model gives it two terms, "
+             "in_lf^2 / (1 + (f / f_lf)^2) + in_lf2^2 / (1 + (f / f_lf2)^2). Each is built as white noise "
+             "on its own internal node with one pole, f_lf below f_lf2.",
              "",
              "The model testbench (`measure/model.py`, the bench model of signoff/biessa.toml) fits every "
              "parameter at each corner from transistor runs at that corner: a current driven into IN "
              "gives the input impedance and the transfer to OUT (.ac), and the output's swing (a DC "
-             "sweep to 1 mA). The chain's own .noise from 1 MHz to 7 GHz gives the three noise sources, "
-             "with f_lf taken from a grid of 50 corners a decade. It then runs the model "
+             "sweep to 1 mA). The chain's own .noise from 1 MHz to 7 GHz gives the four noise sources, "
+             "with f_lf and f_lf2 taken from every pair on a grid of 50 corners a decade. A spectrum that "
+             "one term already matches within 1 % of its power keeps one term, with in_lf2 at zero and "
+             "f_lf2 equal to f_lf. It then runs the model "
              "with the bench photodiode at 0.6, 0.8 and 1.0 nH and compares its bandwidth with the "
              "transistors'. The row model_bw allows 10 %. Each run leaves the fitted card in "
              "biessa_fit.lib, which an instance uses as",
@@ -570,11 +577,10 @@ def noise_spectrum_text(curves, folder, figures):
             ".noise run and from .noise on the model fitted at tt, both of the model testbench in "
             f"`signoff run signoff/biessa.toml` (folder `{folder}`). Below a few hundred MHz the transistors' "
             f"noise rises, to {density[0] * 1e12:.0f} pA/rtHz at {frequency[0] / 1e6:g} MHz, and the "
-            "model's low-frequency current follows it with one pole. At 10 MHz the model gives "
+            "model's two low-frequency currents follow it. At 10 MHz the model gives "
             f"{figures['noise_10mhz_model_pa']:.1f} pA/rtHz against the transistors' "
             f"{figures['noise_10mhz_transistors_pa']:.1f} pA/rtHz, and from 1 to 100 MHz the two differ by "
-            f"at most {low_frequency_miss(curves):.0f} %, because one pole cannot follow every bend of the "
-            "transistors' spectrum. Averaged to 7 GHz the model gives "
+            f"at most {low_frequency_miss(curves):.1f} %. Averaged to 7 GHz the model gives "
             f"{figures['noise_model_pa']:.1f} pA/rtHz against the transistors' "
             f"{figures['noise_transistors_pa']:.1f} pA/rtHz.", "", "![noise](plots/noise.png)"]
 
