@@ -145,22 +145,36 @@ model/biessa.va is a Verilog-A model of the IP, written as ddt state nodes and
 compiled by OpenVAF (`make model`). It presents the input impedance to the bondwire
 and carries the shunt-feedback pole pair, the driver's pole, a small excess delay, the
 output level with its soft limit, and the input noise. Besides its white sources, the
-input noise holds a shunt current with one pole (in_lf and f_lf) for the bias network's
-noise, which the transistors show below about 100 MHz. The model testbench
-(measure/model.py) fits its parameters at each corner from transistor runs at that
-corner, runs it with the bench photodiode at 0.6, 0.8 and 1.0 nH, and prints the
-largest bandwidth error against the transistors. In the sign-off run of this commit
-the error is 1.27 % at tt, 1.51 % at ss_hot, 1.40 % at ss_cold, 1.15 % at ff_cold and
-0.87 % at hbt_slow_hot, against the 10 % of row model_bw, and the model's .noise gives
-19.0 pA/rtHz at tt against the transistors' 19.3 pA/rtHz (0.8 nH). With the
-low-frequency current, the model bench alone (`signoff sim signoff/biessa.toml model`,
-extracted cells, 0.8 nH) fits in_lf = 47.1 pA/rtHz with f_lf = 24.0 MHz at tt and
-gives 45.9 pA/rtHz at 10 MHz against the transistors' 40.6 pA/rtHz. At hbt_slow_hot
-it fits 54.5 pA/rtHz and 25.1 MHz, and gives 53.5 against 49.2 pA/rtHz. One pole
-cannot follow the transistors' spectrum exactly, so the two differ by up to 15 %
-between 1 and 100 MHz at tt. The other corners have not been run with this term. The
-fitted parameters of every corner, and how to instance the model, are in
-doc/datasheet.md.
+input noise holds two shunt currents with one pole each (in_lf with f_lf, and in_lf2
+with f_lf2) for the bias network's noise, which the transistors show below about
+100 MHz. One pole alone cannot follow that rise, which falls slowly from 1 to 10 MHz
+and steeply from 30 to 100 MHz, so the bench fits both terms over every pair of corners
+on its grid. The model testbench (measure/model.py) fits its parameters at each
+corner from transistor runs at that corner, runs it with the bench photodiode at 0.6,
+0.8 and 1.0 nH, and prints the largest bandwidth error against the transistors. In the
+last sign-off run, made before the second term was added, the error is 1.27 % at tt, 1.51 % at ss_hot, 1.40 % at ss_cold,
+1.15 % at ff_cold and 0.87 % at hbt_slow_hot, against the 10 % of row model_bw, and
+the model's .noise gives 19.0 pA/rtHz at tt against the transistors' 19.3 pA/rtHz
+(0.8 nH).
+
+The two-term fit has been run with the model bench alone
+(`signoff sim signoff/biessa.toml model --corner CORNER`, extracted cells, 0.8 nH) at
+three corners. The densities are input-referred, from the model's own .noise and the
+transistors' .noise of that run. lf_miss_pct is the largest difference between the two
+from 1 to 100 MHz.
+
+| corner | in_lf (pA/rtHz) | f_lf (MHz) | in_lf2 (pA/rtHz) | f_lf2 (MHz) | model at 10 MHz (pA/rtHz) | transistors at 10 MHz (pA/rtHz) | lf_miss_pct (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 45.5 | 5.25 | 34.7 | 43.7 | 42.7 | 41.8 | 2.7 |
+| hbt_slow_hot | 43.2 | 5.50 | 44.3 | 38.0 | 51.1 | 50.9 | 0.9 |
+| ff_cold | 40.7 | 6.03 | 33.0 | 63.1 | 41.1 | 41.0 | 4.8 |
+
+The same runs give a bandwidth error of 1.27 % at tt, 0.87 % at hbt_slow_hot and
+1.15 % at ff_cold, as before, and 19.3 pA/rtHz averaged to 7 GHz at tt for both the
+model and the transistors. ss_hot and ss_cold have not been run with the second term,
+and neither have `make sim` and `make records`, so doc/datasheet.md and doc/records.md
+still hold the one-term fit. The fitted parameters of every corner, and how to
+instance the model, are in doc/datasheet.md.
 
 ## DC levels
 
