@@ -126,7 +126,7 @@ and the bias reference's shunt loop, each opened by a Tian probe on the schemati
 at least 81.8 and 95.2 degrees of phase margin at every corner (doc/stability.md, `make
 stability`). The fitted model also plays a 1023-bit PRBS at every corner, noiseless and
 with its noise as seeded transient sources (an estimate from .noise), and keeps an inner
-eye of at least 97.7 % with a BER estimate under 1e-74 at 100 uA (doc/records.md, `make
+eye of at least 97.7 % with a BER estimate under 1e-70 at 100 uA (doc/records.md, `make
 records`).
 
 ## Open items
@@ -152,29 +152,14 @@ and steeply from 30 to 100 MHz, so the bench fits both terms over every pair of 
 on its grid. The model testbench (measure/model.py) fits its parameters at each
 corner from transistor runs at that corner, runs it with the bench photodiode at 0.6,
 0.8 and 1.0 nH, and prints the largest bandwidth error against the transistors. In the
-last sign-off run, made before the second term was added, the error is 1.27 % at tt, 1.51 % at ss_hot, 1.40 % at ss_cold,
-1.15 % at ff_cold and 0.87 % at hbt_slow_hot, against the 10 % of row model_bw, and
-the model's .noise gives 19.0 pA/rtHz at tt against the transistors' 19.3 pA/rtHz
-(0.8 nH).
-
-The two-term fit has been run with the model bench alone
-(`signoff sim signoff/biessa.toml model --corner CORNER`, extracted cells, 0.8 nH) at
-three corners. The densities are input-referred, from the model's own .noise and the
-transistors' .noise of that run. lf_miss_pct is the largest difference between the two
-from 1 to 100 MHz.
-
-| corner | in_lf (pA/rtHz) | f_lf (MHz) | in_lf2 (pA/rtHz) | f_lf2 (MHz) | model at 10 MHz (pA/rtHz) | transistors at 10 MHz (pA/rtHz) | lf_miss_pct (%) |
-|---|---|---|---|---|---|---|---|
-| tt | 45.5 | 5.25 | 34.7 | 43.7 | 42.7 | 41.8 | 2.7 |
-| hbt_slow_hot | 43.2 | 5.50 | 44.3 | 38.0 | 51.1 | 50.9 | 0.9 |
-| ff_cold | 40.7 | 6.03 | 33.0 | 63.1 | 41.1 | 41.0 | 4.8 |
-
-The same runs give a bandwidth error of 1.27 % at tt, 0.87 % at hbt_slow_hot and
-1.15 % at ff_cold, as before, and 19.3 pA/rtHz averaged to 7 GHz at tt for both the
-model and the transistors. ss_hot and ss_cold have not been run with the second term,
-and neither have `make sim` and `make records`, so doc/datasheet.md and doc/records.md
-still hold the one-term fit. The fitted parameters of every corner, and how to
-instance the model, are in doc/datasheet.md.
+sign-off run of this commit (`signoff run signoff/biessa.toml`, all three cells
+extracted) the error is 1.27 % at tt, 1.51 % at ss_hot, 1.40 % at ss_cold, 1.15 % at
+ff_cold and 0.87 % at hbt_slow_hot, against the 10 % of row model_bw. The model's
+.noise gives 19.3 pA/rtHz averaged to 7 GHz at tt, as the transistors do (0.8 nH), and
+its density stays within 0.9 to 4.8 % of theirs from 1 to 100 MHz over the corners
+(4.8 % at ff_cold). At 10 MHz and tt it reads 42.7 against the transistors'
+41.8 pA/rtHz. The fitted parameters of every corner, and how to instance the model,
+are in doc/datasheet.md.
 
 ## DC levels
 

@@ -68,7 +68,7 @@ carries no bias current.
 Every figure assumes the IN pad as drawn (doc/layout.md). A ball bond usually needs an
 opening of 50 to 60 um, and a 60 um opening adds capacitance at IN. Its cost in
 bandwidth and noise is in doc/crossings.rst ("Standard bond pad"), from the standard-pad
-runs of `make crossings` on the extracted core.
+runs of `make crossings` with all three cells extracted.
 
 ## Performance over corners
 
@@ -86,7 +86,7 @@ Each cell is the worst value of the row at that corner, over the bondwires, supp
 | ringing | at most 1 % | 0.78 | 0.60 | 0.75 | 0.90 | 0.81 | 0.90 | ff_cold lbond=6e-10 | 0.10 % |
 | startup | at most 500 ns | 321 | 318 | 310 | 292 | 201 | 321 | tt | 179 ns |
 | power | at most 40 mW | 37.4 | - | - | - | - | 37.4 | tt | 2.6 mW |
-| vce_max | at most 1.5 V | 1.462 | 1.465 | 1.465 | 1.452 | 1.432 | 1.465 | ss_hot temp=-40 vdd=2.75 | 0.035 V |
+| vce_max | at most 1.5 V | 1.463 | 1.465 | 1.465 | 1.452 | 1.433 | 1.465 | ss_hot temp=-40 vdd=2.75 | 0.035 V |
 | vce_noiref | at most 1.5 V | 1.495 | 1.472 | 1.472 | 1.472 | 1.431 | 1.495 | tt temp=125 vdd=2.75 | 0.005 V |
 | vce_iref_late | at most 1.5 V | 1.344 | 1.330 | 1.330 | 1.354 | 1.324 | 1.354 | ff_cold temp=-40 vdd=2.75 | 0.146 V |
 | mm_bw | at least 6 GHz | - | 6.49 | 6.73 | - | - | 6.49 | ss_hot lbond=6e-10 sample 20 | 0.49 GHz |
@@ -157,9 +157,11 @@ model/biessa.va is a Verilog-A model of the whole IP, written as ddt state nodes
 
     OUT = vout_dc + limit(Zt(s) i), Zt(s) = zt0 w^2 / (s^2 + s w / q_pair + w^2) / (1 + s / wd) (1 - s delay / 2) / (1 + s delay / 2)
 
-with w = 2 pi f_pair and wd = 2 pi f_driver. The limit is x / (1 + |x / swing|^knee)^(1 / knee), and OUT is driven through r_out. The input noise is a series voltage en_white and a shunt current in_white at IN, so that .noise on the model returns white noise plus the part that rises with frequency behind the photodiode's capacitance. The bondwire pair is not inside the model, since the bench's bondwire and photodiode form it with the input.
+with w = 2 pi f_pair and wd = 2 pi f_driver. The limit is x / (1 + |x / swing|^knee)^(1 / knee), and OUT is driven through r_out. The bondwire pair is not inside the model, since the bench's bondwire and photodiode form it with the input.
 
-The model testbench (`measure/model.py`, the bench model of signoff/biessa.toml) fits every parameter at each corner from transistor runs at that corner: a current driven into IN gives the input impedance and the transfer to OUT (.ac), and the output's swing (a DC sweep to 1 mA), and the chain's own .noise gives the noise sources. It then runs the model with the bench photodiode at 0.6, 0.8 and 1.0 nH and compares its bandwidth with the transistors'. The row model_bw allows 10 %. Each run leaves the fitted card in biessa_fit.lib, which an instance uses as
+The input noise is a series voltage en_white and three shunt currents at IN. en_white and the white current in_white give white noise plus the part that rises with frequency behind the photodiode's capacitance. The other two currents carry the bias network's noise. The bandgap (Rr3, Qr1, Qr2 and Rr2) reaches OUT through the bias followers, which low-pass it, so the transistors' noise rises below about 100 MHz. One pole cannot follow that rise, which falls slowly from 1 to 10 MHz and steeply from 30 to 100 MHz, so the model gives it two terms, in_lf^2 / (1 + (f / f_lf)^2) + in_lf2^2 / (1 + (f / f_lf2)^2). Each is built as white noise on its own internal node with one pole, f_lf below f_lf2.
+
+The model testbench (`measure/model.py`, the bench model of signoff/biessa.toml) fits every parameter at each corner from transistor runs at that corner: a current driven into IN gives the input impedance and the transfer to OUT (.ac), and the output's swing (a DC sweep to 1 mA). The chain's own .noise from 1 MHz to 7 GHz gives the four noise sources, with f_lf and f_lf2 taken from every pair on a grid of 50 corners a decade. A spectrum that one term already matches within 1 % of its power keeps one term, with in_lf2 at zero and f_lf2 equal to f_lf. It then runs the model with the bench photodiode at 0.6, 0.8 and 1.0 nH and compares its bandwidth with the transistors'. The row model_bw allows 10 %. Each run leaves the fitted card in biessa_fit.lib, which an instance uses as
 
     .model biessa_fit biessa (... the card ...)
     Nbiessa in out vcc 0 biessa_fit
@@ -172,7 +174,10 @@ with `osdi build/model/biessa.osdi` in the simulator's .spiceinit.
 | -3 dB bandwidth at 0.8 nH, model (GHz) | 9.05 | 7.17 | 7.54 | 10.55 | 8.79 |
 | largest bandwidth error at 0.6, 0.8 and 1.0 nH (%) | 1.27 | 1.51 | 1.40 | 1.15 | 0.87 |
 | input-referred noise to 7 GHz at 0.8 nH, transistors (pA/rtHz) | 19.3 | 22.4 | 17.8 | 16.9 | 23.3 |
-| input-referred noise to 7 GHz at 0.8 nH, model (pA/rtHz) | 19.0 | 22.1 | 17.4 | 16.5 | 22.9 |
+| input-referred noise to 7 GHz at 0.8 nH, model (pA/rtHz) | 19.3 | 22.4 | 17.8 | 16.9 | 23.3 |
+| input-referred noise at 10 MHz and 0.8 nH, transistors (pA/rtHz) | 41.8 | 44.9 | 36.3 | 41.0 | 50.9 |
+| input-referred noise at 10 MHz and 0.8 nH, model (pA/rtHz) | 42.7 | 45.3 | 37.6 | 41.1 | 51.1 |
+| largest noise density miss from 1 to 100 MHz at 0.8 nH, model against transistors (%) | 2.7 | 1.2 | 3.8 | 4.8 | 0.9 |
 | vin_dc, IN dark level (V) | 0.293 | 0.355 | 0.219 | 0.243 | 0.344 |
 | r_in (Ohm) | 76.2 | 84.7 | 84.4 | 68.9 | 74.6 |
 | l_in (pH) | 54 | 103 | 73 | 23 | 92 |
@@ -187,8 +192,12 @@ with `osdi build/model/biessa.osdi` in the simulator's .spiceinit.
 | knee | 8.52 | 8.45 | 8.51 | 8.68 | 8.47 |
 | r_out (Ohm) | 37.9 | 56.0 | 43.1 | 26.0 | 49.8 |
 | i_supply (mA) | 14.91 | 12.80 | 10.38 | 17.56 | 14.99 |
-| en_white (nV/rtHz) | 1.621 | 2.007 | 1.562 | 1.302 | 1.928 |
-| in_white (pA/rtHz) | 15.05 | 16.04 | 13.05 | 14.07 | 18.24 |
+| en_white (nV/rtHz) | 1.702 | 2.060 | 1.636 | 1.418 | 2.014 |
+| in_white (pA/rtHz) | 14.18 | 15.46 | 12.25 | 12.86 | 17.31 |
+| in_lf (pA/rtHz) | 45.5 | 45.1 | 39.4 | 40.7 | 43.2 |
+| f_lf (MHz) | 5.2 | 3.8 | 4.2 | 6.0 | 5.5 |
+| in_lf2 (pA/rtHz) | 34.7 | 41.7 | 32.8 | 33.0 | 44.3 |
+| f_lf2 (MHz) | 43.7 | 26.3 | 39.8 | 63.1 | 38.0 |
 | bondwire pair at 0.8 nH, frequency (GHz) | 11.41 | 11.64 | 11.66 | 11.23 | 11.33 |
 | bondwire pair at 0.8 nH, Q | 0.629 | 0.560 | 0.564 | 0.697 | 0.640 |
 
@@ -212,7 +221,7 @@ ngspice's noise analysis at tt with 0.8 nH gives the output noise of every devic
 
 Run: `build/signoff/datasheet/noise/spec/noise_split/tt` (bias_net schematic, biessa_core schematic, out_driver schematic)
 
-The spectrum below is the input-referred noise at tt with 0.8 nH, from the transistors' own .noise run and from .noise on the model fitted at tt, both of the model testbench in `signoff run signoff/biessa.toml` (folder `build/signoff/biessa/spec/model/tt`). Below a few hundred MHz the transistors' noise rises, to 58 pA/rtHz at 1 MHz, which the model's white sources leave out. Averaged to 7 GHz the model gives 19.0 pA/rtHz against the transistors' 19.3 pA/rtHz.
+The spectrum below is the input-referred noise at tt with 0.8 nH, from the transistors' own .noise run and from .noise on the model fitted at tt, both of the model testbench in `signoff run signoff/biessa.toml` (folder `build/signoff/biessa/spec/model/tt`). Below a few hundred MHz the transistors' noise rises, to 58 pA/rtHz at 1 MHz, and the model's two low-frequency currents follow it. At 10 MHz the model gives 42.7 pA/rtHz against the transistors' 41.8 pA/rtHz, and from 1 to 100 MHz the two differ by at most 2.7 %. Averaged to 7 GHz the model gives 19.3 pA/rtHz against the transistors' 19.3 pA/rtHz.
 
 ![noise](plots/noise.png)
 
@@ -222,11 +231,11 @@ The model fitted at each corner plays two periods of a 1023-bit PRBS at 10 Gb/s,
 
 | corner | inner eye (mV) | crossing jitter (ps pp) | output noise estimate (mV rms) | Q | BER estimate | sensitivity at 1e-12 (uA pp) |
 |---|---|---|---|---|---|---|
-| tt | 115.5 | 0.05 | 2.92 | 19.7 | 4.6e-87 | 35.6 |
-| ss_hot | 105.6 | 0.05 | 2.51 | 21.0 | 3.7e-98 | 33.5 |
-| ss_cold | 113.0 | 0.06 | 2.30 | 24.6 | 1.1e-133 | 28.6 |
-| ff_cold | 115.2 | 0.02 | 2.99 | 19.3 | 6.3e-83 | 36.5 |
-| hbt_slow_hot | 84.3 | 0.03 | 2.31 | 18.3 | 5.7e-75 | 38.5 |
+| tt | 115.5 | 0.05 | 3.00 | 19.2 | 1.3e-82 | 36.6 |
+| ss_hot | 105.6 | 0.05 | 2.56 | 20.6 | 7.0e-95 | 34.1 |
+| ss_cold | 113.0 | 0.06 | 2.36 | 23.9 | 1.6e-126 | 29.4 |
+| ff_cold | 115.2 | 0.02 | 3.09 | 18.6 | 1.4e-77 | 37.8 |
+| hbt_slow_hot | 84.3 | 0.03 | 2.37 | 17.8 | 2.8e-71 | 39.5 |
 
 Runs (`make records`, the model bench records of signoff/biessa.toml): `build/records/tt/spec/records/tt`, `build/records/ss_hot/spec/records/ss_hot`, `build/records/ss_cold/spec/records/ss_cold`, `build/records/ff_cold/spec/records/ff_cold`, `build/records/hbt_slow_hot/spec/records/hbt_slow_hot`
 
@@ -387,10 +396,10 @@ An ac source on VCC with a dark input, 1 MHz to 5 GHz (psrr bench). The design a
 
 | corner | OUT/VCC, highest (dB) | at (MHz) | at 1 MHz (dB) | at 100 MHz (dB) | N/VCC, highest (dB) | N in the ramp, highest (V) | N settled (V) |
 |---|---|---|---|---|---|---|---|
-| tt | -2.15 | 1 | -2.15 | -3.24 | -0.67 | 1.957 | 1.725 |
+| tt | -2.15 | 1 | -2.15 | -3.24 | -0.67 | 1.958 | 1.725 |
 | ss_hot | -3.21 | 1 | -3.21 | -3.98 | -1.68 | 1.810 | 1.639 |
-| ss_cold | -2.52 | 1 | -2.52 | -3.58 | -0.18 | 2.161 | 1.817 |
-| ff_cold | -1.52 | 1 | -1.52 | -2.80 | -0.68 | 2.089 | 1.780 |
+| ss_cold | -2.52 | 1 | -2.52 | -3.58 | -0.18 | 2.162 | 1.817 |
+| ff_cold | -1.52 | 1 | -1.52 | -2.80 | -0.68 | 2.090 | 1.780 |
 | hbt_slow_hot | -3.16 | 1 | -3.16 | -4.64 | -1.20 | 1.994 | 1.669 |
 
 Runs:
@@ -413,19 +422,14 @@ Runs:
 The specification's largest input is 300 uA peak. Above it the gain stage's feedback
 follower is the first npn13G2 to reach 1.5 V of Vce, at the high supply. The absolute
 maximum input, the smallest PRBS current at which any Vce reaches 1.5 V over tt, ss_hot,
-ss_cold and ff_cold at their own supply and at 2.75 V, is 486 uA pp, at ss_cold, 2.75 V
-and -40 C. After a burst of up to 1000 uA pp, OUT is back within 5 % of its 100 uA swing
-at most 0.204 ns after the burst's last bit, delay of the chain included. Both figures
-come from the overload runs of `make crossings` (bench overload of
-signoff/crossings/biessa_crossings.toml) on the extracted core, with out_driver and
-bias_net from their schematics, and doc/crossings.rst ("Overload") holds them by corner,
-supply and burst. In those runs four of the 1000 uA pp bursts stopped with 'timestep
-too small' (tt at 2.5 V, ss_cold at both supplies, ff_cold), so their Vce and recovery
-are not in these figures. The absolute maximum does not depend on them, because each of
-those corners crosses 1.5 V between 400 and 600 uA pp, except ss_cold at 2.25 V, which
-stays under it to 600 uA pp. These overload and standard-pad runs were made before the split pull-up,
-VTAIL's delay and bias_net's extraction went into the design, and `make crossings` has
-not been run on it since.
+ss_cold and ff_cold at their own supply and at 2.75 V, is 529 uA pp, at ss_cold, 2.75 V
+and -40 C. After a burst of 400 uA pp, OUT is back within 5 % of its 100 uA swing at most
+1.64 ns after the burst's last bit, delay of the chain included. After 600 uA pp it takes
+up to 4.04 ns and after 1000 uA pp up to 12.3 ns (tt, 2.5 V). These figures come
+from the overload runs of `make crossings` (bench overload of
+signoff/crossings/biessa_crossings.toml) with all three cells extracted, and
+doc/crossings.rst ("Overload") holds them by corner, supply and burst. Every burst ran
+to its end.
 
 ## Area
 

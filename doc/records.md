@@ -6,9 +6,9 @@ Every figure on this page comes from the Verilog-A model (model/biessa.va), not 
 
 ## Noise estimate
 
-The noise figures are estimates. ngspice's devices are silent in transient, so the output noise is integrated from a .noise run of the fitted model between 1 MHz and 40 GHz. That total holds the bench's own resistors too (photodiode shunt, bondwire loss and the load), as do the transistor runs that the model is fitted to. The model's share is the total less a run with en_white and in_white at zero, taken in power.
+The noise figures are estimates. ngspice's devices are silent in transient, so the output noise is integrated from a .noise run of the fitted model between 1 MHz and 40 GHz. That total holds the bench's own resistors too (photodiode shunt, bondwire loss and the load), as do the transistor runs that the model is fitted to. The model's share is the total less a run with en_white, in_white, in_lf and in_lf2 at zero, taken in power.
 
-For the noisy transient, en_white is placed as a voltage source between the bondwire and IN and in_white as a current into IN. Each is a Gaussian from trrandom, held for 5 ps, with sigma = density / sqrt(2 x 5 ps) and the header's fixed seed, so a rerun repeats exactly. Its figure is the rms of the noisy run less the noiseless one, sampled at the eye centre of every bit of the measured period. It should land near the model's share from .noise. It is not exact, because the source of en_white sits at the pin here but behind c_in inside the model, and 1023 samples leave about 2 % of scatter.
+For the noisy transient, en_white is placed as a voltage source between the bondwire and IN, and in_white, in_lf and in_lf2 as currents into IN. Each is a Gaussian from trrandom, held for 5 ps, with sigma = density / sqrt(2 x 5 ps) and the header's fixed seed, so a rerun repeats exactly. The draws of in_lf and in_lf2 pass a 1 kOhm RC each, with its corner at f_lf or f_lf2, before they drive IN, which gives the model's low-frequency shape. The figure is the rms of the noisy run less the noiseless one, sampled at the eye centre of every bit of the measured period. It should land near the model's share from .noise. It is not exact, because the source of en_white sits at the pin here but behind c_in inside the model, and 1023 samples leave about 2 % of scatter. The low-frequency part wanders over tens of bits, so the period holds far fewer independent draws of it, but it is a small part of the output noise power.
 
 ## Error rate and sensitivity
 
@@ -18,11 +18,11 @@ Q is half the noiseless inner eye height over the total rms output noise from .n
 
 | Corner | Eye height (%) | Eye height (mV) | Jitter (ps pp) | Output noise estimate, .noise (mV rms) | Model's share, .noise estimate (mV rms) | Noisy transient estimate (mV rms) | Q | BER estimate | Sensitivity estimate (uA pp) | Model run folder |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 99.98 | 115.5 | 0.05 | 2.92 | 2.88 | 2.93 | 19.7 | 4.6e-87 | 35.6 | build/records/tt/spec/records/tt |
-| ss_hot | 97.69 | 105.6 | 0.05 | 2.51 | 2.47 | 2.42 | 21.0 | 3.7e-98 | 33.5 | build/records/ss_hot/spec/records/ss_hot |
-| ss_cold | 97.92 | 113.0 | 0.06 | 2.30 | 2.26 | 2.24 | 24.6 | 1.1e-133 | 28.6 | build/records/ss_cold/spec/records/ss_cold |
-| ff_cold | 99.98 | 115.2 | 0.02 | 2.99 | 2.94 | 3.04 | 19.3 | 6.3e-83 | 36.5 | build/records/ff_cold/spec/records/ff_cold |
-| hbt_slow_hot | 99.97 | 84.3 | 0.03 | 2.31 | 2.27 | 2.27 | 18.3 | 5.7e-75 | 38.5 | build/records/hbt_slow_hot/spec/records/hbt_slow_hot |
+| tt | 99.98 | 115.5 | 0.05 | 3.00 | 2.96 | 3.09 | 19.2 | 1.3e-82 | 36.6 | build/records/tt/spec/records/tt |
+| ss_hot | 97.69 | 105.6 | 0.05 | 2.56 | 2.51 | 2.58 | 20.6 | 7.0e-95 | 34.1 | build/records/ss_hot/spec/records/ss_hot |
+| ss_cold | 97.92 | 113.0 | 0.06 | 2.36 | 2.33 | 2.41 | 23.9 | 1.6e-126 | 29.4 | build/records/ss_cold/spec/records/ss_cold |
+| ff_cold | 99.98 | 115.2 | 0.02 | 3.09 | 3.05 | 3.25 | 18.6 | 1.4e-77 | 37.8 | build/records/ff_cold/spec/records/ff_cold |
+| hbt_slow_hot | 99.97 | 84.3 | 0.03 | 2.37 | 2.33 | 2.39 | 17.8 | 2.8e-71 | 39.5 | build/records/hbt_slow_hot/spec/records/hbt_slow_hot |
 
 ![1023-bit eye on the model at tt, with the noise estimate](plots/eye_model_1023.png)
 
