@@ -40,41 +40,34 @@ def transimpedance_db(frequency, response):
     return waves.interp_log(REFERENCE, frequency, magnitude_db(response))
 
 
-def bandwidth(frequency, response):
-    """First frequency above REFERENCE at which the magnitude is 3 dB below its REFERENCE value."""
+def _three_db_point(frequency, response, upwards):
+    """First frequency, going away from REFERENCE, at which the magnitude is 3 dB below its REFERENCE value."""
     level = magnitude_db(response)
     target = transimpedance_db(frequency, response) - 3.0
 
     # start the search at REFERENCE itself
-    above = frequency > REFERENCE
-    points = np.concatenate(([REFERENCE], frequency[above]))
-    values = np.concatenate(([target + 3.0], level[above]))
-    below = np.nonzero(values <= target)[0]
-    if below.size == 0:
-        raise MeasureError(f"the magnitude never falls 3 dB below its {REFERENCE / 1e6:g} MHz value "
-                           f"up to {frequency[-1] / 1e9:.4g} GHz")
-    index = below[0]
-    left, right = np.log(points[index - 1]), np.log(points[index])
-    share = (values[index - 1] - target) / (values[index - 1] - values[index])
-    return math.exp(left + share * (right - left))
-
-
-def lower_corner(frequency, response):
-    """First frequency below REFERENCE, searching down, at which the magnitude is 3 dB below its REFERENCE value."""
-    level = magnitude_db(response)
-    target = transimpedance_db(frequency, response) - 3.0
-
-    below_reference = frequency < REFERENCE
-    points = np.concatenate(([REFERENCE], frequency[below_reference][::-1]))
-    values = np.concatenate(([target + 3.0], level[below_reference][::-1]))
+    side = frequency > REFERENCE if upwards else frequency < REFERENCE
+    order = slice(None) if upwards else slice(None, None, -1)
+    points = np.concatenate(([REFERENCE], frequency[side][order]))
+    values = np.concatenate(([target + 3.0], level[side][order]))
     under = np.nonzero(values <= target)[0]
     if under.size == 0:
-        raise MeasureError(f"the magnitude never falls 3 dB below its {REFERENCE / 1e6:g} MHz value "
-                           f"down to {frequency[0]:.4g} Hz")
+        end = f"up to {frequency[-1] / 1e9:.4g} GHz" if upwards else f"down to {frequency[0]:.4g} Hz"
+        raise MeasureError(f"the magnitude never falls 3 dB below its {REFERENCE / 1e6:g} MHz value {end}")
     index = under[0]
     left, right = np.log(points[index - 1]), np.log(points[index])
     share = (values[index - 1] - target) / (values[index - 1] - values[index])
     return math.exp(left + share * (right - left))
+
+
+def bandwidth(frequency, response):
+    """First frequency above REFERENCE at which the magnitude is 3 dB below its REFERENCE value."""
+    return _three_db_point(frequency, response, upwards=True)
+
+
+def lower_corner(frequency, response):
+    """First frequency below REFERENCE, searching down, at which the magnitude is 3 dB below its REFERENCE value."""
+    return _three_db_point(frequency, response, upwards=False)
 
 
 def delay_variation(frequency, response):
