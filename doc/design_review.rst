@@ -248,6 +248,9 @@ Findings 19 to 23 come from the review of the first transistor chain.
        pA/rtHz at 10 MHz with it and 41.8 pA/rtHz with the supply fix as well,
        against 15.4 pA/rtHz at 1 GHz (noise bench of `signoff run
        signoff/biessa.toml`).
+       The model carries the residue as two low-frequency noise currents, fitted
+       from 1 MHz, and follows the transistors' density within 4.8 % from 1 to
+       100 MHz at every corner (model bench of `signoff run signoff/biessa.toml`).
      - Row noise (met, 22.7 pA/rtHz at worst); the datasheet's noise spectrum
        (`make sim`).
    * - 28
@@ -272,6 +275,41 @@ Findings 19 to 23 come from the review of the first transistor chain.
        extracted beside it: 14.4 fF more at IN, which costs up to 2.9 % of
        bandwidth and 0.42 pA/rtHz of noise with all three cells extracted.
      - doc/crossings.rst, "Standard bond pad" (`make crossings`).
+   * - 30
+     - The offset loop slews for longer than diff_startup allows when its
+       integrator starts at one end of its range.
+     - high
+     - offset_loop's 20 pF integrator sits between two mirror nodes that rise
+       together in the supply ramp, so VR starts at VREF. OUTP - OUTM settles
+       within 20 mV 1.0 to 7.7 us after the ramp over the corners, with
+       diff_driver, la_stage and offset_loop as schematics.
+     - Row diff_startup (met) in `signoff run signoff/biessa_diff.toml`.
+   * - 31
+     - The VR pole is inside the loop and missing from its phase budget.
+     - medium
+     - RVR (2 kOhm) and CVR (5 pF) put VR's pole near 16 MHz, and the sense
+       low-pass sits near 6 MHz, against a unity gain of 150 kHz at tt. The loop
+       keeps 82.8 to 88.8 degrees of phase margin over the corners. The poles have
+       not been measured one at a time.
+     - Row diff_loop (met) and diff_noise (met, 23.4 pA/rtHz at worst) in
+       `signoff run signoff/biessa_diff.toml`.
+   * - 32
+     - The cascade misses 6.0 GHz at the worst corner.
+     - high
+     - Open. Each la_stage reaches 34.8 GHz at ss_hot with the next stage as its
+       load, but the first stage loads the driver's collectors with about 55 fF
+       a side, and diff_bw is 5.76 GHz at ss_hot with 0.6 nH.
+     - Row diff_bw (pending) in `signoff run signoff/biessa_diff.toml`; bench
+       la_stage_ac.
+   * - 33
+     - Limiting puts the tail and the base-collector junction past the plan's
+       figures.
+     - medium
+     - The sink's 60 Ohm collector resistor holds every la_stage Vce under 1.34 V
+       at DC and limited (bench la_stage_ac). Open in the supply ramp, where the
+       sinks reach 2.24 V while VTAIL lags.
+     - Rows diff_vce and diff_vce_noiref (pending) in `signoff run
+       signoff/biessa_diff.toml`.
    * - 34
      - Supply ripple reaches OUT amplified: +6.3 dB from 100 MHz to 5 GHz at tt.
      - high
