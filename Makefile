@@ -187,14 +187,26 @@ sim: venv netlists layout decks model
 	  --eye $(SHEET)/tt --noise $(SHEET)/noise \
 	  $(foreach condition,$(CONDITIONS),--levels $(word 1,$(subst :, ,$(condition))) $(SHEET)/levels_$(word 1,$(subst :, ,$(condition))))
 
+# The configurations run side by side, each into its own log, which is printed
+# whole once all have ended, so that the short ones fill the long ones' tails.
+TEST_LOGS := build/test
 test: venv netlists layout decks model
 	$(VPY) -m pytest -q tests
+	@rm -rf $(TEST_LOGS) && mkdir -p $(TEST_LOGS)
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > $(TEST_LOGS)/$$name.log 2>&1; echo $$? > $(TEST_LOGS)/$$name.rc; } & \
+	done; wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	  cat $(TEST_LOGS)/$$name.log; \
+	  test "$$(cat $(TEST_LOGS)/$$name.rc 2>/dev/null)" = 0 || { echo "== signoff run $$config failed"; failed=1; }; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$failed
 
 # Crossing runs, outside make test and CI. Each run leaves its command in NAME.cmd
 # and signoff's output in NAME.log beside its folder. signoff sim exits 1 when a

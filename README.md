@@ -284,7 +284,7 @@ The drawn core (doc/layout.md, `make layout-plot`):
 | `make layout-plot` | redraws doc/plots/biessa_core_layout.png, doc/plots/out_driver_layout.png and doc/plots/bias_net_layout.png from the built layouts |
 | `make model` | compiles model/biessa.va with OpenVAF into build/model/biessa.osdi |
 | `make sim` | the datasheet runs (response, what moves the bandwidth, thermal tail, eye, noise by block, DC levels), the sign-off run, `make stability` and `make records`, then doc/datasheet.md and the plots in doc/plots |
-| `make test` | the test command: the layout, the measurement tests, the sign-off run on each configuration in signoff/, then the open list |
+| `make test` | the test command: the layout, the measurement tests, the sign-off runs of every configuration in signoff/ side by side, each log printed whole once all have ended, then the open list |
 | `make crossings` | the ac, step and start-up benches at crossings of process, supply, temperature and passives, a slow supply ramp, the ac and noise benches with a 60 um opening pad, and overload bursts past the largest input, into doc/crossings.rst (not part of `make test`) |
 | `make stability` | the gain stage's and the bias reference's loop gain through a Tian probe, and the bias followers' load steps, at every corner on the schematic, into doc/stability.md (not part of `make test`) |
 | `make records` | fits the Verilog-A model at every corner and runs its 1023-bit PRBS eye, noiseless and with the noise estimate, into doc/records.md and doc/plots/eye_model_1023.png (not part of `make test`) |
