@@ -22,7 +22,7 @@ op
 echo "op_in_v = $&v(in)"
 
 save v(outp) v(outm)
-tran 1p 26.5n 0 1p
+tran 2p 26.5n 0 2p
 let vdiff = v(outp) - v(outm)
 set wr_singlescale
 set wr_vecnames
