@@ -101,16 +101,18 @@ def maxima_lines(devices):
     return lines
 
 
-def command_line(description, template_help):
+def deck_parser(description, template_help):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("template", help=template_help)
     parser.add_argument("top", help="netlist of the top level, spice/biessa.spice")
     parser.add_argument("cells", nargs="+", help="netlists of the cells")
     parser.add_argument("--output", "-o", required=True)
     parser.add_argument("--instance", default="xdut", help="the top level's instance in the testbench")
-    parser.add_argument("--subckt", default=TOP, help=f"the top level's subcircuit (default {TOP})")
-    parser.add_argument("--chain", help=f"bench chain to include in place of the template's '{CHAIN}'")
-    return parser.parse_args()
+    return parser
+
+
+def command_line(description, template_help):
+    return deck_parser(description, template_help).parse_args()
 
 
 def ip_transistors(top, cells, instance, name=TOP):
@@ -126,7 +128,10 @@ def ip_transistors(top, cells, instance, name=TOP):
 
 
 def main():
-    arguments = command_line(__doc__, "testbench with the probe marker lines")
+    parser = deck_parser(__doc__, "testbench with the probe marker lines")
+    parser.add_argument("--subckt", default=TOP, help=f"the top level's subcircuit (default {TOP})")
+    parser.add_argument("--chain", help=f"bench chain to include in place of the template's '{CHAIN}'")
+    arguments = parser.parse_args()
     _, _, devices = ip_transistors(arguments.top, arguments.cells, arguments.instance, arguments.subckt)
 
     template = Path(arguments.template).read_text().splitlines()
