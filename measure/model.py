@@ -27,6 +27,8 @@ NOISE_CHECK = 10e6
 
 # unit strengths of the two white noise sources for the shape runs
 NOISE_UNITS = {"en_white": 1e-9, "in_white": 1e-12}
+# every noise source of the model at zero
+SILENT = {"en_white": 0.0, "in_white": 0.0, "in_lf": 0.0, "in_lf2": 0.0}
 
 # corners tried for the low-frequency noise, 50 a decade
 LF_CORNERS = np.logspace(5, 9.5, 226)
@@ -221,11 +223,17 @@ def fit_noise(frequency, density, bench, shapes, corners=LF_CORNERS):
         miss = matrix @ weights - target
         return float(np.linalg.norm(miss)), float(np.max(np.abs(miss))), weights
 
+    def strengths(weights, low_corners):
+        """The white sources by name, then in_lf and in_lf2 with their corners; a missing second term is zero."""
+        found = {name: float(NOISE_UNITS[name] * math.sqrt(weight)) for name, weight in zip(names, weights)}
+        terms = [float(NOISE_UNITS["in_white"] * math.sqrt(weight)) for weight in weights[len(names):]]
+        first, second = (terms + [0.0])[:2]
+        found.update(in_lf=first, f_lf=float(low_corners[0]), in_lf2=second, f_lf2=float(low_corners[-1]))
+        return found
+
     single = min((solve((index,)) + (index,) for index in range(corners.size)), key=lambda found: found[0])
     _, worst, weights, index = single
-    found = {name: float(NOISE_UNITS[name] * math.sqrt(weight)) for name, weight in zip(names, weights)}
-    found.update(in_lf=float(NOISE_UNITS["in_white"] * math.sqrt(weights[-1])), f_lf=float(corners[index]),
-                 in_lf2=0.0, f_lf2=float(corners[index]))
+    found = strengths(weights, corners[[index]])
 
     # A spectrum that one term follows within 1 % of its power keeps one term, because
     # two would split it between the corners either side of its own.
@@ -237,11 +245,8 @@ def fit_noise(frequency, density, bench, shapes, corners=LF_CORNERS):
         miss, _, weights = solve(pair)
         if best is None or miss < best[0]:
             best = (miss, pair, weights)
-    _, (first, second), weights = best
-    found = {name: float(NOISE_UNITS[name] * math.sqrt(weight)) for name, weight in zip(names, weights)}
-    found.update(in_lf=float(NOISE_UNITS["in_white"] * math.sqrt(weights[-2])), f_lf=float(corners[first]),
-                 in_lf2=float(NOISE_UNITS["in_white"] * math.sqrt(weights[-1])), f_lf2=float(corners[second]))
-    return found
+    _, pair, weights = best
+    return strengths(weights, corners[list(pair)])
 
 
 def density_at(frequency, density, at):
@@ -337,12 +342,11 @@ def fit(runs):
     parameters.update(fit_swing(sweep.axis("i-sweep"), sweep.real("v(out)")))
     parameters.update(r_out=float(abs(output.complex("v(out)")[0])), i_supply=levels["i_supply"])
 
-    silent = {**{name: 0.0 for name in NOISE_UNITS}, "in_lf": 0.0, "in_lf2": 0.0}
-    folder = runs.model("shape_bench", {**parameters, **silent}, NOMINAL_WIRE)
+    folder = runs.model("shape_bench", {**parameters, **SILENT}, NOMINAL_WIRE)
     bench = noise.load(folder / "noise.txt", "inoise_spectrum")
     shapes = {}
     for source, unit in NOISE_UNITS.items():
-        strengths = {**silent, source: unit}
+        strengths = {**SILENT, source: unit}
         folder = runs.model(f"shape_{source}", {**parameters, **strengths}, NOMINAL_WIRE)
         shapes[source] = noise.load(folder / "noise.txt", "inoise_spectrum")
     parameters.update(fit_noise(noise_frequency, chain_noise, bench, shapes))

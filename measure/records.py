@@ -160,7 +160,7 @@ def record():
     parameters, _ = model.fit(runs)
 
     # output noise from .noise, with the model's sources and without them
-    silent = {**parameters, "en_white": 0.0, "in_white": 0.0, "in_lf": 0.0, "in_lf2": 0.0}
+    silent = {**parameters, **model.SILENT}
     spectra = {}
     for name, card in (("noise", parameters), ("noise_bench", silent)):
         folder = runs.model(name, card, WIRE, "records_noise.spice", ("noise.txt",))
