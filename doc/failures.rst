@@ -331,3 +331,25 @@ decision pair. Its collector resistors were about 0.9 kOhm, so with the whole ta
 one side that collector fell to 1.50 V against an emitter near 1.5 V. At about
 0.4 kOhm the conducting side keeps about 0.5 V of Vce, and the run finishes with a
 99.99 % eye (diff_pattern bench at tt).
+
+Lower corner read on the .ac shelf
+----------------------------------
+The first diff_hp searched OUTP - OUTM's .ac response down from 100 MHz and found
+12.9 MHz at ff_cold, on a shelf 2.3 to 3.1 dB under the 100 MHz value from 1 to
+30 MHz, while the offset loop's own corner was near 300 kHz. The shelf is not in the
+circuit. la_stage's pair device alone (benches/la_thermal.spice, one Nx=3 npn13G2 on
+200 Ohm at about 2.7 mA) has a settled .dc slope of 11.1 V/V at tt, while .ac gives
+7.2 V/V at 1 kHz and 8.7 V/V at 1 GHz. At ss_hot the figures are 8.3, 6.4 and 7.2, and
+at ff_cold 15.9, 8.3 and 10.9. So .ac puts a stage's gain below its thermal corner
+under the high-frequency value when it is really above it, and it understates the
+offset loop's gain by the same amount per stage.
+
+diff_hp now steps the photocurrent by 0.5 uA from 10 uA in a transient with
+self-heating on, and reads the 1/e time tau of OUTP - OUTM's decay from 50 ns after
+the step, once the thermal rise is over. The corner is 1/(2 pi tau), and the .ac
+corner at the same photocurrent is printed beside it as hp_ac_khz. On the first cut
+(core and bias_net extracted, the new blocks as schematics) this gives 324 kHz at
+tt, 86 kHz at ss_hot, 141 kHz at ss_cold, 122 kHz at hbt_slow_hot and 1071 kHz at
+ff_cold, where .ac gives 260, 79, 119, 106 and 12923 kHz. The loop misses at ff_cold,
+where the stages' gain is highest, and at ff_cold its decay steepens after the first
+100 ns, a sign of a second pole near the crossover.
