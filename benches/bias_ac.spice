@@ -1,6 +1,6 @@
 * bias_net ac bench: the impedance that VBCB shows the CB's base
 
-Xbias iref vbcb vbcas vcor vtop vref vtail vcc 0 bias_net
+Xbias iref vbcb vbcas vcor vtop vref vtail vsink vcc 0 bias_net
 
 VCC vcc 0 {vdd}
 IREF 0 iref 100u

@@ -10,7 +10,7 @@
 
 Xcore in vbcb vbcas vcor vtop n vcc 0 biessa_core
 Xdriver n vref vtail vtop out vcc 0 out_driver
-Xbias iref vbcb vbcas vcor vtop vref vtail vcc 0 bias_net
+Xbias iref vbcb vbcas vcor vtop vref vtail vsink vcc 0 bias_net
 Xpd in pd pdref photodiode
 Xla out vla 0 la_load
 

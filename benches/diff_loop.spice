@@ -6,11 +6,11 @@
 .param lbond=0.8n
 
 Xcore in vbcb vbcas vcor vtop n vcc 0 biessa_core
-Xbias iref vbcb vbcas vcor vtop vref vtail vcc 0 bias_net
+Xbias iref vbcb vbcas vcor vtop vref vtail vsink vcc 0 bias_net
 Xdriver n tian_in vtail vtop dp dm vcc 0 diff_driver
-Xla1 dp dm vtail a1p a1m vcc 0 la_stage
-Xla2 a1p a1m vtail a2p a2m vcc 0 la_stage
-Xla3 a2p a2m vtail outp outm vcc 0 la_stage
+Xla1 dp dm vsink a1p a1m vcc 0 la_stage
+Xla2 a1p a1m vsink a2p a2m vcc 0 la_stage
+Xla3 a2p a2m vsink outp outm vcc 0 la_stage
 Xloop outp outm vref tian_out vtail vcc 0 offset_loop
 XCvcc1 vcc 0 cap_cmim w=100u l=100u m=1
 XCvcc2 vcc 0 cap_cmim w=100u l=100u m=1

@@ -6,7 +6,7 @@
 .include benches/la_load.spice
 
 Xdriver in vref vtail vtop out vccd 0 out_driver
-Xbias iref vbcb vbcas vcor vtop vref vtail vcc 0 bias_net
+Xbias iref vbcb vbcas vcor vtop vref vtail vsink vcc 0 bias_net
 Xla out vla 0 la_load
 
 * the driver on a supply source of its own, for its rail current

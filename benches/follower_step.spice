@@ -8,7 +8,7 @@
 
 Xcore in vbcb vbcas vcor vtop n vcc 0 biessa_core
 Xdriver n vref vtail vtop out vcc 0 out_driver
-Xbias iref vbcb vbcas vcor vtop vref vtail vcc 0 bias_net
+Xbias iref vbcb vbcas vcor vtop vref vtail vsink vcc 0 bias_net
 XCvcc1 vcc 0 cap_cmim w=100u l=100u m=1
 XCvcc2 vcc 0 cap_cmim w=100u l=100u m=1
 XCvcc3 vcc 0 cap_cmim w=100u l=100u m=1

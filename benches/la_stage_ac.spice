@@ -2,10 +2,10 @@
 
 .include benches/decision_input.spice
 
-Xbias iref vbcb vbcas vcor vtop vref vtail vcc 0 bias_net
-X1 inp inm vtail p1 m1 vccs 0 la_stage
-X2 p1 m1 vtail p2 m2 vcc 0 la_stage
-X3 p2 m2 vtail p3 m3 vcc 0 la_stage
+Xbias iref vbcb vbcas vcor vtop vref vtail vsink vcc 0 bias_net
+X1 inp inm vsink p1 m1 vccs 0 la_stage
+X2 p1 m1 vsink p2 m2 vcc 0 la_stage
+X3 p2 m2 vsink p3 m3 vcc 0 la_stage
 Xdec p3 m3 vcc 0 decision_input
 
 * the first stage on a supply source of its own, for its current

@@ -3,7 +3,7 @@
 * The forward path is a stand-in for diff_driver and the three limiting stages:
 * SP - SM = -50 (N - VR) with a 7 GHz pole and a tanh limit of 0.3 V a side
 * around VCC - 0.15 V, behind 60 Ohm. VREF and VTAIL come from bias_net.
-Xbias iref vbcb vbcas vcor vtop vref vtail vcc 0 bias_net
+Xbias iref vbcb vbcas vcor vtop vref vtail vsink vcc 0 bias_net
 Xloop sp sm vref tian_out vtail vccloop 0 offset_loop
 Vloop vcc vccloop 0
 

@@ -4,7 +4,7 @@
 .subckt biessa IN OUT IREF VCC GND
 Xcore IN VBCB VBCAS VCOR VTOP N VCC GND biessa_core
 Xdriver N VREF VTAIL VTOP OUT VCC GND out_driver
-Xbias IREF VBCB VBCAS VCOR VTOP VREF VTAIL VCC GND bias_net
+Xbias IREF VBCB VBCAS VCOR VTOP VREF VTAIL VSINK VCC GND bias_net
 
 * supply decoupling, 4 x 15 pF
 XCvcc1 VCC GND cap_cmim w=100u l=100u m=1

@@ -4,11 +4,11 @@
 * The cells come from their own netlists; this file includes none of them.
 .subckt biessa_diff IN OUTP OUTM IREF VCC GND
 Xcore IN VBCB VBCAS VCOR VTOP N VCC GND biessa_core
-Xbias IREF VBCB VBCAS VCOR VTOP VREF VTAIL VCC GND bias_net
+Xbias IREF VBCB VBCAS VCOR VTOP VREF VTAIL VSINK VCC GND bias_net
 Xdriver N VR VTAIL VTOP DP DM VCC GND diff_driver
-Xla1 DP DM VTAIL A1P A1M VCC GND la_stage
-Xla2 A1P A1M VTAIL A2P A2M VCC GND la_stage
-Xla3 A2P A2M VTAIL OUTP OUTM VCC GND la_stage
+Xla1 DP DM VSINK A1P A1M VCC GND la_stage
+Xla2 A1P A1M VSINK A2P A2M VCC GND la_stage
+Xla3 A2P A2M VSINK OUTP OUTM VCC GND la_stage
 Xloop OUTP OUTM VREF VR VTAIL VCC GND offset_loop
 
 * supply decoupling, 6 x 15 pF

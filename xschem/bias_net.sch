@@ -11,8 +11,9 @@ C {iopin.sym} -300 60 0 0 {name=p3 lab=VCOR}
 C {iopin.sym} -300 80 0 0 {name=p4 lab=VTOP}
 C {iopin.sym} -300 100 0 0 {name=p5 lab=VREF}
 C {iopin.sym} -300 120 0 0 {name=p6 lab=VTAIL}
-C {iopin.sym} -300 140 0 0 {name=p7 lab=VCC}
-C {iopin.sym} -300 160 0 0 {name=p8 lab=GND}
+C {iopin.sym} -300 140 0 0 {name=p9 lab=VSINK}
+C {iopin.sym} -300 160 0 0 {name=p7 lab=VCC}
+C {iopin.sym} -300 180 0 0 {name=p8 lab=GND}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rsu w=1u l=69u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l9 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 0 30 0 1 {name=l10 sig_type=std_logic lab=IREF}
@@ -335,3 +336,21 @@ C {sg13g2_pr/rppd.sym} 1080 3600 0 0 {name=Rtd w=1u l=3.8u model=rppd body=GND s
 C {lab_pin.sym} 1080 3570 0 1 {name=l181 sig_type=std_logic lab=TF}
 C {lab_pin.sym} 1080 3630 0 1 {name=l182 sig_type=std_logic lab=VTAIL}
 T {1 kOhm with Ctail delays VTAIL about 10 ns, so the driver's tails stay off while N is low in the supply ramp and cannot saturate} 1170 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 4600 0 0 {name=Qfs model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 20 4570 0 1 {name=l251 sig_type=std_logic lab=CS}
+C {lab_pin.sym} -20 4600 0 0 {name=l252 sig_type=std_logic lab=T}
+C {lab_pin.sym} 20 4630 0 1 {name=l253 sig_type=std_logic lab=VSINK}
+C {lab_pin.sym} 20 4600 0 1 {name=l254 sig_type=std_logic lab=GND}
+T {VSINK follower for the limiting stages' sinks, no delay, so they conduct as VCC ramps; Nx=4 as Qft} 90 4640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 360 4600 0 0 {name=Rfs w=1u l=38.6u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 4570 0 1 {name=l255 sig_type=std_logic lab=VSINK}
+C {lab_pin.sym} 360 4630 0 1 {name=l256 sig_type=std_logic lab=GND}
+T {10 kOhm: 100 uA, above the sinks' base current at every corner} 450 4640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 4600 0 0 {name=Rcs w=1u l=12.4u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 4570 0 1 {name=l257 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 720 4630 0 1 {name=l258 sig_type=std_logic lab=CS}
+T {3.2 kOhm: its own collector load, off Rcf, holds Qfs under 1.5 V at 2.75 V} 810 4640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 4600 0 0 {name=Csink model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 4570 0 1 {name=l259 sig_type=std_logic lab=VSINK}
+C {lab_pin.sym} 1080 4630 0 1 {name=l260 sig_type=std_logic lab=GND}
+T {2 pF keeps the stages' tail currents from talking through the shared base line} 1170 4640 0 0 0.2 0.2 {}

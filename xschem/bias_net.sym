@@ -32,8 +32,11 @@ L 4 100 30 80 30 {}
 B 5 97.5 27.5 102.5 32.5 {name=VTAIL dir=inout sim_pinnumber=7}
 T {VTAIL} 75 24 0 1 0.15 0.15 {}
 L 4 100 50 80 50 {}
-B 5 97.5 47.5 102.5 52.5 {name=VCC dir=inout sim_pinnumber=8}
-T {VCC} 75 44 0 1 0.15 0.15 {}
+B 5 97.5 47.5 102.5 52.5 {name=VSINK dir=inout sim_pinnumber=8}
+T {VSINK} 75 44 0 1 0.15 0.15 {}
 L 4 100 70 80 70 {}
-B 5 97.5 67.5 102.5 72.5 {name=GND dir=inout sim_pinnumber=9}
-T {GND} 75 64 0 1 0.15 0.15 {}
+B 5 97.5 67.5 102.5 72.5 {name=VCC dir=inout sim_pinnumber=9}
+T {VCC} 75 64 0 1 0.15 0.15 {}
+L 4 100 90 80 90 {}
+B 5 97.5 87.5 102.5 92.5 {name=GND dir=inout sim_pinnumber=10}
+T {GND} 75 84 0 1 0.15 0.15 {}

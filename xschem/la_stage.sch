@@ -7,7 +7,7 @@ E {}
 T {Emitter-coupled limiting stage with resistor loads and one degenerated tail sink} -200 -720 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=INP}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=INM}
-C {iopin.sym} -400 -540 0 0 {name=p3 lab=VTAIL}
+C {iopin.sym} -400 -540 0 0 {name=p3 lab=VSINK}
 C {iopin.sym} -400 -510 0 0 {name=p4 lab=OUTP}
 C {iopin.sym} -400 -480 0 0 {name=p5 lab=OUTM}
 C {iopin.sym} -400 -450 0 0 {name=p6 lab=VCC}
@@ -37,9 +37,9 @@ T {60 Ohm: about 0.35 V off the sink's Vce when the tail rises to 1.93 V in limi
 C {lab_pin.sym} 200 170 0 0 {name=p20 lab=E}
 C {lab_pin.sym} 200 230 0 0 {name=p21 lab=T}
 C {sg13g2_pr/npn13G2.sym} 180 400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=5}
-T {Nx=5: out_driver's sink scaled by 2.5, 5.4 mA at tt from VTAIL} 240 440 0 0 0.2 0.2 {}
+T {Nx=5: out_driver's sink scaled by 2.5, 5.4 mA at tt from VSINK} 240 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 370 0 1 {name=p22 lab=T}
-C {lab_pin.sym} 160 400 0 0 {name=p23 lab=VTAIL}
+C {lab_pin.sym} 160 400 0 0 {name=p23 lab=VSINK}
 C {lab_pin.sym} 200 430 0 1 {name=p24 lab=S}
 C {lab_pin.sym} 200 400 0 1 {name=p25 lab=GND}
 C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=RS w=20e-6 l=2.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}

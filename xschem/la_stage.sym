@@ -17,8 +17,8 @@ L 4 -100 30 -80 30 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=INM dir=inout sim_pinnumber=2}
 T {INM} -75 24 0 0 0.15 0.15 {}
 L 4 -100 50 -80 50 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=VTAIL dir=inout sim_pinnumber=3}
-T {VTAIL} -75 44 0 0 0.15 0.15 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=VSINK dir=inout sim_pinnumber=3}
+T {VSINK} -75 44 0 0 0.15 0.15 {}
 L 4 100 10 80 10 {}
 B 5 97.5 7.5 102.5 12.5 {name=OUTP dir=inout sim_pinnumber=4}
 T {OUTP} 75 4 0 1 0.15 0.15 {}
