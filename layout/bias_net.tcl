@@ -61,6 +61,8 @@ set rows {
         bias_rsu 0 {VCC IREF}  bias_rr1 0 {IREF B1}  bias_rr2 0 {IREF C2}
         bias_rt 0 {VCC T}      bias_rcas1 0 {VCC VBCAS}
         bias_rfb 0 {GND VBCB}  bias_rft 0 {GND TF}  bias_rtd 0 {VTAIL TF}
+        bias_qfs 0 {CS T VSINK}
+        bias_rcs 0 {CS VCC}    bias_rfs 0 {GND VSINK}
     }
 }
 
@@ -78,6 +80,7 @@ set capacitors {
     bias_ctail 217.5    2    VTAIL  40
     bias_ccor  175     86    VCOR  120
     bias_ctop  175    149    VTOP  170
+    bias_csink 110    168    VSINK 200
 }
 set cap_size(bias_cbcb) {32.6 163}
 set cap_size(bias_ctail) {40.5 81}
@@ -85,9 +88,10 @@ set cap_size(bias_ccor) {60 60}
 set cap_size(bias_ctop) {54.8 54.8}
 set cap_size(bias_cref) {57 57}
 set cap_size(bias_ccas) {25 25}
+set cap_size(bias_csink) {36.5 36.5}
 
 # the order of the .subckt line
-set ports {IREF VBCB VBCAS VCOR VTOP VREF VTAIL VCC GND}
+set ports {IREF VBCB VBCAS VCOR VTOP VREF VTAIL VSINK VCC GND}
 
 # rails: 4 um each of Metal1, Metal2 and Metal3; inner VCC and GND tracks 4.5 um of
 # Metal3, so that every part of the supply path carries the whole cell's current

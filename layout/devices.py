@@ -82,6 +82,11 @@ BIAS = {
     "bias_rtd":    ("rppd", {"w": "1u", "l": "3.8u", "b": 0}),
     "bias_cbcb":   ("cmim", {"w": "32.6u", "l": "163u"}),
     "bias_ctail":  ("cmim", {"w": "40.5u", "l": "81u"}),
+    # VSINK follower
+    "bias_qfs":    ("npn13G2", {"Nx": 4}),
+    "bias_rcs":    ("rppd", {"w": "1u", "l": "12.4u", "b": 0}),
+    "bias_rfs":    ("rppd", {"w": "1u", "l": "38.6u", "b": 0}),
+    "bias_csink":  ("cmim", {"w": "36.5u", "l": "36.5u"}),
     # VBCAS diodes
     "bias_rcas1":  ("rppd", {"w": "1u", "l": "8.4u", "b": 0}),
     "bias_qc1":    ("npn13G2", {"Nx": 1}),
