@@ -93,14 +93,14 @@ set cap_size(bias_csink) {36.5 36.5}
 # the order of the .subckt line
 set ports {IREF VBCB VBCAS VCOR VTOP VREF VTAIL VSINK VCC GND}
 
-# rails: 4 um each of Metal1, Metal2 and Metal3; inner VCC and GND tracks 4.5 um of
+# rails: 4 um each of Metal1, Metal2 and Metal3; inner VCC and GND tracks 5 um of
 # Metal3, so that every part of the supply path carries the whole cell's current
 set rail_height 4
 set device_gap 1.6
 set track_pitch 1.0
 set track_width 0.5
-set supply_width 4.5
-set supply_pitch 5.1
+set supply_width 5.0
+set supply_pitch 5.6
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -358,8 +358,9 @@ foreach key [array names track] {
 # trunks; GND's and VCC's run on to their rails
 foreach net [array names trunk_span] {
     lassign $trunk($net) left right
-    set low [tcl::mathfunc::min {*}$trunk_span($net)]
-    set high [tcl::mathfunc::max {*}$trunk_span($net)]
+    # run past the end tracks, which leaves Metal4 endcap around their last Via3 cuts
+    set low [expr {[tcl::mathfunc::min {*}$trunk_span($net)] - 0.3}]
+    set high [expr {[tcl::mathfunc::max {*}$trunk_span($net)] + 0.3}]
     if {$net eq "GND"} {
         set low 0.5
         via {via3} $left 0.5 $right [expr {$rail_height - 0.5}]
