@@ -331,3 +331,18 @@ decision pair. Its collector resistors were about 0.9 kOhm, so with the whole ta
 one side that collector fell to 1.50 V against an emitter near 1.5 V. At about
 0.4 kOhm the conducting side keeps about 0.5 V of Vce, and the run finishes with a
 99.99 % eye (diff_pattern bench at tt).
+
+Differential Vce run stalls at ff_cold and 125 C with Csink
+-----------------------------------------------------------
+With the limiting stages' sinks on VSINK, diff_vce at ff_cold, 2.75 V and 125 C stops
+with 'timestep too small' at 305.8 ns, 5.8 ns into the 300 uA pp pattern, on the
+extracted bias_net, and at 306.1 ns on its schematic (`signoff sim signoff/biessa_diff.toml
+diff_vce --corner ff_cold --at vdd=2.75 --at temp=125`). The device named differs from
+run to run (xla3's Q1, the gain stage's Q4, the CB), and the waveforms up to the stop
+show the stages switching normally with VSINK still within 3 mV of 1.091 V, so no
+node oscillates. The same point with the sinks on VTAIL finishes (la_stage's Q3 at
+2.03 V in the ramp). On the schematic the first transient finishes when Csink is made
+1 um square, when Qfs is Nx=2 or when Rfs is halved to 5 kOhm, and stops again with
+Csink at 81 um square or Rcs at 1 um, so the stop follows small changes of the
+follower and not one value. The schematic keeps its values, and the point stays
+unmeasured until the run itself is made robust.

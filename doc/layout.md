@@ -312,9 +312,9 @@ caught by LVS.
 
 # bias_net layout
 
-bias_net is one cell of 436 um by 268 um (116,757 um², bias_net.area_um2 of
-`signoff run signoff/bias_net.toml`), and most of it is capacitor: its six cap_cmim
-hold 43,607 um² of MIM. `DEVICES_CELL=bias_net` makes layout/devices.py take the bias
+bias_net is one cell of 442 um by 274 um (121,016 um², bias_net.area_um2 of
+`signoff run signoff/bias_net.toml`), and most of it is capacitor: its seven cap_cmim
+hold 44,939 um² of MIM. `DEVICES_CELL=bias_net` makes layout/devices.py take the bias
 network's own table and write build/layout/bias_net_devices.gds with its sizes, and
 layout/bias_net.tcl places and wires the devices into build/layout/bias_net.gds. The
 device cells are named bias_qr1, bias_rsu and so on. `make layout` builds all three
@@ -326,7 +326,7 @@ drawn cells.
 
 ## Floorplan
 
-The 21 transistors and 43 resistors stand upright in five rows at the left, and the
+The 22 transistors and 45 resistors stand upright in five rows at the left, and the
 capacitors fill the right. From the bottom, the first two rows hold the quarter-scale
 dummy, drawn as the core draws its devices: the resistor chains upright, Qdcb and Qds
 upright as the CB and its sink, Qd1 and Qd2 upside down as Q1 and Q2, and Qd3 and Qd4
@@ -335,7 +335,9 @@ bandgap, with Qr1 (Nx=1), Qr2 (Nx=8) and Qr3 side by side and Rr3 next to Qr2, f
 the level-shift diode Qdl, the followers Qfb and Qft and the start-up diode Qcf. The
 fourth row holds the VCOR replica and sink mirror, the VTOP clamp and the VBCAS diodes,
 and the top row the 1 um resistors (Rsu, Rr1, Rr2, Rt, Rcas1, Rfb, Rft and VTAIL's
-delay resistor Rtd).
+delay resistor Rtd). The VSINK follower Qfs closes the top row with its collector
+resistor Rcs and its load Rfs. There CS stays in the channel above the row, and T and
+VSINK drop into the channel below it, where T already runs, so CS needs no trunk.
 
 The wiring follows one scheme everywhere, so the script holds the rows as a table of
 devices and nets and draws every wire from it. Below each row runs a channel with one
@@ -347,6 +349,10 @@ left edge. The capacitor nets get their trunks at the right instead, where a via
 takes each up to a TopMetal2 strap across to its plates. The straps pass over the other
 capacitors' plates, which is where most of the coupling between the bias outputs comes
 from (VTAIL and VCOR cross Cbcb).
+
+Csink sits above Cbcb's fourth and fifth slices, right of Ccas, and its bottom plate's
+Metal5 strap runs down over the fourth slice, whose plate is GND as well. VSINK's
+trunk is the sixth at the right, which made the cell 6 um wider.
 
 Cbcb is drawn as five slices of 32.6 um by 163 um and Ctail as two halves of 40.5 um by
 81 um, because MIM.g allows at most 5625 um² a device. The totals match the schematic's
@@ -372,20 +378,28 @@ are counted from the bottom, channel 0 lying under the dummy's first row.
 | VTOP | Metal3 | its track in channel 1 |
 | VREF | Metal3 | its track in channel 1 |
 | VTAIL | Metal3 | its track in channel 2 |
+| VSINK | Metal3 | its track in channel 4, under the top row |
 | VCC | Metal1 | top rail |
 | GND | Metal1 | bottom rail |
 
 ## Rails
 
-bias_net draws at most 4.09 mA from VCC at 2.75 V and 125 C with fast models, against
-3.68 mA with tt and 3.34 mA with ss. These come from a one-off operating point of the
-extracted bias_net with the extracted core and driver as its loads, and that deck is not
-kept. Rcas1 at 2.2 kOhm has since added about 0.3 mA (the VCC current of the bias_ac
-bench below), which the rails carry easily. The same current returns through GND, plus IREF's 0.1 mA. Each rail is 4 um of
-Metal1, Metal2 and Metal3 joined by via arrays, good for 20 mA at the 105 C figure of
-section 2.15 and 10 mA at half of it. The trunks that carry VCC and GND to the inner
-channels are 5 um of Metal4 and the inner VCC and GND tracks 4.5 um of Metal3, so each
-part of the supply path would carry the whole 4.09 mA within half the 105 C figure.
+bias_net draws at most 4.64 mA from VCC, at 2.75 V and 125 C with fast models in
+biessa_diff, and 4.61 mA in biessa. These come from a one-off operating point of the
+extracted cell inside the diff_vce and vce benches' netlists at ff_cold, 2.75 V and
+125 C, with a zero-volt source in its VCC lead, and that deck is not kept. The VSINK
+branch takes 0.165 mA of it through Rcs in biessa_diff, where Rfs carries 0.119 mA and
+the three limiting stages' sinks draw 0.046 mA of base current, and 0.120 mA in
+biessa, where VSINK has no load. The same current returns through GND, plus IREF's
+0.1 mA.
+
+Each rail is 4 um of Metal1, Metal2 and Metal3 joined by via arrays, good for 20 mA
+at the 105 C figure of section 2.15 and 10 mA at half of it. The trunks that carry VCC
+and GND to the inner channels are 5 um of Metal4, and the inner VCC and GND tracks
+are 5 um of Metal3, so each part of the supply path would carry the whole 4.64 mA
+within half the 105 C figure (5 mA). The inner tracks were 4.5 um until the VSINK
+branch took the total past 4.5 mA. Rcs and Rfs, at 0.17 and 0.12 mA in 1 um of width,
+are far inside the resistors' 1.2 mA/um.
 
 ptap1 substrate taps sit under the GND rail every 20 um and under each inner GND track
 beside its trunk.
@@ -393,19 +407,23 @@ beside its trunk.
 ## Extracted loads
 
 `signoff extract signoff/biessa.toml bias_net` writes build/extracted/bias_net.spice
-(Magic, capacitance only), 1067 fF of wiring in all (bias_net.wiring_fF). Its schematic
+(Magic, capacitance only), 1142 fF of wiring in all (bias_net.wiring_fF). Its schematic
 carried no wire loads. Next to the 40 pF on VBCB and the 5 to 10 pF on the other
 decoupled outputs, the wiring is small.
 
 | node | to GND | with coupling | largest coupling |
 |---|---|---|---|
-| IREF | 21.5 fF | 52.3 fF | T, 14.3 fF |
-| VBCB | 98.1 fF | 165.9 fF | VCOR, 22.4 fF |
-| VBCAS | 27.1 fF | 56.2 fF | VREF, 8.6 fF |
-| VCOR | 45.3 fF | 83.8 fF | VBCB, 22.4 fF |
-| VTOP | 46.8 fF | 72.5 fF | VCOR, 5.4 fF |
-| VREF | 25.9 fF | 44.5 fF | VBCAS, 8.6 fF |
-| VTAIL | 52.4 fF | 88.4 fF | VBCB, 19.4 fF |
+| IREF | 21.7 fF | 53.1 fF | T, 14.5 fF |
+| VBCB | 95.9 fF | 168.4 fF | VCOR, 22.4 fF |
+| VBCAS | 27.4 fF | 57.3 fF | VREF, 8.6 fF |
+| VCOR | 45.9 fF | 84.3 fF | VBCB, 22.4 fF |
+| VTOP | 46.0 fF | 74.4 fF | VCOR, 5.2 fF |
+| VREF | 26.2 fF | 51.0 fF | VBCAS, 8.6 fF |
+| VTAIL | 53.6 fF | 84.7 fF | VBCB, 19.4 fF |
+| VSINK | 26.2 fF | 41.8 fF | VREF, 6.2 fF |
+
+VSINK's strap crosses Cref's plate on its way to Csink, which gives its largest
+coupling. Next to Csink's 2 pF and Cref's 5 pF that is small.
 
 ## Impedance of VBCB
 
@@ -424,11 +442,11 @@ sets the impedance, so the figure follows the capacitor corner (wcs reads lowest
 
 | corner | at 7 GHz | at 100 MHz | VBCB | VCC current |
 |---|---|---|---|---|
-| tt | 0.567 Ohm | 39.7 Ohm | 1.112 V | 2.89 mA |
-| ss_hot | 0.516 Ohm | 36.2 Ohm | 1.101 V | 2.41 mA |
-| ss_cold | 0.516 Ohm | 36.2 Ohm | 1.093 V | 1.93 mA |
-| ff_cold | 0.630 Ohm | 43.9 Ohm | 1.110 V | 3.62 mA |
-| hbt_slow_hot | 0.629 Ohm | 44.1 Ohm | 1.096 V | 2.87 mA |
+| tt | 0.567 Ohm | 39.7 Ohm | 1.111 V | 3.00 mA |
+| ss_hot | 0.516 Ohm | 36.2 Ohm | 1.100 V | 2.51 mA |
+| ss_cold | 0.516 Ohm | 36.2 Ohm | 1.093 V | 2.03 mA |
+| ff_cold | 0.630 Ohm | 43.9 Ohm | 1.110 V | 3.75 mA |
+| hbt_slow_hot | 0.629 Ohm | 44.1 Ohm | 1.096 V | 2.98 mA |
 
 The same run reports zero DRC errors in the kit's KLayout deck, an LVS match and the
 planted fault (tests/faults/bias_net_qr2_emitter_grounded.patch, Qr2's emitter drawn to
