@@ -346,3 +346,15 @@ node oscillates. The same point with the sinks on VTAIL finishes (la_stage's Q3 
 Csink at 81 um square or Rcs at 1 um, so the stop follows small changes of the
 follower and not one value. The schematic keeps its values, and the point stays
 unmeasured until the run itself is made robust.
+
+VSINK sits above the level VTAIL gave the stages
+------------------------------------------------
+With the limiting stages' sinks on VSINK, diff_power at tt reads 77.05 mW against
+72.20 mW with them on VTAIL (`signoff sim signoff/biessa_diff.toml diff_dc --corner
+tt`, extracted bias_net, the other new cells as schematics), over the 75 mW limit.
+VTAIL had sat at 1.066 V at tt, 35 mV under its follower, because the three stages'
+base currents crossed Rtd. Qfs has no such drop and carries Rfs's 0.1 mA on top of
+the base currents, so VSINK sits at 1.086 V, and each stage's sink emitter rises from 0.187 to 0.202 V, about 8 % more
+tail current. An operating point of the schematic netlist at tt, not kept, puts VSINK
+at 1.067 V and the sink emitter at 0.188 V with Qfs at Nx=2, and at 1.048 V with Nx=1.
+The drawn Qfs stays at the schematic's Nx=4 until the schematic changes.
