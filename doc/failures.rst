@@ -353,3 +353,30 @@ tt, 86 kHz at ss_hot, 141 kHz at ss_cold, 122 kHz at hbt_slow_hot and 1071 kHz a
 ff_cold, where .ac gives 260, 79, 119, 106 and 12923 kHz. The loop misses at ff_cold,
 where the stages' gain is highest, and at ff_cold its decay steepens after the first
 100 ns, a sign of a second pole near the crossover.
+
+Differential Vce run stalls at ff_cold and 125 C with Csink
+-----------------------------------------------------------
+With the limiting stages' sinks on VSINK, diff_vce at ff_cold, 2.75 V and 125 C stops
+with 'timestep too small' at 305.8 ns, 5.8 ns into the 300 uA pp pattern, on the
+extracted bias_net, and at 306.1 ns on its schematic (`signoff sim signoff/biessa_diff.toml
+diff_vce --corner ff_cold --at vdd=2.75 --at temp=125`). The device named differs from
+run to run (xla3's Q1, the gain stage's Q4, the CB), and the waveforms up to the stop
+show the stages switching normally with VSINK still within 3 mV of 1.091 V, so no
+node oscillates. The same point with the sinks on VTAIL finishes (la_stage's Q3 at
+2.03 V in the ramp). On the schematic the first transient finishes when Csink is made
+1 um square, when Qfs is Nx=2 or when Rfs is halved to 5 kOhm, and stops again with
+Csink at 81 um square or Rcs at 1 um, so the stop follows small changes of the
+follower and not one value. The schematic keeps its values, and the point stays
+unmeasured until the run itself is made robust.
+
+VSINK sits above the level VTAIL gave the stages
+------------------------------------------------
+With the limiting stages' sinks on VSINK, diff_power at tt reads 77.05 mW against
+72.20 mW with them on VTAIL (`signoff sim signoff/biessa_diff.toml diff_dc --corner
+tt`, extracted bias_net, the other new cells as schematics), over the 75 mW limit.
+VTAIL had sat at 1.066 V at tt, 35 mV under its follower, because the three stages'
+base currents crossed Rtd. Qfs has no such drop and carries Rfs's 0.1 mA on top of
+the base currents, so VSINK sits at 1.086 V, and each stage's sink emitter rises
+from 0.187 to 0.202 V, about 8 % more tail current. la_stage's RS went from 36 to
+45 Ohm with the cascade's new sizes, which brings the power at tt to 70.4 mW (diff_dc,
+bias_net as a schematic), and Qfs stays at Nx=4.
