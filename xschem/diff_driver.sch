@@ -49,8 +49,8 @@ C {lab_pin.sym} 420 -330 0 1 {name=p28 lab=DM}
 C {lab_pin.sym} 380 -300 0 0 {name=p29 lab=VTOP}
 C {lab_pin.sym} 420 -270 0 1 {name=p30 lab=C2}
 C {lab_pin.sym} 420 -300 0 1 {name=p31 lab=GND}
-C {sg13g2_pr/rppd.sym} 200 150 0 0 {name=RDEG w=10e-6 l=3.44e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-T {96 Ohm: gain 1 with 140 Ohm loads, as the Nx=8 pair adds little emitter resistance} 230 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 150 0 0 {name=RDEG w=20e-6 l=0.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {10 Ohm: DC gain about 5 from N - VR at hbt_slow_hot; the stages after it limit anyway} 230 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 120 0 0 {name=p36 lab=E1}
 C {lab_pin.sym} 200 180 0 0 {name=p37 lab=E2}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RS1 w=10e-6 l=3.2e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
@@ -81,3 +81,7 @@ C {lab_pin.sym} 340 1000 0 0 {name=l106 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 380 1030 0 1 {name=l107 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 380 1000 0 1 {name=l108 sig_type=std_logic lab=GND}
 T {the same clamp on DM} 450 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 150 0 0 {name=CDEG model=cap_cmim w=32.7u l=32.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 120 0 1 {name=l109 sig_type=std_logic lab=E1}
+C {lab_pin.sym} 600 180 0 1 {name=l110 sig_type=std_logic lab=E2}
+T {1.6 pF: a zero near 10 GHz with RDEG that makes up the loads' and stages' poles, 6.4 GHz at ss_hot with 0.6 nH against 5.8 without} 630 190 0 0 0.2 0.2 {}

@@ -13,7 +13,7 @@ C {iopin.sym} -400 -480 0 0 {name=p5 lab=OUTM}
 C {iopin.sym} -400 -450 0 0 {name=p6 lab=VCC}
 C {iopin.sym} -400 -420 0 0 {name=p7 lab=GND}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=3}
-T {Nx=3: rci x I 0.14 V at 7.9 mA limited; at the same gain Nx=4 gives 33 GHz at ss_hot against 35 and loads the driver more} 60 40 0 0 0.2 0.2 {}
+T {Nx=3: Nx=4 gains about 1.2 dB a stage at hbt_slow_hot but falls from 35 to 28 GHz at ss_hot in the chain and loads the driver more} 60 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=p8 lab=OUTM}
 C {lab_pin.sym} -20 0 0 0 {name=p9 lab=INP}
 C {lab_pin.sym} 20 30 0 1 {name=p10 lab=E}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 380 0 0 0 {name=p13 lab=INM}
 C {lab_pin.sym} 420 30 0 1 {name=p14 lab=E}
 C {lab_pin.sym} 420 0 0 1 {name=p15 lab=GND}
 C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RL1 w=14e-6 l=3.12e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-T {63 Ohm: gain 2.8 at tt and 0.32 V limited swing at ss_hot; w for 0.6 mA/um at 7.9 mA} 30 -260 0 0 0.2 0.2 {}
+T {63 Ohm: gain 2.6 at tt and 0.33 V limited swing at ss_hot; w for under 0.6 mA/um with the whole tail on one side} 30 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -330 0 0 {name=p16 lab=VCC}
 C {lab_pin.sym} 0 -270 0 0 {name=p17 lab=OUTM}
 C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RL2 w=14e-6 l=3.12e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
@@ -37,12 +37,12 @@ T {60 Ohm: about 0.35 V off the sink's Vce when the tail rises to 1.93 V in limi
 C {lab_pin.sym} 200 170 0 0 {name=p20 lab=E}
 C {lab_pin.sym} 200 230 0 0 {name=p21 lab=T}
 C {sg13g2_pr/npn13G2.sym} 180 400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=5}
-T {Nx=5: out_driver's sink scaled by 2.5, 5.4 mA at tt from VSINK} 240 440 0 0 0.2 0.2 {}
+T {Nx=5: out_driver's sink scaled by 2.5} 240 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 370 0 1 {name=p22 lab=T}
 C {lab_pin.sym} 160 400 0 0 {name=p23 lab=VSINK}
 C {lab_pin.sym} 200 430 0 1 {name=p24 lab=S}
 C {lab_pin.sym} 200 400 0 1 {name=p25 lab=GND}
-C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=RS w=20e-6 l=2.5e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-T {36 Ohm: out_driver's 90 Ohm scaled by 2.5} 230 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=RS w=20e-6 l=3.2e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {45 Ohm: 4.7 mA at tt from VSINK, which holds the limited swing and the power at tt within budget} 230 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 570 0 0 {name=p26 lab=S}
 C {lab_pin.sym} 200 630 0 0 {name=p27 lab=GND}
