@@ -331,3 +331,48 @@ decision pair. Its collector resistors were about 0.9 kOhm, so with the whole ta
 one side that collector fell to 1.50 V against an emitter near 1.5 V. At about
 0.4 kOhm the conducting side keeps about 0.5 V of Vce, and the run finishes with a
 99.99 % eye (diff_pattern bench at tt).
+
+Lower driver loads without peaking
+----------------------------------
+With the stages' sinks on VSINK, biessa_diff gave 85.3 dBOhm at hbt_slow_hot and
+5.67 GHz at ss_hot with 0.6 nH (diff_ac, core extracted, bias_net and the new blocks
+as schematics). diff_driver's loads at 100 Ohm with RDEG at 20 Ohm took these to 88.3
+dBOhm and 5.98 GHz, RDEG at 5 Ohm to 90.6 dBOhm and 6.01 GHz, and loads at 80 Ohm
+with RDEG at 10 Ohm to 87.9 dBOhm and 6.08 GHz. With diff_ac writing the internal
+nodes as well, DP - DM over N was at 21 to 24 GHz by then, so the driver node was no
+longer the main loss. The pair's input capacitance, less bootstrapped by the smaller
+RDEG, took N itself from 6.95 to 6.80 GHz. The loads went back to 140 Ohm, and a
+1.6 pF cap_cmim across a 10 Ohm RDEG now lifts the band edge instead: 6.37 GHz
+against 5.77 GHz without it, at the same 92.6 dBOhm at hbt_slow_hot (la_stage's
+RS at 41 Ohm).
+
+Limiting stages at Nx=4
+-----------------------
+la_stage's pair at Nx=4, with diff_driver at 100 Ohm loads and a 10 Ohm RDEG, raised
+diff_zt at hbt_slow_hot from 89.8 to 93.4 dBOhm, but diff_bw at ss_hot with 0.6 nH
+fell from 5.99 to 5.60 GHz. Each stage dropped from 34.8 to 27.7 GHz and the driver
+node from 21.5 to 17.5 GHz (diff_ac with the internal nodes written). Lowering RL to
+trade that gain back for bandwidth leaves Nx=4 under Nx=3, so the pair stays at Nx=3.
+
+Driver pair at Nx=4
+-------------------
+diff_driver's Q1 and Q2 at Nx=4 were tried to unload N. At hbt_slow_hot diff_zt fell
+from 90.6 to 88.7 dBOhm, and diff_bw at ss_hot with 0.6 nH moved from 6.01 to 5.98
+GHz (diff_ac, 100 Ohm loads, 5 Ohm RDEG). The emitter resistance of the smaller pair
+costs more than its capacitance saves, so the pair stays at Nx=8.
+
+Driver cascodes at Nx=2
+-----------------------
+The cascodes Q5 and Q6 at Nx=2 took diff_bw at ss_hot with 0.6 nH from 6.37 to 6.44
+GHz (diff_ac, RDEG 10 Ohm with 1.6 pF, la_stage's RS at 41 Ohm), but Q1's Vce in the
+dark fell from 0.405 to 0.374 V at ss_cold, because the smaller cascode's Vbe comes
+out of Q1's headroom. The bandwidth was not needed, so the cascodes stay at Nx=4.
+
+Offset loop corner with the raised forward gain
+-----------------------------------------------
+The faster, higher-gain cascade raises the DC gain from N - VR to OUTP - OUTM (steps
+of 1 mV with the loop open, schematic bias_net) from 74 to 178 at tt, 41 to 93 at
+ss_hot and 131 to 311 at ff_cold. The offset loop keeps its own gain, so diff_hp at
+tt went from 292 to 616 kHz (diff_hp, .ac) and diff_loop's phase margin from 85.5 to
+80.2 degrees. The loop's own gain has to come down by about 2.4 for its corner to
+return.
