@@ -5,7 +5,7 @@
 * corner is read in a transient. The .ac response at the same photocurrent is written
 * beside it.
 .include benches/diff_chain.spice
-.param idc=10u istep=0.5u tstep=100n
+.param idc=10u istep=0.05u tstep=100n
 
 VCC vcc 0 {vdd}
 IREF 0 iref 100u

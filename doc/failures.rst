@@ -354,6 +354,12 @@ ff_cold, where .ac gives 260, 79, 119, 106 and 12923 kHz. The loop misses at ff_
 where the stages' gain is highest, and at ff_cold its decay steepens after the first
 100 ns, a sign of a second pole near the crossover.
 
+The rebalanced cascade raised the low-frequency gain from N - VR to OUTP - OUTM about
+2.4 times, so a 0.5 uA step moved OUTP - OUTM by over 300 mV at ff_cold, where the
+stages limit and the loop's input pair leaves its linear range. The step is now
+0.05 uA, which moves OUTP - OUTM by 20 mV at ff_cold and 11 mV at tt with the loop
+held open.
+
 Differential Vce run stalls at ff_cold and 125 C with Csink
 -----------------------------------------------------------
 With the limiting stages' sinks on VSINK, diff_vce at ff_cold, 2.75 V and 125 C stops
