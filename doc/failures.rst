@@ -357,8 +357,8 @@ where the stages' gain is highest, and at ff_cold its decay steepens after the f
 The rebalanced cascade raised the low-frequency gain from N - VR to OUTP - OUTM about
 2.4 times, so a 0.5 uA step moved OUTP - OUTM by over 300 mV at ff_cold, where the
 stages limit and the loop's input pair leaves its linear range. The step is now
-0.05 uA, which moves OUTP - OUTM by 20 mV at ff_cold and 11 mV at tt with the loop
-held open.
+0.05 uA. It moves OUTP - OUTM by 20 mV at ff_cold in a scratch run with VR held at its
+operating point, and by about 11 mV at tt from the settled gain that diff_hp reads.
 
 Differential Vce run stalls at ff_cold and 125 C with Csink
 -----------------------------------------------------------
