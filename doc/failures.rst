@@ -425,3 +425,26 @@ ss_hot and 131 to 311 at ff_cold. The offset loop keeps its own gain, so diff_hp
 tt went from 292 to 616 kHz (diff_hp, .ac) and diff_loop's phase margin from 85.5 to
 80.2 degrees. The loop's own gain has to come down by about 2.4 for its corner to
 return.
+
+Dummy pull-up filtered by a full quarter of Cpu
+-----------------------------------------------
+VREF's ripple lagged N's and partly cancelled it because the dummy's pull-up went
+straight to VCC while the core's sits behind Cpu. With 17.9 pF (a quarter of Cpu) at
+the middle of Rd1 to Rd4, DN followed N within 0.01 V/V at 10 MHz, and diff_psrr at
+hbt_slow_hot fell to 0.288 uA/mV with CVR split 3 pF to VREF and 2 pF to VCC (psrr
+deck with the nodes written, schematic bias_net). biessa's supply curve at ff_cold
+then rose from -1.53 to +0.32 dB, peaking at 8.2 MHz (psrr bench, schematic bias_net).
+out_driver inverts N - VREF by about 1.1 onto an output that follows VCC, and VREF
+lags N by 20 to 26 degrees from 5 to 10 MHz behind Rref, Cref and Cvref, so a matched
+VREF leaves a quadrature term that lifts OUT over VCC. Cdpu is 12 pF instead, which
+keeps VREF's ripple a little under N's: -1.50 dB at ff_cold and 0.298 uA/mV at
+hbt_slow_hot, both on the extracted cell.
+
+Matched dummy behind the 30/70 CVR split
+----------------------------------------
+With Cdpu in place and CVR split 1.5 pF to VCC and 3.5 pF to GND, diff_psrr on the
+extracted bias_net read 0.63 uA/mV at hbt_slow_hot, 0.57 at tt and 0.62 at ss_cold,
+peaking between 20 and 40 MHz. RVR with the grounded part of CVR filters VREF's ripple
+from about 16 MHz, where N still follows VCC by 0.8. Tying CVR to VREF alone gave 0.52
+uA/mV (schematic bias_net, 17.9 pF), short of VCC's part above 300 MHz. CVR split 3 pF
+to VREF and 2 pF to VCC with no part to GND reads 0.20 to 0.32 uA/mV at every corner.

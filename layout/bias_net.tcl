@@ -81,6 +81,8 @@ set capacitors {
     bias_ccor  175     86    VCOR  120
     bias_ctop  175    149    VTOP  170
     bias_csink 110    168    VSINK 200
+    bias_cdpu  262      2    D2     60
+    bias_cdpu  308.75   2    D2     60
 }
 set cap_size(bias_cbcb) {32.6 163}
 set cap_size(bias_ctail) {40.5 81}
@@ -89,6 +91,7 @@ set cap_size(bias_ctop) {54.8 54.8}
 set cap_size(bias_cref) {57 57}
 set cap_size(bias_ccas) {25 25}
 set cap_size(bias_csink) {36.5 36.5}
+set cap_size(bias_cdpu) {44.75 89.5}
 
 # the order of the .subckt line
 set ports {IREF VBCB VBCAS VCOR VTOP VREF VTAIL VSINK VCC GND}

@@ -59,8 +59,9 @@ DRIVER = {
     "driver_tap":   ("ptap1", {"w": "1u", "l": "1u"}),
 }
 
-# bias_net's names carry a prefix too. Cbcb and Ctail are drawn as five and two slices
-# in parallel, each under MIM.g's 5625 um² (5 x 32.6 x 163 and 2 x 40.5 x 81 um)
+# bias_net's names carry a prefix too. Cbcb, Ctail and Cdpu are drawn as five, two and
+# two slices in parallel, each under MIM.g's 5625 um² (5 x 32.6 x 163, 2 x 40.5 x 81
+# and 2 x 44.75 x 89.5 um)
 BIAS = {
     # bandgap shunt reference and its feed
     "bias_qr1":    ("npn13G2", {"Nx": 1}),
@@ -112,6 +113,7 @@ BIAS = {
     "bias_rd2":    ("rppd", {"w": "2u", "l": "8.2u", "b": 0}),
     "bias_rd3":    ("rppd", {"w": "2u", "l": "8.2u", "b": 0}),
     "bias_rd4":    ("rppd", {"w": "2u", "l": "8.2u", "b": 0}),
+    "bias_cdpu":   ("cmim", {"w": "44.75u", "l": "89.5u"}),
     "bias_qdcb":   ("npn13G2", {"Nx": 1}),
     "bias_rde1":   ("rppd", {"w": "2u", "l": "2.05u", "b": 0}),
     "bias_rde2":   ("rppd", {"w": "2u", "l": "2.05u", "b": 0}),

@@ -354,3 +354,7 @@ C {sg13g2_pr/cap_cmim.sym} 1080 4600 0 0 {name=Csink model=cap_cmim w=36.5u l=36
 C {lab_pin.sym} 1080 4570 0 1 {name=l259 sig_type=std_logic lab=VSINK}
 C {lab_pin.sym} 1080 4630 0 1 {name=l260 sig_type=std_logic lab=GND}
 T {2 pF keeps the stages' tail currents from talking through the shared base line} 1170 4640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 4800 0 0 {name=Cdpu model=cap_cmim w=89.5u l=89.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 4770 0 1 {name=l261 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 0 4830 0 1 {name=l262 sig_type=std_logic lab=GND}
+T {12 pF at the middle of the dummy pull-up, so VREF follows N's supply ripple; a full quarter of Cpu (17.9 pF) matched N exactly and left OUT 0.3 dB over VCC at ff_cold} 90 4840 0 0 0.2 0.2 {}

@@ -312,9 +312,9 @@ caught by LVS.
 
 # bias_net layout
 
-bias_net is one cell of 442 um by 274 um (121,016 um², bias_net.area_um2 of
-`signoff run signoff/bias_net.toml`), and most of it is capacitor: its seven cap_cmim
-hold 44,939 um² of MIM. `DEVICES_CELL=bias_net` makes layout/devices.py take the bias
+bias_net is one cell of 544 um by 274 um (148,797 um², bias_net.area_um2 of
+`signoff run signoff/bias_net.toml`), and most of it is capacitor: its eight cap_cmim
+hold 52,949 um² of MIM. `DEVICES_CELL=bias_net` makes layout/devices.py take the bias
 network's own table and write build/layout/bias_net_devices.gds with its sizes, and
 layout/bias_net.tcl places and wires the devices into build/layout/bias_net.gds. The
 device cells are named bias_qr1, bias_rsu and so on. `make layout` builds all three
@@ -354,9 +354,15 @@ Csink sits above Cbcb's fourth and fifth slices, right of Ccas, and its bottom p
 Metal5 strap runs down over the fourth slice, whose plate is GND as well. VSINK's
 trunk is the sixth at the right, which made the cell 6 um wider.
 
-Cbcb is drawn as five slices of 32.6 um by 163 um and Ctail as two halves of 40.5 um by
-81 um, because MIM.g allows at most 5625 um² a device. The totals match the schematic's
-163 um and 81 um squares exactly, and LVS merges the parallel slices. Every bottom plate
+Cdpu, the 12 pF filter at the middle of the dummy's pull-up (D2), stands at the far
+right as two halves beside Ctail. D2 gets its own trunk and a TopMetal2 strap 60 um
+above the GND rail, which crosses Cbcb, Ctail and nothing else. The two halves made the
+cell 102 um wider.
+
+Cbcb is drawn as five slices of 32.6 um by 163 um, Ctail as two halves of 40.5 um by
+81 um and Cdpu as two halves of 44.75 um by 89.5 um, because MIM.g allows at most
+5625 um² a device. The totals match the schematic's 163 um, 81 um and 89.5 um squares
+exactly, and LVS merges the parallel slices. Every bottom plate
 reaches the GND rail on a Metal5 strap 10 um wide, because a wider Metal5 plane would need
 slits (Slt.c.M5).
 
