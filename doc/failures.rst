@@ -454,3 +454,71 @@ peaking between 20 and 40 MHz. RVR with the grounded part of CVR filters VREF's 
 from about 16 MHz, where N still follows VCC by 0.8. Tying CVR to VREF alone gave 0.52
 uA/mV (schematic bias_net, 17.9 pF), short of VCC's part above 300 MHz. CVR split 3 pF
 to VREF and 2 pF to VCC with no part to GND reads 0.20 to 0.32 uA/mV at every corner.
+
+Offset loop's npn sense pair at a few tens of nA
+------------------------------------------------
+offset_loop now senses OUTP and OUTM through 60 kOhm series resistors and npn
+followers (2 uA) into an undegenerated npn pair on one 45 nA tail, with a PMOS mirror
+load, 20 pF between X and Y, and a push-pull output into RVR (M6 from the bias diode,
+M5 into a 1:10 NMOS mirror). Its tail comes from (VTAIL - Vbe)/RB, which rises faster
+than VT with temperature, so the loop's spread over the corners shrank. The 0.5 uA
+step from 10 uA (self-heating on, scratch deck from diff_dc's chain) gives 349 kHz at
+ff_cold, 310 kHz at tt and 154 kHz at ss_hot, against 995, 322 and 89 kHz before.
+diff_dc at ss_cold with 30 samples holds every converged sample within -7.3 to +6.7 mV
+(one sigma about 3.6 mV, against 92.7 mV at worst before), but 18 of the 90 runs end
+with 'Transient op failed, timestep too small', so diff_offset_mm reads as not
+measured. The failing op is the first one, where the photodiode's shunt returns to
+0.25 V and the loop is driven to its end: the pair is then fully switched, and at
+-40 C its off device carries almost no current, where the HBT's self-heating network
+stalls. On the 18 failing decks, a 4 times larger RS5 left 2 falling back to the
+transient op, a 4 times larger tail 4, both together 3, and 10 kOhm between LP and LM
+1, but that resistor divides the differential input and multiplies the pair's own
+offset referred to OUTP - OUTM, so none of these is taken yet.
+
+Convergence of the first npn pair cut
+-------------------------------------
+With the follower sinks at about 70 nA the .op failed at ss_cold, ss_hot and
+ff_cold in turn as the output devices were resized (diff_dc's deck by hand), and
+the transient op that ngspice falls back to cannot charge the loop's nodes at nA, so
+it returns values that break KCL (320 mV at ff_cold). Raising the follower sinks to
+2 uA made every corner converge on the nominal design. With the load's M6 gated from
+Y, the 20 nA load diode set M6's current and Vov at once, and at ss_hot its 0.98 V of
+Vsg let Q2's collector fall 0.32 V under its base, a nominal offset of 15 mV; M6 now
+takes its gate from the bias diode PB.
+
+Offset loop's NMOS sense pair at 22 nA
+--------------------------------------
+The npn pair of the note above went to an HV NMOS pair (40 x 5 um, one 22 nA tail)
+behind the same npn followers, with 34 pF between X and Y and VR split between GND
+and VCC. Every one of the 90 mismatch runs at ss_cold then converged, and OUTP - OUTM
+stayed within -4.4 to +9.0 mV (one sigma 3.2 mV, diff_dc with 30 samples). The loop
+failed elsewhere. At ff_cold diff_hp's transient rang near 4 MHz and then ran to the
+output's limits about 2.5 us after the step, toggling between them for the rest of
+the run. With VR held at its operating point the same step settled cleanly, so the
+loop itself was unstable there. diff_startup never came within 20 mV in 25 us at ss_hot or
+ff_cold, because an integrator that slews at 22 nA into 34 pF, about 0.65 mV/us, takes
+longer than that to cross the residue the supply ramp leaves. diff_vce at ss_hot,
+2.75 V and 125 C read 2.52 V. This loop was not taken.
+
+Offset loop's corner on the rebalanced cascade
+----------------------------------------------
+With the first-cut loop on the rebalanced cascade, diff_hp read 874 kHz at tt, 289 kHz
+at ss_hot and 2283 kHz at ff_cold. RE went from 330 kOhm to 1.32 MOhm and CI from 20 to
+34 pF, which brings the transient corner to 149 kHz at tt, 55 kHz at ss_hot and 439 kHz
+at ff_cold, with 88 to 89 degrees of phase margin at the Tian probe. The loop then slews
+three times slower, and diff_startup at ss_hot missed at 25 us: after the ramp VR sat
+18 mV under VREF, 23 mV from its settled level, because M8 gave less than M5's current
+at its lower Vds. M8 at 84, 86 and 88 um (against M7's 80 um) gave 17.5, 13.2 and 8.8
+us at ss_hot and 8.1, 12.6 and 17.0 us at ff_cold, so M8 is 86 um. diff_startup now
+reads 8.2 to 15.0 us over the corners (15.0 us at ss_hot).
+
+VR split between VREF and VCC
+-----------------------------
+With bias_net's dummy filtered by Cdpu, CVR as 3 pF from VR to VREF and 2 pF from VR
+to VCC (in place of 5 pF to GND) gives diff_psrr 0.20 to 0.32 uA/mV over the corners,
+against 0.5. In the 20 ns supply ramp, however, VCC then lifts VR, CVR carries it into
+VREF, and VREF pulls up DN, so bias_net's dummy device Qd2 reached 1.655 V at ff_cold,
+2.75 V and -40 C (diff_vce), and the driver's VR-side sink Q4 1.53 V at ss_cold, 2.25
+V and -40 C. A 1.5 pF and 3.5 pF split between VCC and GND kept Qd2 at 1.509 V but left
+diff_psrr at 0.47 to 0.63 uA/mV. CVR stays 5 pF to GND, where Qd2 reads 1.463 V, and
+diff_psrr stays open.

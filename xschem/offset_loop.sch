@@ -54,8 +54,8 @@ C {lab_pin.sym} 20 630 0 1 {name=l120 sig_type=std_logic lab=S2}
 C {lab_pin.sym} -20 600 0 0 {name=l121 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20 570 0 1 {name=l122 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 20 600 0 1 {name=l123 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/rhigh.sym} 400 600 0 0 {name=RE w=0.5e-6 l=121e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
-T {330 kOhm: about 3 uS, sets the loop's unity gain near 220 kHz at tt} 440 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 600 0 0 {name=RE w=0.5e-6 l=487e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+T {1.32 MOhm: about 0.75 uS, sets the loop's corner near 430 kHz at ff_cold, where the stages' gain is highest} 440 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 570 0 0 {name=l124 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 400 630 0 0 {name=l125 sig_type=std_logic lab=S2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 600 0 0 {name=M1 w=20u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -90,8 +90,8 @@ C {sg13g2_pr/rhigh.sym} 1200 900 0 0 {name=RD4 w=0.5e-6 l=18.4e-6 model=rhigh bo
 T {matches RD3} 1240 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 870 0 0 {name=l144 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 1200 930 0 0 {name=l145 sig_type=std_logic lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CI model=cap_cmim w=115.5u l=115.5u m=1 spiceprefix=X}
-T {20 pF integrator between X and XD; both plates sit a Vgs up in the supply ramp, so VR starts at VREF} 40 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CI model=cap_cmim w=150.6u l=150.6u m=1 spiceprefix=X}
+T {34 pF integrator between X and XD; both plates sit a Vgs up in the supply ramp, so VR starts at VREF} 40 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 1170 0 0 {name=l146 sig_type=std_logic lab=X}
 C {lab_pin.sym} 0 1230 0 0 {name=l147 sig_type=std_logic lab=XD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=M5 w=120u l=6u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -120,8 +120,8 @@ C {lab_pin.sym} 420 1530 0 1 {name=l160 sig_type=std_logic lab=P7}
 C {lab_pin.sym} 380 1500 0 0 {name=l161 sig_type=std_logic lab=P7}
 C {lab_pin.sym} 420 1470 0 1 {name=l162 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 420 1500 0 1 {name=l163 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1500 0 0 {name=M8 w=80u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {sources into VR, still saturated at VR + 0.3 V at 2.5 V} 840 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1500 0 0 {name=M8 w=86u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sources into VR, still saturated at VR + 0.3 V at 2.5 V; 86u against M7's 80u makes up its lower Vds, so VR starts near its settled level} 840 1540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1530 0 1 {name=l164 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 780 1500 0 0 {name=l165 sig_type=std_logic lab=P7}
 C {lab_pin.sym} 820 1470 0 1 {name=l166 sig_type=std_logic lab=VCC}
