@@ -522,3 +522,22 @@ VREF, and VREF pulls up DN, so bias_net's dummy device Qd2 reached 1.655 V at ff
 V and -40 C. A 1.5 pF and 3.5 pF split between VCC and GND kept Qd2 at 1.509 V but left
 diff_psrr at 0.47 to 0.63 uA/mV. CVR stays 5 pF to GND, where Qd2 reads 1.463 V, and
 diff_psrr stays open.
+
+Offset loop at microamp currents without the dividers
+-----------------------------------------------------
+The third attempt kept the integrator at microamp currents: npn followers (four Nx=1
+instances a side on 275 kOhm, about 4 uA) into an HV NMOS pair at 10 by 10 um, each
+source on its own 3.2 MOhm rhigh with no tail device, a PMOS mirror on 1 MOhm, 34 pF
+between X and XD, and a 160 um push-pull output on 1 kOhm. The kit draws each
+npn13G2 instance's area mismatch at 10 % one sigma whatever its Nx, so one Nx=8
+follower a side left 5.3 mV one sigma, while four separate Nx=1 instances gave
+2.2 mV. With 10 samples OUTP - OUTM was 2.3 mV one sigma at ss_cold (5.7 mV worst) and
+2.7 mV at ss_hot (6.6 mV worst), and diff_hp read 124 kHz at tt, 42 kHz at ss_hot and
+413 kHz at ff_cold. A first output stage of 80 um on 2 kOhm idled at 64 uA at ss_cold
+and ran out of sink current at 150 uA (32.1 mV on one sample), and a 20 by 20 um pair
+read 1745 kHz at ff_cold, because its source capacitance bypasses RT near the
+crossover. The loop was not taken, because diff_startup at tt settled in 19.4 us and
+at ss_hot its transient found no operating point (gmin and source stepping failed with
+the loop's nodes at megohm levels), where the landed loop settles in 15.0 us. The pair's
+0.1 to 0.35 uA slews 34 pF at a few mV/us, so start-up and offset pull against each
+other in this form. This is the third recorded attempt at diff_offset_mm.
