@@ -279,36 +279,40 @@ Findings 19 to 23 come from the review of the first transistor chain.
      - The offset loop slews for longer than diff_startup allows when its
        integrator starts at one end of its range.
      - high
-     - offset_loop's 20 pF integrator sits between two mirror nodes that rise
-       together in the supply ramp, so VR starts at VREF. OUTP - OUTM settles
-       within 20 mV 1.0 to 7.7 us after the ramp over the corners, with
-       diff_driver, la_stage and offset_loop as schematics.
+     - offset_loop's 34 pF integrator sits between two mirror nodes that rise
+       together in the supply ramp, so VR starts near VREF, and M8 is sized so
+       that the push-pull output's balance leaves VR near its settled level.
+       OUTP - OUTM settles within 20 mV 8.2 to 15.0 us after the ramp over the
+       corners, with diff_driver, la_stage and offset_loop as schematics.
      - Row diff_startup (met) in `signoff run signoff/biessa_diff.toml`.
    * - 31
      - The VR pole is inside the loop and missing from its phase budget.
      - medium
      - RVR (2 kOhm) and CVR (5 pF) put VR's pole near 16 MHz, and the sense
-       low-pass sits near 6 MHz, against a unity gain of 150 kHz at tt. The loop
-       keeps 82.8 to 88.8 degrees of phase margin over the corners. The poles have
-       not been measured one at a time.
-     - Row diff_loop (met) and diff_noise (met, 23.4 pA/rtHz at worst) in
+       low-pass sits near 6 MHz, against a unity gain of about 68 kHz at tt at the Tian
+       probe (149 kHz read in the transient). The loop keeps 88.1 to 89.4 degrees
+       of phase margin over the corners. The poles have not been measured one at
+       a time.
+     - Row diff_loop (met) and diff_noise (met, 23.2 pA/rtHz at worst) in
        `signoff run signoff/biessa_diff.toml`.
    * - 32
      - The cascade misses 6.0 GHz at the worst corner.
      - high
-     - Open. Each la_stage reaches 34.8 GHz at ss_hot with the next stage as its
-       load, but the first stage loads the driver's collectors with about 55 fF
-       a side, and diff_bw is 5.76 GHz at ss_hot with 0.6 nH.
-     - Row diff_bw (pending) in `signoff run signoff/biessa_diff.toml`; bench
+     - diff_driver's RDEG is 10 Ohm with 1.6 pF across it, a zero near 10 GHz
+       that makes up the driver node's pole, and each la_stage reaches 34.3 GHz at
+       ss_hot with the next stage as its load. diff_bw is 6.40 GHz at ss_hot with
+       0.6 nH (findings 44, 46 and 47).
+     - Row diff_bw (met) in `signoff run signoff/biessa_diff.toml`; bench
        la_stage_ac.
    * - 33
      - Limiting puts the tail and the base-collector junction past the plan's
        figures.
      - medium
-     - The sink's 60 Ohm collector resistor holds every la_stage Vce under 1.34 V
-       at DC and limited (bench la_stage_ac). Open in the supply ramp, where the
-       sinks reach 2.24 V while VTAIL lags.
-     - Rows diff_vce and diff_vce_noiref (pending) in `signoff run
+     - The sink's 60 Ohm collector resistor holds every la_stage Vce at or under
+       1.23 V at DC and limited at 2.75 V and 125 C (bench la_stage_ac), with a
+       limited swing of 0.31 to 0.33 V at the corners' own supply. In the supply
+       ramp the sinks now take their base from VSINK (finding 41).
+     - Rows diff_vce and diff_vce_noiref (met) in `signoff run
        signoff/biessa_diff.toml`.
    * - 34
      - Supply ripple reaches OUT amplified: +6.3 dB from 100 MHz to 5 GHz at tt.
@@ -341,10 +345,12 @@ Findings 19 to 23 come from the review of the first transistor chain.
      - medium
      - Confirmed: the filtered pull-up put the gain stage's cascode at 1.69 V in
        the ramp, and the ramp follower Qsu mends it. Filtering the replica's
-       pull-up broke the VBCB noise cancellation, and filtering the dummy's cost
-       supply rejection, so both keep their plain pull-ups. The dummy's lag in the
-       ramp is harmless since VTAIL holds the driver's tails off until both of the
-       pair's bases are up.
+       pull-up broke the VBCB noise cancellation, so it keeps its plain pull-up.
+       The dummy's pull-up is now filtered by Cdpu (12 pF), so that VREF follows
+       N's supply ripple (finding 45). A full quarter of Cpu lifted the
+       single-ended supply curve to +0.32 dB at ff_cold, and 12 pF keeps it at
+       -1.50 dB at worst. The dummy's lag in the ramp is harmless since VTAIL
+       holds the driver's tails off until both of the pair's bases are up.
      - doc/failures.rst, "Supply ripple through the CB pull-up"; vce_max and
        vce_noiref in `signoff run signoff/biessa.toml`.
    * - 38
@@ -359,3 +365,79 @@ Findings 19 to 23 come from the review of the first transistor chain.
      - One RC between T and a base node shared by both followers was tried, as
        planned. Open with finding 27.
      - doc/failures.rst, "Bias noise filtered ahead of the followers".
+   * - 40
+     - diff_hp reads a shelf that .ac makes, 12.6 MHz at ff_cold.
+     - high
+     - diff_hp is read in a transient from a 0.05 uA photocurrent step at 10 uA,
+       with self-heating on, and the .ac corner is printed beside it. The loop's
+       gain was lowered for the faster cascade (RE 1.32 MOhm, CI 34 pF): 55 kHz at
+       ss_hot, 149 kHz at tt, 439 kHz at ff_cold.
+     - Row diff_hp (met); bench la_thermal; doc/failures.rst, "Lower corner read
+       on the .ac shelf".
+   * - 41
+     - The stages' sinks are off while the supply ramps and reach 2.24 V.
+     - high
+     - The sinks take their base from VSINK, a bias_net follower from T without
+       VTAIL's delay, drawn in bias_net. The plan's 1.45 V for every sink in the
+       ramp is missed narrowly: xla1's sink reaches 1.454 V at hbt_slow_hot,
+       2.75 V and -40 C with IREF absent.
+     - Rows diff_vce, diff_vce_noiref and diff_vce_iref_late (met, 1.48 V at
+       worst, on bias_net's Qd2); bias_net.toml.
+   * - 42
+     - The driver's VR side lags in the ramp, 1.51 V.
+     - medium
+     - With the retuned loop and M8's balance, VR keeps up: Q2 is no longer the
+       worst device in the ramp. The driver's sinks Q3 and Q4 reach 1.465 V at
+       ss, 2.25 V and -40 C with IREF absent, over the plan's 1.45 V and under the
+       row's 1.5 V. CVR to VCC was tried and lifts bias_net's dummy instead
+       (finding 45).
+     - Rows diff_vce and diff_vce_noiref (met).
+   * - 43
+     - The sense dividers set the offset, 92.7 mV over 30 samples.
+     - high
+     - Open. Three loops without the dividers were tried (doc/failures.rst): two
+       met the offset but missed start-up or stability, and one failed its
+       operating point in mismatch.
+     - Row diff_offset_mm (pending).
+   * - 44
+     - Three stages give too little gain when hot, 81.4 dBOhm.
+     - high
+     - The sinks no longer sag on VTAIL, diff_driver's RDEG is 10 Ohm, and RS is
+       45 Ohm for the power budget: 91.8 dBOhm at hbt_slow_hot and 70.4 mW at tt.
+     - Rows diff_zt, diff_bw and diff_power (met).
+   * - 45
+     - Supply ripple reaches N and not VR, 1.29 uA/mV.
+     - high
+     - Open. bias_net's dummy is filtered by Cdpu so VREF follows N's ripple, and
+       CVR split between VREF and VCC meets the row (0.32 uA/mV) but lifts
+       bias_net's Qd2 to 1.655 V in the ramp.
+     - Row diff_psrr (pending, 0.86 uA/mV); doc/failures.rst, "VR split between
+       VREF and VCC".
+   * - 46
+     - The bandwidth floors taken one at a time miss diff_bw.
+     - high
+     - The cascade was sized as one, as in finding 32: 6.40 GHz at ss_hot with
+       0.6 nH.
+     - Row diff_bw (met).
+   * - 47
+     - The gain budget leaves out the driver.
+     - high
+     - The driver carries about 6.8 of the gain at tt, and the stages 2.6 each.
+     - Rows diff_zt and diff_bw (met).
+   * - 48
+     - The integrator's own offset outweighs the dividers.
+     - high
+     - Open with finding 43; the loop's larger RE for the corner raised it further
+       (279 mV worst over 30 samples at ss_hot).
+     - Row diff_offset_mm (pending).
+   * - 49
+     - .ac gives the stages' self-heating the wrong sign.
+     - high
+     - Confirmed on la_stage's device: 11.1 V/V settled against 7.2 V/V in .ac at
+       1 kHz and 8.7 V/V at 1 GHz at tt. diff_hp is read in a transient.
+     - Bench la_thermal; row diff_hp (met).
+   * - 50
+     - The ripple budget at N is too loose at the slow hot corner.
+     - medium
+     - The budget is 0.45 V/V of N - VR; open with finding 45.
+     - Row diff_psrr (pending).

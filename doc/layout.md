@@ -413,20 +413,20 @@ beside its trunk.
 ## Extracted loads
 
 `signoff extract signoff/biessa.toml bias_net` writes build/extracted/bias_net.spice
-(Magic, capacitance only), 1142 fF of wiring in all (bias_net.wiring_fF). Its schematic
+(Magic, capacitance only), 1224 fF of wiring in all (bias_net.wiring_fF). Its schematic
 carried no wire loads. Next to the 40 pF on VBCB and the 5 to 10 pF on the other
 decoupled outputs, the wiring is small.
 
 | node | to GND | with coupling | largest coupling |
 |---|---|---|---|
 | IREF | 21.7 fF | 53.1 fF | T, 14.5 fF |
-| VBCB | 95.9 fF | 168.4 fF | VCOR, 22.4 fF |
-| VBCAS | 27.4 fF | 57.3 fF | VREF, 8.6 fF |
-| VCOR | 45.9 fF | 84.3 fF | VBCB, 22.4 fF |
-| VTOP | 46.0 fF | 74.4 fF | VCOR, 5.2 fF |
-| VREF | 26.2 fF | 51.0 fF | VBCAS, 8.6 fF |
-| VTAIL | 53.6 fF | 84.7 fF | VBCB, 19.4 fF |
-| VSINK | 26.2 fF | 41.8 fF | VREF, 6.2 fF |
+| VBCB | 96.2 fF | 185.6 fF | VCOR, 22.4 fF |
+| VBCAS | 27.2 fF | 57.5 fF | VREF, 8.6 fF |
+| VCOR | 46.3 fF | 84.8 fF | VBCB, 22.4 fF |
+| VTOP | 46.4 fF | 74.8 fF | VCOR, 5.2 fF |
+| VREF | 26.8 fF | 51.4 fF | VBCAS, 8.6 fF |
+| VTAIL | 51.9 fF | 94.3 fF | VBCB, 19.4 fF |
+| VSINK | 26.7 fF | 42.2 fF | VREF, 6.1 fF |
 
 VSINK's strap crosses Cref's plate on its way to Csink, which gives its largest
 coupling. Next to Csink's 2 pF and Cref's 5 pF that is small.
