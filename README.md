@@ -43,7 +43,7 @@ are biessa_core, out_driver and bias_net.
 | bias_net | IREF VBCB VBCAS VCOR VTOP VREF VTAIL VSINK VCC GND | bandgap shunt reference fed by IREF and an 18 kOhm floor from VCC, followers for VBCB and VTAIL (VTAIL delayed by 1 kOhm into its 10 pF), VBCAS on two diodes, the VCOR replica, the 3 Vbe VTOP clamp, the quarter-scale dummy behind VREF with its pull-up filtered by Cdpu (12 pF) as the core's is by Cpu, and VSINK, a follower without the delay for biessa_diff's limiting stages (unloaded in biessa) |
 | biessa | IN OUT IREF VCC GND | the core, out_driver, bias_net and 60 pF of supply decoupling |
 
-Some budgets moved from the first plan. The supply current is 14.9 mA at tt (37.4 mW with
+Some budgets moved from the first plan. The supply current is 15.0 mA at tt (37.6 mW with
 IREF, against 40 mW), just under the planned 15 mA. The bias outputs come from a bandgap
 level near 1.1 V that is flat in temperature, which makes the CB current close to
 PTAT. VBCAS sits on two diodes rather than being derived from IREF, so it follows VCC
@@ -70,7 +70,7 @@ bondwires is given.
 | overshoot on a 100 uA step, 0.6 and 1.0 nH | at most 5 % | 0.16 and 0.32 % | step |
 | ripple 1.5 to 2.5 ns after the step | at most 1 % | 0.78 % | step |
 | settling after a 20 ns supply ramp | at most 500 ns | 321 ns | startup |
-| power, VCC and IREF | at most 40 mW | 37.4 mW | startup |
+| power, VCC and IREF | at most 40 mW | 37.6 mW | startup |
 
 ## Over corners
 
@@ -86,28 +86,28 @@ both temperature ends. The worst figures of the same run:
 | bw | at least 6.0 GHz | 6.91 GHz | ss_hot, 0.6 nH | met |
 | gd_var | at most 20 ps | 8.2 ps | ff_cold, 0.6 nH | met |
 | noise | at most 25 pA/rtHz | 23.6 pA/rtHz | hbt_slow_hot, 0.6 nH | met |
-| mm_bw, 30 samples | at least 6.0 GHz | 6.49 GHz | ss_hot, 0.6 nH | met |
-| mm_dc, 30 samples | within 250 mV | 78 mV | ss_hot, 0.6 nH | met |
-| vce_max | at most 1.5 V | 1.465 V | ss, 2.75 V, -40 C | met |
+| mm_bw, 30 samples | at least 6.0 GHz | 6.52 GHz | ss_hot, 0.6 nH | met |
+| mm_dc, 30 samples | within 250 mV | 102 mV | ss_hot, 0.6 nH | met |
+| vce_max | at most 1.5 V | 1.444 V | ss, 2.25 V, -40 C | met |
 | pattern | at least 70 % | 94.8 % | ss_cold, 0.6 nH | met |
 | overshoot | at most 5 % | 1.7 % | ff_cold, 1.0 nH | met |
 | ringing | at most 1 % | 0.90 % | ff_cold, 0.6 nH | met |
 | startup | at most 500 ns | 321 ns | tt | met |
-| vce_noiref (project row) | at most 1.5 V | 1.495 V | tt, 2.75 V, 125 C | met |
+| vce_noiref (project row) | at most 1.5 V | 1.454 V | ss, 2.25 V, -40 C | met |
 | vce_iref_late (project row) | at most 1.5 V | 1.35 V | ff_cold, 2.75 V, -40 C | met |
 | model_bw | at most 10 % | 1.51 % | ss_hot | met |
 
 The ss rows of the vce testbench are the same at ss_hot and ss_cold, since each
 corner runs both supply ends and both temperature ends. The highest Vce comes in the
-20 ns supply ramp: on the dummy's follower in bias_net at ss, 2.75 V and -40 C, and,
-with IREF absent, on the VREF side of the driver pair (out_driver's Q2) at 2.75 V and
-125 C, while VREF still trails N (doc/failures.rst, "Driver tails saturated in the
-supply ramp" and "Supply ripple through the CB pull-up"). At DC the highest is 1.33 V
+20 ns supply ramp, with and without IREF, on out_driver's VREF-side sink Q4 at ss,
+2.25 V and -40 C, now that bias_net's dummy pull-up is filtered by Cdpu
+(doc/failures.rst, "Driver tails saturated in the supply ramp" and "Supply ripple
+through the CB pull-up"). At DC the highest is 1.33 V
 with IREF and 1.35 V without it, and through the largest input (300 uA peak) 1.33 V.
 The stretch rows (7.5 GHz at every corner, 15 pA/rtHz) are printed and missed:
-6.91 GHz and 23.6 pA/rtHz at worst. The thinnest margins are vce_noiref (5 mV),
-zt_100mhz at hbt_slow_hot (0.5 dB), vce_max (35 mV) and the ringing at ff_cold
-(0.1 %). No row is open and signoff/pending is empty. Every row is met on the three
+6.91 GHz and 23.6 pA/rtHz at worst. The thinnest margins are vce_noiref (46 mV),
+zt_100mhz at hbt_slow_hot (0.5 dB), vce_max (56 mV) and the ringing at ff_cold
+(0.1 %). No row of biessa.toml is open, and signoff/pending holds only differential rows. Every row is met on the three
 extracted cells, and the run ends SIGNOFF PASS.
 
 On the schematic with its former wire loads (40 fF on IN), before the core was drawn,
