@@ -63,7 +63,7 @@ bondwires is given.
 |---|---|---|---|
 | transimpedance at 100 MHz | at least 58 dBOhm | 61.2 dBOhm | ac |
 | -3 dB bandwidth, 0.6 to 1.0 nH | at least 6.0 GHz | 8.7 to 9.3 GHz | ac |
-| group-delay variation, 100 MHz to 5 GHz, 0.6 to 1.0 nH | at most 20 ps | 5.4 to 6.6 ps | ac |
+| group-delay variation, 100 MHz to 5 GHz, 0.6 to 1.0 nH | at most 20 ps | 5.4 to 6.7 ps | ac |
 | input-referred noise, average to 7 GHz, 0.6 and 1.0 nH | at most 25 pA/rtHz | 19.6 and 19.1 pA/rtHz | noise |
 | 127-bit PRBS eye height, 100 uA | at least 80 % | 97.9 % | eye |
 | 31-bit PRBS eye height, 0.6 and 1.0 nH | at least 70 % | 98.2 and 99.6 % | pattern |
@@ -107,8 +107,8 @@ with IREF and 1.35 V without it, and through the largest input (300 uA peak) 1.3
 The stretch rows (7.5 GHz at every corner, 15 pA/rtHz) are printed and missed:
 6.91 GHz and 23.6 pA/rtHz at worst. The thinnest margins are vce_noiref (46 mV),
 zt_100mhz at hbt_slow_hot (0.5 dB), vce_max (56 mV) and the ringing at ff_cold
-(0.1 %). No row of biessa.toml is open, and signoff/pending holds only differential rows. Every row is met on the three
-extracted cells, and the run ends SIGNOFF PASS.
+(0.1 %). No row of biessa.toml is open, and signoff/pending holds only differential
+rows. Every row is met on the three extracted cells, and the run ends SIGNOFF PASS.
 
 On the schematic with its former wire loads (40 fF on IN), before the core was drawn,
 the worst noise was 22.1 pA/rtHz at ss_hot with 0.6 nH (doc/design_review.rst,
