@@ -372,8 +372,9 @@ node oscillates. The same point with the sinks on VTAIL finishes (la_stage's Q3 
 2.03 V in the ramp). On the schematic the first transient finishes when Csink is made
 1 um square, when Qfs is Nx=2 or when Rfs is halved to 5 kOhm, and stops again with
 Csink at 81 um square or Rcs at 1 um, so the stop follows small changes of the
-follower and not one value. The schematic keeps its values, and the point stays
-unmeasured until the run itself is made robust.
+follower and not one value. The schematic keeps its values. With the rebalanced
+cascade (diff_driver's 10 Ohm RDEG, la_stage's 45 Ohm RS) the same point runs to its
+end, and it is the row's worst at 1.48 V (`signoff run signoff/biessa_diff.toml`).
 
 VSINK sits above the level VTAIL gave the stages
 ------------------------------------------------
