@@ -51,7 +51,8 @@ netlists: $(CELLS:%=$(NETLISTS)/cells/%.spice)
 # simulate, which for every cell is its extraction (x1/n becomes x1_n).
 DECK_CELLS := $(EXTRACTED)/biessa_core.spice $(EXTRACTED)/out_driver.spice $(EXTRACTED)/bias_net.spice
 DECKS := build/benches/vce.spice build/benches/levels.spice build/benches/startup_vce.spice \
-  build/benches/core_tian.spice build/benches/bias_net_tian.spice build/benches/diff_vce.spice
+  build/benches/core_tian.spice build/benches/bias_net_tian.spice build/benches/diff_vce.spice \
+  build/benches/vce_ramp.spice build/benches/diff_vce_ramp.spice
 
 decks: $(DECKS)
 
@@ -65,6 +66,14 @@ DIFF_DECK_CELLS := $(EXTRACTED)/biessa_core.spice $(EXTRACTED)/bias_net.spice \
 build/benches/diff_vce.spice: benches/vce.spice spice/biessa_diff.spice $(DIFF_DECK_CELLS) measure/vce_deck.py | venv
 	$(VPY) measure/vce_deck.py -o $@ --subckt biessa_diff --chain benches/diff_chain.spice \
 	  benches/vce.spice spice/biessa_diff.spice $(DIFF_DECK_CELLS)
+
+# the supply-ramp sweep, for biessa and biessa_diff alike
+build/benches/vce_ramp.spice: benches/vce_ramp.spice spice/biessa.spice $(DECK_CELLS) measure/vce_deck.py | venv
+	$(VPY) measure/vce_deck.py -o $@ benches/vce_ramp.spice spice/biessa.spice $(DECK_CELLS)
+
+build/benches/diff_vce_ramp.spice: benches/vce_ramp.spice spice/biessa_diff.spice $(DIFF_DECK_CELLS) measure/vce_deck.py | venv
+	$(VPY) measure/vce_deck.py -o $@ --subckt biessa_diff --chain benches/diff_chain.spice \
+	  benches/vce_ramp.spice spice/biessa_diff.spice $(DIFF_DECK_CELLS)
 
 build/benches/startup_vce.spice: benches/startup_vce.spice spice/biessa.spice $(DECK_CELLS) measure/vce_deck.py | venv
 	$(VPY) measure/vce_deck.py -o $@ benches/startup_vce.spice spice/biessa.spice $(DECK_CELLS)
