@@ -428,7 +428,7 @@ Findings 19 to 23 come from the review of the first transistor chain.
      - The integrator's own offset outweighs the dividers.
      - high
      - Open with finding 43; the loop's larger RE for the corner raised it further
-       (279 mV worst over 30 samples at ss_hot).
+       (250 mV worst over 30 samples at ss_cold).
      - Row diff_offset_mm (pending).
    * - 49
      - .ac gives the stages' self-heating the wrong sign.
@@ -441,3 +441,8 @@ Findings 19 to 23 come from the review of the first transistor chain.
      - medium
      - The budget is 0.45 V/V of N - VR; open with finding 45.
      - Row diff_psrr (pending).
+   * - 51
+     - Ramps of 50 to 150 ns left P behind VCC, and Q2 reached 1.577 V.
+     - high
+     - Rsu went from 25 to 50 kOhm, so Qsu's base sags half as fast.
+     - Rows vce_ramp and diff_vce_ramp, ramps of 20 ns to 3 us (met).

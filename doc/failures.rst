@@ -542,3 +542,36 @@ at ss_hot its transient found no operating point (gmin and source stepping faile
 the loop's nodes at megohm levels), where the landed loop settles in 15.0 us. The pair's
 0.1 to 0.35 uA slews 34 pF at a few mV/us, so start-up and offset pull against each
 other in this form. This is the third recorded attempt at diff_offset_mm.
+
+Pull-up midpoint lagging a 100 ns supply ramp
+---------------------------------------------
+With the supply and IREF ramped together in 100 ns in place of 20 ns, the gain
+stage's cascode Q2 reached 1.577 V at ff_cold, 2.75 V and -40 C, about 8 ns after the
+ramp's end (vce_ramp with all three cells extracted, `signoff sim signoff/biessa.toml
+vce_ramp`). Seven of its 140 runs passed 1.5 V, all with 100 or 150 ns ramps at 2.75 V
+and -40 C, up to 1.571 V at ss with 150 ns. The 20 ns ramp of the vce bench and the
+10 us ramp of the crossing runs both stay under 1.45 V, so nothing had run in between.
+
+Qsu's base B is driven through Csu from VCC and bled into P through Rsu. While Qsu
+conducts, Rsu carries about a Vbe, so B sags behind VCC at Vbe / (Rsu Csu), 4 mV/ns
+with 25 kOhm. In a 100 ns ramp B ends 0.36 V under VCC and P at 1.54 V against 1.83 V
+settled, while P's own RC (Rca, Rcb, Cpu, about 20 ns) lags the ramp by even more. The
+pull-up then gives less than the CB draws, the shunt feedback makes up the rest
+through Rf by lifting N to 2.44 V, and Q2's emitter stays at VBCAS less a Vbe.
+
+Rsu is now 50 kOhm (four rppd of 1 by 49 um in series). B sags half as fast, and Q2
+stays under 1.46 V at every ramp time. The values tried, on the schematic over tt, ss,
+ff and hbt_slow_hot at both supply and temperature ends, ramps of 20 to 200 ns:
+
+1. 100 kOhm brought the cold ramps to 1.36 V but held P above its settled level after
+   a fast ramp when hot, where Qsu's Vbe is low. N then dipped and the feedback
+   follower Q3 reached 1.495 V at ff, 2.75 V, 125 C with a 20 ns ramp.
+2. 70 kOhm and 60 kOhm gave 1.466 and 1.449 V at the same point.
+3. 50 kOhm gave 1.444 V at worst over the ramps (ss, 2.75 V, -40 C, 50 ns) and
+   1.426 V at that hot point, and start-up at tt took 364 ns against 324 ns.
+
+With all three cells extracted (`signoff run signoff/biessa.toml`), vce_ramp now reads
+1.463 V at worst, on Q2 at hbt_slow_hot, 2.75 V and -40 C with a 100 ns ramp. Start-up
+takes 355 ns at ff_cold and 354 ns at tt, and every row of that configuration is met.
+biessa_diff's diff_vce_ramp reads 1.481 V at worst, on bias_net's Qd2 at ff_cold,
+2.75 V and 125 C with a 20 ns ramp, the point that diff_vce already had.

@@ -29,6 +29,8 @@ set placements {
     qsu    147   30    0
     rsua   158   -7    0
     rsub   161   -7    0
+    rsuc   164   -7    0
+    rsud   167   -7    0
 }
 
 # Cpu: nine cmim squares in a grid above the VCC rail, 3 um apart
@@ -226,7 +228,7 @@ reach rl top 14.5
 stack {via1 via2} 103.6 12.3 106.4 14.3
 rect metal3 103.5 12.2 108 35.5
 
-# ramp follower: Qsu and Rsu in two halves under the lower right Cpu square
+# ramp follower: Qsu and Rsu in four quarters under the lower right Cpu square
 # VCC on Metal2 from the rail end to Qsu's collector and on up the right side
 set side_vcc {226.5 229.5}
 set side_b {231 234}
@@ -245,19 +247,25 @@ rect metal6 136 41 139.5 46
 lassign [contact rsua top] x1 y1 x2 y2
 rect metal1 136 $y1 $x2 [expr {$y1 + 0.6}]
 
-# Rsua to Rsub at the bottom
-lassign [contact rsua bottom] x1 y1 x2 y2
-rect metal1 $x1 [expr {$y1 - 0.27}] [lindex [contact rsub bottom] 2] $y2
+# the quarters in series, joined at the bottom and top in turn
+foreach {first second end} {rsua rsub bottom rsub rsuc top rsuc rsud bottom} {
+    lassign [contact $first $end] x1 y1 x2 y2
+    if {$end eq "bottom"} {
+        rect metal1 $x1 [expr {$y1 - 0.27}] [lindex [contact $second $end] 2] $y2
+    } else {
+        rect metal1 $x1 $y1 [lindex [contact $second $end] 2] [expr {$y1 + 0.6}]
+    }
+}
 
-# B: Qsu's base and Rsub's top, on Metal3 up the right side
+# B: Qsu's base and Rsud's top, on Metal3 up the right side
 rect metal1 152.5 25.5 153.5 28.98
-rect metal1 152.5 25.5 165 26.5
-rect metal1 164 25.5 165 43.5
-lassign [contact rsub top] x1 y1 x2 y2
-rect metal1 $x1 $y1 165 [expr {$y1 + 0.6}]
-stack {metal1 metal2 metal3} 164 40.5 167.5 43.5
-stack {via1 via2} 164.3 40.8 167.2 43.2
-rect metal3 164 40.5 [lindex $side_b 1] 43.5
+rect metal1 152.5 25.5 171 26.5
+rect metal1 170 25.5 171 43.5
+lassign [contact rsud top] x1 y1 x2 y2
+rect metal1 $x1 $y1 171 [expr {$y1 + 0.6}]
+stack {metal1 metal2 metal3} 170 40.5 173.5 43.5
+stack {via1 via2} 170.3 40.8 173.2 43.2
+rect metal3 170 40.5 [lindex $side_b 1] 43.5
 
 # Csu: top plates (VCC) on TopMetal1 and bottom plates (B) on Metal5 across the
 # gap. The PCell insets these plates only 0.145 um on TopMetal1, and the strap

@@ -9,8 +9,8 @@ import pya
 # 218.5 um side each, because MIM.g allows at most 5625 um² a device.
 # Csu is drawn as two squares of 51.64 um in parallel for the same reason, which
 # LVS merges into the schematic's 73.03 um square.
-# Rsu is drawn as two halves of 49 um in series, which LVS merges into the
-# schematic's 98 um, so that it stands in the height beside Qsu.
+# Rsu is drawn as four quarters of 49 um in series, which LVS merges into the
+# schematic's 196 um, so that it stands in the height beside Qsu.
 CORE = {
     "qcb":    ("npn13G2", {"Nx": 4}),
     "qsink":  ("npn13G2", {"Nx": 4}),
@@ -34,6 +34,8 @@ CORE = {
     "csu":    ("cmim", {"w": "51.64u", "l": "51.64u"}),
     "rsua":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
     "rsub":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
+    "rsuc":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
+    "rsud":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
 }
 
 # out_driver's names carry a prefix, so that both cells' devices can meet in one GDS

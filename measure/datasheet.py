@@ -76,7 +76,7 @@ EYE = [
 CORNER_ROWS = [
     ("zt_100mhz", 2), ("bw", 2), ("gd_var", 1), ("noise", 1), ("pattern", 1), ("eye_typical", 1),
     ("overshoot", 2), ("ringing", 2), ("startup", 0), ("power", 1), ("vce_max", 3), ("vce_noiref", 3),
-    ("vce_iref_late", 3), ("mm_bw", 2), ("mm_dc", 0), ("model_bw", 2),
+    ("vce_iref_late", 3), ("vce_ramp", 3), ("mm_bw", 2), ("mm_dc", 0), ("model_bw", 2),
 ]
 VALUES = ("row", "where", "value", "unit", "netlist")
 

@@ -55,8 +55,8 @@ T {charges Cpu from VCC while the supply ramps, so X and the CE come up with it;
 C {sg13g2_pr/cap_cmim.sym} 720 400 0 0 {name=Csu model=cap_cmim w=73.03u l=73.03u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l30 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 720 430 0 1 {name=l31 sig_type=std_logic lab=B}
-T {8 pF: the 20 ns ramp gives Qsu 1.1 mA of base drive; 4 pF left Q2 at 1.52 V in the ramp, 12 pF slowed start-up to 520 ns} 810 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 400 0 0 {name=Rsu w=1u l=98u model=rppd body=GND spiceprefix=X b=0 m=1}
+T {8 pF: the 20 ns ramp gives Qsu 1.1 mA of base drive} 810 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 400 0 0 {name=Rsu w=1u l=196u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 370 0 1 {name=l32 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1080 430 0 1 {name=l33 sig_type=std_logic lab=P}
-T {25 kOhm: B returns to P in about 200 ns, so Qsu rests at zero Vbe} 1170 440 0 0 0.2 0.2 {}
+T {50 kOhm: B stays near VCC through a 150 ns ramp, then returns to P so Qsu rests at zero Vbe; 25 kOhm let P lag a 100 ns ramp} 1170 440 0 0 0.2 0.2 {}

@@ -69,7 +69,7 @@ bondwires is given.
 | 31-bit PRBS eye height, 0.6 and 1.0 nH | at least 70 % | 98.2 and 99.6 % | pattern |
 | overshoot on a 100 uA step, 0.6 and 1.0 nH | at most 5 % | 0.16 and 0.32 % | step |
 | ripple 1.5 to 2.5 ns after the step | at most 1 % | 0.78 % | step |
-| settling after a 20 ns supply ramp | at most 500 ns | 321 ns | startup |
+| settling after a 20 ns supply ramp | at most 500 ns | 354 ns | startup |
 | power, VCC and IREF | at most 40 mW | 37.6 mW | startup |
 
 ## Over corners
@@ -86,28 +86,33 @@ both temperature ends. The worst figures of the same run:
 | bw | at least 6.0 GHz | 6.91 GHz | ss_hot, 0.6 nH | met |
 | gd_var | at most 20 ps | 8.2 ps | ff_cold, 0.6 nH | met |
 | noise | at most 25 pA/rtHz | 23.6 pA/rtHz | hbt_slow_hot, 0.6 nH | met |
-| mm_bw, 30 samples | at least 6.0 GHz | 6.52 GHz | ss_hot, 0.6 nH | met |
-| mm_dc, 30 samples | within 250 mV | 102 mV | ss_hot, 0.6 nH | met |
-| vce_max | at most 1.5 V | 1.444 V | ss, 2.25 V, -40 C | met |
+| mm_bw, 30 samples | at least 6.0 GHz | 6.60 GHz | ss_hot, 0.6 nH | met |
+| mm_dc, 30 samples | within 250 mV | 94 mV | ss_hot, 0.6 nH | met |
+| vce_max | at most 1.5 V | 1.441 V | ss, 2.25 V, -40 C | met |
 | pattern | at least 70 % | 94.8 % | ss_cold, 0.6 nH | met |
 | overshoot | at most 5 % | 1.7 % | ff_cold, 1.0 nH | met |
 | ringing | at most 1 % | 0.90 % | ff_cold, 0.6 nH | met |
-| startup | at most 500 ns | 321 ns | tt | met |
-| vce_noiref (project row) | at most 1.5 V | 1.454 V | ss, 2.25 V, -40 C | met |
+| startup | at most 500 ns | 355 ns | ff_cold | met |
+| vce_noiref (project row) | at most 1.5 V | 1.444 V | ss, 2.25 V, -40 C | met |
 | vce_iref_late (project row) | at most 1.5 V | 1.35 V | ff_cold, 2.75 V, -40 C | met |
+| vce_ramp (project row), 20 ns to 3 us | at most 1.5 V | 1.463 V | hbt_slow_hot, 100 ns, 2.75 V, -40 C | met |
 | model_bw | at most 10 % | 1.51 % | ss_hot | met |
 
 The ss rows of the vce testbench are the same at ss_hot and ss_cold, since each
-corner runs both supply ends and both temperature ends. The highest Vce comes in the
-20 ns supply ramp, with and without IREF, on out_driver's VREF-side sink Q4 at ss,
-2.25 V and -40 C, now that bias_net's dummy pull-up is filtered by Cdpu
+corner runs both supply ends and both temperature ends. The highest Vce of all comes
+with the supply and IREF ramped together in 100 ns, on the gain stage's cascode Q2 at
+hbt_slow_hot, 2.75 V and -40 C (vce_ramp, which sweeps the ramp from 20 ns to 3 us).
+The ramp follower's base resistor Rsu is 50 kOhm, so that the CB pull-up's midpoint P
+keeps up with ramps of 50 to 150 ns (doc/failures.rst, "Pull-up midpoint lagging a
+100 ns supply ramp"). In the 20 ns ramp of the vce testbench the highest Vce, with and
+without IREF, is on out_driver's VREF-side sink Q4 at ss, 2.25 V and -40 C
 (doc/failures.rst, "Driver tails saturated in the supply ramp" and "Supply ripple
 through the CB pull-up"). At DC the highest is 1.33 V
 with IREF and 1.35 V without it, and through the largest input (300 uA peak) 1.33 V.
 The stretch rows (7.5 GHz at every corner, 15 pA/rtHz) are printed and missed:
-6.91 GHz and 23.6 pA/rtHz at worst. The thinnest margins are vce_noiref (46 mV),
-zt_100mhz at hbt_slow_hot (0.5 dB), vce_max (56 mV) and the ringing at ff_cold
-(0.1 %). No row of biessa.toml is open, and signoff/pending holds only differential
+6.91 GHz and 23.6 pA/rtHz at worst. The thinnest margins are vce_ramp (37 mV),
+zt_100mhz at hbt_slow_hot (0.5 dB), vce_noiref (56 mV), vce_max (59 mV) and the
+ringing at ff_cold (0.1 %). No row of biessa.toml is open, and signoff/pending holds only differential
 rows. Every row is met on the three extracted cells, and the run ends SIGNOFF PASS.
 
 On the schematic with its former wire loads (40 fF on IN), before the core was drawn,
@@ -134,9 +139,8 @@ records`).
 Two repairs are not complete, and doc/failures.rst keeps what was tried. The
 input-referred noise rises below 300 MHz, to 41.8 pA/rtHz at 10 MHz at tt (0.6 nH)
 against 15.4 pA/rtHz at 1 GHz (noise bench of `signoff run signoff/biessa.toml`),
-mostly from the bandgap reference. vce_max and vce_noiref are met, but with less than the
-50 mV of margin we aim for in the supply ramp (the worst figures are in the table
-above). The datasheet's supply rejection table, where OUT stays under VCC at every
+mostly from the bandgap reference. vce_ramp is met, but with less than the 50 mV of
+margin we aim for in the supply ramp (the worst figures are in the table above). The datasheet's supply rejection table, where OUT stays under VCC at every
 corner, comes from the psrr and startup benches that `make sim` runs at every corner.
 
 ## Differential mode
@@ -179,19 +183,21 @@ schematics:
 | diff_pattern (20 and 300 uA pp) | at least 70 % | 99.86 % | hbt_slow_hot, 20 uA | met |
 | diff_pattern_jitter | at most 20 ps | 3.81 ps | ss_cold, 300 uA | met |
 | diff_offset (0, 50, 150 uA) | within 20 mV | 9.6 mV | tt, 150 uA | met |
-| diff_offset_mm (30 samples) | within 20 mV | 279 mV | ss_hot, 150 uA | pending |
+| diff_offset_mm (30 samples) | within 20 mV | 250 mV | ss_cold, 0 uA | pending |
 | diff_hp (transient) | at most 500 kHz | 439 kHz | ff_cold | met |
 | diff_loop | at least 60 deg | 88.1 deg | ff_cold | met |
 | diff_vce | at most 1.5 V | 1.481 V | ff_cold, 2.75 V, 125 C | met |
 | diff_vce_noiref | at most 1.5 V | 1.482 V | ff_cold, 2.75 V, 125 C | met |
 | diff_vce_iref_late | at most 1.5 V | 1.413 V | ff_cold, 2.75 V, -40 C | met |
+| diff_vce_ramp (20 ns to 3 us) | at most 1.5 V | 1.481 V | ff_cold, 20 ns, 2.75 V, 125 C | met |
 | diff_startup | at most 20 us | 15.0 us | ss_hot | met |
 | diff_power | at most 75 mW | 70.4 mW | tt | met |
 | diff_noise | at most 25 pA/rtHz | 23.2 pA/rtHz | hbt_slow_hot, 0.6 nH | met |
 | diff_psrr | at most 0.5 uA/mV | 0.86 uA/mV | hbt_slow_hot | pending |
 
-The plan's Vce line is three rows here (IREF present, absent and late), and its
-offset and pattern lines two each, so that every limit is a row of its own. The rows
+The plan's Vce line is four rows here (IREF present, absent and late, and the ramp
+time swept as in vce_ramp), and its offset and pattern lines two each, so that every
+limit is a row of its own. The rows
 still missed stand in signoff/pending with their reasons, and the planted fault (the
 offset loop's sense inputs crossed) is caught by diff_offset.
 

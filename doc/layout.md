@@ -37,12 +37,12 @@ plates (P) are joined on TopMetal1 across the two column gaps and the bottom pla
 of the core from the GND rail.
 
 The ramp follower sits under the lower right square of Cpu, right of the gain stage.
-Qsu stands with its collector towards VCC, and Rsu's two halves stand upright beside
-it, joined at their lower ends. That joint reaches 2.7 um below the pad and sets the
-bottom edge of the cell. P runs from Qsu's emitter on Metal2 and Metal3, and from the
-upper end of Rsu's first half on Metal1, to a via stack that climbs to TopMetal1 under
-the lower middle square of Cpu. B joins Qsu's base and the upper end of Rsu's second
-half on Metal1.
+Qsu stands with its collector towards VCC, and Rsu's four quarters stand upright beside
+it, joined in turn at their lower and upper ends. The lower joints reach 2.7 um below
+the pad and set the bottom edge of the cell. P runs from Qsu's emitter on Metal2 and Metal3, and from the
+upper end of Rsu's first quarter on Metal1, to a via stack that climbs to TopMetal1 under
+the lower middle square of Cpu. B joins Qsu's base and the upper end of Rsu's last
+quarter on Metal1.
 
 Csu is too large for that corner, so its two squares sit side by side above Cpu, 3 um
 over its top row and flush with its right side. This adds 66 um to the height of the
@@ -55,7 +55,7 @@ strap meets the top plate of the right square near its upper edge. B leaves Rsu'
 corner on 3 um of Metal3 just under Cpu, climbs beside VCC and turns into the bottom
 plate of the right square on Metal5 near its lower edge. The corner right of Rsu is
 left empty apart from these two runs. The ramp follower's branches are ordinary
-widths, because Qsu carries its few mA only for the 20 ns or so of the supply ramp.
+widths, because Qsu carries its few mA only while the supply ramps.
 
 GND runs along the bottom and VCC along the top, each 6 um of Metal1, Metal2 and Metal3
 joined by via arrays, and GND holds four ptap1 substrate taps. Q1's emitter reaches
@@ -82,17 +82,17 @@ with the schematics, because LVS compares them within 1%. devices.py also writes
 resistor's width and length to build/layout/devices.tcl, and the Magic script finds each
 resistor's contacts from them, so most resistors of cb_input can change length without
 moving any other wire. Rca and Rcb are the exception, because they are stacked in one
-column under the VCC rail, and so are Rsu's two halves, which fill the height under
+column under the VCC rail, and so are Rsu's four quarters, which fill the height under
 the lower right square of Cpu. A resistor that grows past the room around it will show
 up as a DRC or LVS failure.
 
 Rq is 4.6 um by 0.5 um (43.5 Ohm), since the rppd PCell draws no shorter body than 0.5 um.
 Rca and Rcb are 2 um by 3.965 um each.
 
-Rsu (25 kOhm) is drawn as two rppd of 1 um by 49 um in series, because a straight 98 um
-body is taller than the room under Cpu. LVS merges series resistors, so the two match the
-schematic's single 98 um device. The two ends in the middle add 35 Ohm each in the kit's
-model, about 0.3% on Rsu.
+Rsu (50 kOhm) is drawn as four rppd of 1 um by 49 um in series, because a straight 196 um
+body is taller than the room under Cpu. LVS merges series resistors, so the four match the
+schematic's single 196 um device. The six ends in the middle add 35 Ohm each in the kit's
+model, about 0.4% on Rsu.
 
 Cpu (71.5 pF) is drawn as nine squares of 72.83 um in parallel, because the kit's rule
 MIM.g allows at most 5625 um² of MIM in one device. Their 47738 um² is within 0.01% of
@@ -120,11 +120,11 @@ The ports are labelled in the top cell, in the order of the .subckt line.
 `signoff extract signoff/biessa_core.toml biessa_core` writes the extracted netlist
 to build/extracted/biessa_core.spice (Magic, capacitance only). The wire loads that
 the schematics carried until the layout was drawn are given for comparison. The
-whole core carries 428.6 fF of wiring (biessa_core.wiring_fF of `signoff run
+whole core carries 446.5 fF of wiring (biessa_core.wiring_fF of `signoff run
 signoff/biessa_core.toml`). Of that, 134 fF lies between P and GND around Cpu, 0.2% on
-top of its 71.5 pF, 86 fF between B and GND, mostly Csu's two bottom plates over the
-substrate, and 90 fF between VCC and GND. Rsu's two bodies hold 8.3 fF each over the
-substrate, on nets of their own in the extraction.
+top of its 71.5 pF, 85 fF between B and GND, mostly Csu's two bottom plates over the
+substrate, and 90 fF between VCC and GND. Rsu's four bodies hold 7.9 to 8.3 fF each over
+the substrate, on nets of their own in the extraction.
 
 | node | to GND | with coupling | former schematic load |
 |---|---|---|---|
@@ -133,15 +133,15 @@ substrate, on nets of their own in the extraction.
 | N (OUT) | 4.4 fF | 5.3 fF | 10 fF |
 | E (xinput_e, the CB's emitter) | 3.2 fF | 5.0 fF | none |
 | F (xgain_f, the follower's emitter) | 3.6 fF | 5.0 fF | none |
-| P (xinput_p, between Rca and Rcb) | 134.6 fF | 146.7 fF | none |
-| B (xinput_b, Qsu's base) | 85.6 fF | 109.0 fF | none |
+| P (xinput_p, between Rca and Rcb) | 134.6 fF | 146.6 fF | none |
+| B (xinput_b, Qsu's base) | 85.3 fF | 109.1 fF | none |
 
 X carries more than its old 5 fF because the X bar spans the CB, the sink, Q1 and Rf.
 Its coupling is mostly to the sink's emitter and the CB's emitter node (0.8 and 0.7
 fF), F (0.3 fF, besides Cf itself) and VCC (0.3 fF). IN couples 0.6 fF to P, where the
 pad's upper edge faces the lower left square of Cpu. Cpu holds P at ground in the
 signal band, so this loads IN like its capacitance to GND. P couples 8.9 fF to VCC and
-2.3 fF to B, and B couples 20.6 fF to VCC besides Csu itself. None of these touch the
+2.2 fF to B, and B couples 20.5 fF to VCC besides Csu itself. None of these touch the
 signal nodes, whose loads are the same as before the ramp follower was drawn, and the
 same with Csu at 8 pF above Cpu as with 4 pF in the corner.
 
@@ -152,7 +152,7 @@ driver's input as the load on N). The limit is 6.0 GHz.
 
 | corner | 0.6 nH | 1.0 nH |
 |---|---|---|
-| tt | 8.76 GHz | 9.31 GHz |
+| tt | 8.76 GHz | 9.32 GHz |
 | ss_hot | 6.96 GHz | 7.58 GHz |
 | ff_cold | 10.42 GHz | 10.49 GHz |
 
