@@ -392,8 +392,10 @@ def overload_section(points):
         "over the whole run, through the probes that measure/vce_deck.py adds to every device",
         "(build/benches/overload.spice). The recovery time is counted from the burst's last bit",
         f"until OUT stays within {overload.TOLERANCE * 100:g} % of the 100 uA pattern's swing of "
-        "OUT one period later, when",
-        "the burst is long past. It includes the chain's own delay.",
+        f"OUT one period ({overload.PERIOD * 1e9:g} ns) later.",
+        "That later period still carries the burst's thermal tail, so the recovery time is not the",
+        "return to an output that never saw the burst, which these runs do not measure. It",
+        "includes the chain's own delay.",
         "",
     ]
     lines += overload_table(points) + [""]

@@ -80,6 +80,9 @@ CORNER_ROWS = [
 ]
 VALUES = ("row", "where", "value", "unit", "netlist")
 
+# what a row's limit is held against, where the limit alone does not say
+LIMIT_REFERENCES = {"mm_dc": "against the same corner without mismatch"}
+
 # the ideal 7 GHz fourth-order Bessel (Adeyemi, Table 4.1), lower Q first
 BESSEL = [(10.0, 0.52), (11.2, 0.81)]
 
@@ -482,7 +485,8 @@ def corner_table(signoff):
         where, value = worst(row, pairs)
         state = "" if margin(row, value) >= 0 else " (missed)"
         unit = row.get("unit", "")
-        rows.append([name, crossings.limit_words(row)] + cells
+        limit = " ".join(filter(None, [crossings.limit_words(row), LIMIT_REFERENCES.get(name)]))
+        rows.append([name, limit] + cells
                     + [number(value, digits) + state, where, f"{number(margin(row, value), digits)} {unit}"])
     lines += table(header, rows)
     lines += ["", f"Run: `signoff run signoff/biessa.toml`, folder `{signoff.folder}` ("

@@ -25,7 +25,7 @@ def recovery(time, out, end=BURST_END, period=PERIOD, tolerance=TOLERANCE):
     """(seconds from the burst's end until OUT stays within tolerance, swing of the 100 uA pattern).
 
     The pattern after the burst plays twice, so OUT in the first period is held
-    against OUT one period later, when the burst has long gone.
+    against OUT one period later, which still carries the burst's thermal tail.
     """
     time = np.asarray(time, dtype=float)
     out = np.asarray(out, dtype=float)

@@ -87,7 +87,7 @@ both temperature ends. The worst figures of the same run:
 | gd_var | at most 20 ps | 8.2 ps | ff_cold, 0.6 nH | met |
 | noise | at most 25 pA/rtHz | 23.6 pA/rtHz | hbt_slow_hot, 0.6 nH | met |
 | mm_bw, 30 samples | at least 6.0 GHz | 6.60 GHz | ss_hot, 0.6 nH | met |
-| mm_dc, 30 samples | within 250 mV | 94 mV | ss_hot, 0.6 nH | met |
+| mm_dc, 30 samples, against the same corner without mismatch | within 250 mV | 94 mV | ss_hot, 0.6 nH | met |
 | vce_max | at most 1.5 V | 1.441 V | ss, 2.25 V, -40 C | met |
 | pattern | at least 70 % | 94.8 % | ss_cold, 0.6 nH | met |
 | overshoot | at most 5 % | 1.7 % | ff_cold, 1.0 nH | met |
@@ -125,8 +125,11 @@ network's own row, vbcb_z, holds VBCB at 0.63 Ohm at worst at 7 GHz (ff_cold) ag
 5 Ohm (`signoff run signoff/bias_net.toml`). The chain at crossings of process,
 supply, temperature and passives, and on a 10 us supply ramp, is in doc/crossings.rst
 (`make crossings`, all three cells extracted). Past the largest input, a Vce first
-reaches 1.5 V at 529 uA pp (ss_cold, 2.75 V, -40 C), and OUT recovers within 12.3 ns
-of a 1000 uA pp burst, within 1.64 ns of 400 uA pp. The gain stage's shunt-feedback loop
+reaches 1.5 V at 529 uA pp (ss_cold, 2.75 V, -40 C). After a burst of 400 uA pp, OUT
+is within 5 % of its swing of the same pattern one period (12.7 ns) later, which still
+carries the burst's thermal tail, at most 1.64 ns after the burst's last bit, and after
+1000 uA pp at most 12.3 ns. The return to an output that never saw the burst is not
+measured. The gain stage's shunt-feedback loop
 and the bias reference's shunt loop, each opened by a Tian probe on the schematic, keep
 at least 81.8 and 95.2 degrees of phase margin at every corner (doc/stability.md, `make
 stability`). The fitted model also plays a 1023-bit PRBS at every corner, noiseless and

@@ -42,6 +42,8 @@ gain_stage and the IN pad) is drawn in Magic, and doc/layout.md describes it.
 | OUT | output | single-ended voltage, about 1.30 V dark at tt, rising by about 1.36 V/mA of photocurrent up to a soft limit about 0.33 V above the dark level |
 | IREF | input | reference current, 100 uA into the pin |
 | VCC | supply | 2.25 to 2.75 V |
+| VCC ramp from zero | 20 ns or longer |
+| VCC source | low impedance at the pad (an ideal source in every run) |
 | GND | supply | ground and substrate |
 
 The IN and OUT figures above are the model's fit at tt (see "The model"), and their
@@ -52,6 +54,8 @@ levels over supply and temperature are under "DC levels".
 | condition | value |
 |---|---|
 | supply | 2.25 to 2.75 V |
+| VCC ramp from zero | 20 ns or longer |
+| VCC source | low impedance at the pad (an ideal source in every run) |
 | temperature | -40 to 125 C |
 | reference current | 100 uA |
 | photodiode (bench) | 0.3 pF in parallel with 1 kOhm |
@@ -62,6 +66,11 @@ levels over supply and temperature are under "DC levels".
 
 The photodiode's shunt returns to a bench source held at the dark level of IN, so it
 carries no bias current.
+
+The vce_ramp row ramps VCC and IREF together from zero in 20 ns to 3 us, at every corner
+and at both ends of the supply and temperature ranges. A faster ramp takes an npn13G2 Vce
+above 1.5 V. With VCC through a 1 nH bondwire, the on-chip decoupling resonates with it
+and the group-delay row fails.
 
 Every figure assumes the IN pad as drawn (doc/layout.md). A ball bond usually needs an
 opening of 50 to 60 um, and a 60 um opening adds capacitance at IN. Its cost in
@@ -98,9 +107,11 @@ The specification's largest input is 300 uA peak. Above it the gain stage's feed
 follower is the first npn13G2 to reach 1.5 V of Vce, at the high supply. The absolute
 maximum input, the smallest PRBS current at which any Vce reaches 1.5 V over tt, ss_hot,
 ss_cold and ff_cold at their own supply and at 2.75 V, is 529 uA pp, at ss_cold, 2.75 V
-and -40 C. After a burst of 400 uA pp, OUT is back within 5 % of its 100 uA swing at most
-1.64 ns after the burst's last bit, delay of the chain included. After 600 uA pp it takes
-up to 4.04 ns and after 1000 uA pp up to 12.3 ns (tt, 2.5 V). These figures come
+and -40 C. After a burst of 400 uA pp, OUT is within 5 % of its swing of the same pattern
+one period (12.7 ns) later, which still carries the burst's thermal tail, at most 1.64 ns
+after the burst's last bit, delay of the chain included. Against that same reference it
+takes up to 4.04 ns after 600 uA pp and up to 12.3 ns after 1000 uA pp (tt, 2.5 V). The
+return to an output that never saw the burst is not measured here. These figures come
 from the overload runs of `make crossings` (bench overload of
 signoff/crossings/biessa_crossings.toml) with all three cells extracted, and
 doc/crossings.rst ("Overload") holds them by corner, supply and burst. Every burst ran
