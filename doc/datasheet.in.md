@@ -42,8 +42,6 @@ gain_stage and the IN pad) is drawn in Magic, and doc/layout.md describes it.
 | OUT | output | single-ended voltage, about 1.30 V dark at tt, rising by about 1.36 V/mA of photocurrent up to a soft limit about 0.33 V above the dark level |
 | IREF | input | reference current, 100 uA into the pin |
 | VCC | supply | 2.25 to 2.75 V |
-| VCC ramp from zero | 20 ns or longer |
-| VCC source | low impedance at the pad (an ideal source in every run) |
 | GND | supply | ground and substrate |
 
 The IN and OUT figures above are the model's fit at tt (see "The model"), and their
