@@ -39,10 +39,10 @@ of the core from the GND rail.
 The ramp follower sits under the lower right square of Cpu, right of the gain stage.
 Qsu stands with its collector towards VCC, and Rsu's four quarters stand upright beside
 it, joined in turn at their lower and upper ends. The lower joints reach 2.7 um below
-the pad and set the bottom edge of the cell. P runs from Qsu's emitter on Metal2 and Metal3, and from the
-upper end of Rsu's first quarter on Metal1, to a via stack that climbs to TopMetal1 under
-the lower middle square of Cpu. B joins Qsu's base and the upper end of Rsu's last
-quarter on Metal1.
+the pad and set the bottom edge of the cell. P runs from Qsu's emitter on Metal2 and
+Metal3, and from the upper end of Rsu's first quarter on Metal1, to a via stack that
+climbs to TopMetal1 under the lower middle square of Cpu. B joins Qsu's base and the
+upper end of Rsu's last quarter on Metal1.
 
 Csu is too large for that corner, so its two squares sit side by side above Cpu, 3 um
 over its top row and flush with its right side. This adds 66 um to the height of the
