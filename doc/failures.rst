@@ -575,3 +575,10 @@ With all three cells extracted (`signoff run signoff/biessa.toml`), vce_ramp now
 takes 355 ns at ff_cold and 354 ns at tt, and every row of that configuration is met.
 biessa_diff's diff_vce_ramp reads 1.481 V at worst, on bias_net's Qd2 at ff_cold,
 2.75 V and 125 C with a 20 ns ramp, the point that diff_vce already had.
+
+The crossing runs (`make crossings`) show the cost. At hbt_fast_cold (fast HBTs with
+slow passives, 2.75 V, -40 C) start-up now takes 547 ns against the 500 ns limit,
+where it took 450 ns. OUT comes within a few millivolts in about 300 ns, but Qsu's base
+takes longer to return to P, and its last few microamps keep P, and so OUT, just
+outside the 5 mV band. On the schematic at that crossing, 25, 50, 60, 70 and 100 kOhm
+gave 452, 556, 558, 545 and 425 ns.

@@ -124,14 +124,17 @@ planted fault). The extracted driver's own row, driver_bw, is met at 29.7 GHz at
 network's own row, vbcb_z, holds VBCB at 0.63 Ohm at worst at 7 GHz (ff_cold) against
 5 Ohm (`signoff run signoff/bias_net.toml`). The chain at crossings of process,
 supply, temperature and passives, and on a 10 us supply ramp, is in doc/crossings.rst
-(`make crossings`, all three cells extracted). Past the largest input, a Vce first
+(`make crossings`, all three cells extracted). There start-up misses 500 ns at one
+crossing, fast HBTs with slow passives at 2.75 V and -40 C (547 ns), because with Rsu at
+50 kOhm Qsu keeps a few millivolts on OUT for longer. Past the largest input, a Vce first
 reaches 1.5 V at 529 uA pp (ss_cold, 2.75 V, -40 C). After a burst of 400 uA pp, OUT
 is within 5 % of its swing of the same pattern one period (12.7 ns) later, which still
-carries the burst's thermal tail, at most 1.64 ns after the burst's last bit, and after
-1000 uA pp at most 12.3 ns. The return to an output that never saw the burst is not
-measured. The gain stage's shunt-feedback loop
+carries the burst's thermal tail, at most 1.63 ns after the burst's last bit, and after
+1000 uA pp within 12.5 ns at tt, 2.75 V. Two runs of 1000 uA pp gave no recovery time
+(tt at 2.5 V and ff_cold, doc/crossings.rst). The return to an output that never saw
+the burst is not measured. The gain stage's shunt-feedback loop
 and the bias reference's shunt loop, each opened by a Tian probe on the schematic, keep
-at least 81.8 and 95.2 degrees of phase margin at every corner (doc/stability.md, `make
+at least 81.8 and 88.9 degrees of phase margin at every corner (doc/stability.md, `make
 stability`). The fitted model also plays a 1023-bit PRBS at every corner, noiseless and
 with its noise as seeded transient sources (an estimate from .noise), and keeps an inner
 eye of at least 97.7 % with a BER estimate under 1e-70 at 100 uA (doc/records.md, `make
@@ -140,11 +143,14 @@ records`).
 ## Open items
 
 Two repairs are not complete, and doc/failures.rst keeps what was tried. The
-input-referred noise rises below 300 MHz, to 41.8 pA/rtHz at 10 MHz at tt (0.6 nH)
-against 15.4 pA/rtHz at 1 GHz (noise bench of `signoff run signoff/biessa.toml`),
+input-referred noise rises below 300 MHz, to 42.3 pA/rtHz at 10 MHz at tt (0.6 nH)
+against 15.3 pA/rtHz at 1 GHz (noise bench of `signoff run signoff/biessa.toml`),
 mostly from the bandgap reference. vce_ramp is met, but with less than the 50 mV of
-margin we aim for in the supply ramp (the worst figures are in the table above). The datasheet's supply rejection table, where OUT stays under VCC at every
-corner, comes from the psrr and startup benches that `make sim` runs at every corner.
+margin we aim for in the supply ramp (the worst figures are in the table above), and
+the Rsu that closes it slows start-up past 500 ns at the hbt_fast_cold crossing
+(547 ns, 452 ns with the former 25 kOhm on the schematic). The datasheet's supply
+rejection table, where OUT stays under VCC at every corner, comes from the psrr and
+startup benches that `make sim` runs at every corner.
 
 ## Differential mode
 

@@ -83,21 +83,22 @@ Each cell is the worst value of the row at that corner, over the bondwires, supp
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | hbt_slow_hot | worst | where | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| zt_100mhz | at least 58 dBOhm | 61.23 | 60.66 | 61.23 | 61.20 | 58.50 | 58.50 | hbt_slow_hot | 0.50 dBOhm |
+| zt_100mhz | at least 58 dBOhm | 61.23 | 60.65 | 61.23 | 61.20 | 58.50 | 58.50 | hbt_slow_hot | 0.50 dBOhm |
 | bw | at least 6 GHz | 8.74 | 6.91 | 7.24 | 10.43 | 8.47 | 6.91 | ss_hot lbond=6e-10 | 0.91 GHz |
-| gd_var | at most 20 ps | 6.6 | 5.8 | 6.5 | 8.2 | 6.0 | 8.2 | ff_cold lbond=6e-10 | 11.8 ps |
-| noise | at most 25 pA/rtHz | 19.6 | 22.7 | 18.0 | 17.2 | 23.6 | 23.6 | hbt_slow_hot lbond=6e-10 | 1.4 pA/rtHz |
+| gd_var | at most 20 ps | 6.7 | 5.9 | 6.5 | 8.2 | 6.0 | 8.2 | ff_cold lbond=6e-10 | 11.8 ps |
+| noise | at most 25 pA/rtHz | 19.6 | 22.7 | 18.0 | 17.2 | 23.7 | 23.7 | hbt_slow_hot lbond=6e-10 | 1.3 pA/rtHz |
 | pattern | at least 70 % | 98.2 | 95.0 | 94.8 | 99.6 | 99.4 | 94.8 | ss_cold lbond=6e-10 | 24.8 % |
 | eye_typical | at least 80 % | 97.9 | - | - | - | - | 97.9 | tt | 17.9 % |
-| overshoot | at most 5 % | 0.32 | 0.13 | 0.16 | 1.68 | 1.62 | 1.68 | ff_cold lbond=1e-09 | 3.32 % |
-| ringing | at most 1 % | 0.78 | 0.60 | 0.75 | 0.90 | 0.81 | 0.90 | ff_cold lbond=6e-10 | 0.10 % |
-| startup | at most 500 ns | 321 | 318 | 310 | 292 | 201 | 321 | tt | 179 ns |
-| power | at most 40 mW | 37.4 | - | - | - | - | 37.4 | tt | 2.6 mW |
-| vce_max | at most 1.5 V | 1.463 | 1.465 | 1.465 | 1.452 | 1.433 | 1.465 | ss_hot temp=-40 vdd=2.75 | 0.035 V |
-| vce_noiref | at most 1.5 V | 1.495 | 1.472 | 1.472 | 1.472 | 1.431 | 1.495 | tt temp=125 vdd=2.75 | 0.005 V |
+| overshoot | at most 5 % | 0.32 | 0.13 | 0.16 | 1.68 | 1.63 | 1.68 | ff_cold lbond=1e-09 | 3.32 % |
+| ringing | at most 1 % | 0.78 | 0.59 | 0.75 | 0.90 | 0.81 | 0.90 | ff_cold lbond=6e-10 | 0.10 % |
+| startup | at most 500 ns | 354 | 285 | 291 | 355 | 173 | 355 | ff_cold | 145 ns |
+| power | at most 40 mW | 37.6 | - | - | - | - | 37.6 | tt | 2.4 mW |
+| vce_max | at most 1.5 V | 1.434 | 1.441 | 1.441 | 1.422 | 1.414 | 1.441 | ss_hot temp=-40 vdd=2.25 | 0.059 V |
+| vce_noiref | at most 1.5 V | 1.440 | 1.444 | 1.444 | 1.433 | 1.427 | 1.444 | ss_hot temp=-40 vdd=2.25 | 0.056 V |
 | vce_iref_late | at most 1.5 V | 1.344 | 1.330 | 1.330 | 1.354 | 1.324 | 1.354 | ff_cold temp=-40 vdd=2.75 | 0.146 V |
-| mm_bw | at least 6 GHz | - | 6.49 | 6.73 | - | - | 6.49 | ss_hot lbond=6e-10 sample 20 | 0.49 GHz |
-| mm_dc | -250 to 250 mV against the same corner without mismatch | - | 78 | -58 | - | - | 78 | ss_hot lbond=6e-10 sample 14 | 172 mV |
+| vce_ramp | at most 1.5 V | 1.447 | 1.451 | 1.451 | 1.452 | 1.463 | 1.463 | hbt_slow_hot ramp=1e-07 temp=-40 vdd=2.75 | 0.037 V |
+| mm_bw | at least 6 GHz | - | 6.60 | 6.90 | - | - | 6.60 | ss_hot lbond=6e-10 sample 21 | 0.60 GHz |
+| mm_dc | -250 to 250 mV against the same corner without mismatch | - | 94 | -71 | - | - | 94 | ss_hot lbond=6e-10 sample 5 | 156 mV |
 | model_bw | at most 10 % | 1.27 | 1.51 | 1.40 | 1.15 | 0.87 | 1.51 | ss_hot | 8.49 % |
 
 Run: `signoff run signoff/biessa.toml`, folder `build/signoff/biessa` (bias_net extracted, biessa_core extracted, out_driver extracted)
@@ -108,7 +109,7 @@ Run: `signoff run signoff/biessa.toml`, folder `build/signoff/biessa` (bias_net 
 |---|---|---|---|
 | Transimpedance at 100 MHz (dBOhm) | 61.23 | 61.23 | 61.23 |
 | -3 dB bandwidth (GHz) | 8.74 | 9.15 | 9.29 |
-| Group-delay variation, 100 MHz to 5 GHz (ps) | 6.6 | 5.5 | 5.4 |
+| Group-delay variation, 100 MHz to 5 GHz (ps) | 6.7 | 5.5 | 5.4 |
 | Peaking (dB) | 0.02 | 0.02 | 0.03 |
 
 Runs:
@@ -124,13 +125,13 @@ One condition at a time is moved away from tt, with the ac bench. A process row 
 | condition | Transimpedance at 100 MHz (dBOhm) | -3 dB bandwidth (GHz) | Group-delay variation, 100 MHz to 5 GHz (ps) | Peaking (dB) | bandwidth change (GHz) |
 |---|---|---|---|---|---|
 | tt | 61.23 | 9.15 | 5.5 | 0.02 | +0.00 |
-| ss-models | 61.69 | 7.95 | 5.9 | 0.02 | -1.20 |
+| ss-models | 61.69 | 7.95 | 6.0 | 0.02 | -1.20 |
 | ff-models | 60.66 | 10.40 | 5.4 | 0.03 | +1.25 |
-| 2.25V | 60.55 | 8.74 | 3.2 | 0.02 | -0.42 |
-| 2.75V | 61.64 | 9.42 | 6.4 | 0.02 | +0.27 |
-| T=-40C | 61.41 | 9.21 | 6.2 | 0.02 | +0.06 |
-| T=125C | 61.00 | 8.95 | 4.4 | 0.02 | -0.20 |
-| 0.6nH | 61.23 | 8.74 | 6.6 | 0.02 | -0.41 |
+| 2.25V | 60.55 | 8.73 | 3.3 | 0.02 | -0.42 |
+| 2.75V | 61.64 | 9.42 | 6.5 | 0.02 | +0.27 |
+| T=-40C | 61.41 | 9.21 | 6.3 | 0.02 | +0.06 |
+| T=125C | 61.00 | 8.95 | 4.5 | 0.02 | -0.20 |
+| 0.6nH | 61.23 | 8.74 | 6.7 | 0.02 | -0.41 |
 | 1.0nH | 61.23 | 9.29 | 5.4 | 0.03 | +0.14 |
 
 Runs:
@@ -154,7 +155,7 @@ The model's fit at tt splits the response into the pair that the bondwire and th
 | bondwire, photodiode and IN | 11.41 | 0.629 | 10.0 | 0.52 |
 | shunt-feedback stage | 19.20 | 0.759 | 11.2 | 0.81 |
 
-The driver's pole is at 24.0 GHz and the excess delay is 6.9 ps. The built pairs are faster than the ideal Bessel's, so that the slow corners still keep the 6 GHz limit.
+The driver's pole is at 23.9 GHz and the excess delay is 6.9 ps. The built pairs are faster than the ideal Bessel's, so that the slow corners still keep the 6 GHz limit.
 
 Run: the model testbench at tt in `signoff run signoff/biessa.toml`, folder `build/signoff/biessa/spec/model/tt` (transistor runs with bias_net extracted, biessa_core extracted, out_driver extracted)
 
@@ -178,35 +179,35 @@ with `osdi build/model/biessa.osdi` in the simulator's .spiceinit.
 | figure | tt | ss_hot | ss_cold | ff_cold | hbt_slow_hot |
 |---|---|---|---|---|---|
 | -3 dB bandwidth at 0.8 nH, transistors (GHz) | 9.15 | 7.26 | 7.64 | 10.64 | 8.84 |
-| -3 dB bandwidth at 0.8 nH, model (GHz) | 9.05 | 7.17 | 7.54 | 10.55 | 8.79 |
+| -3 dB bandwidth at 0.8 nH, model (GHz) | 9.05 | 7.17 | 7.54 | 10.55 | 8.78 |
 | largest bandwidth error at 0.6, 0.8 and 1.0 nH (%) | 1.27 | 1.51 | 1.40 | 1.15 | 0.87 |
-| input-referred noise to 7 GHz at 0.8 nH, transistors (pA/rtHz) | 19.3 | 22.4 | 17.8 | 16.9 | 23.3 |
-| input-referred noise to 7 GHz at 0.8 nH, model (pA/rtHz) | 19.3 | 22.4 | 17.8 | 16.9 | 23.3 |
-| input-referred noise at 10 MHz and 0.8 nH, transistors (pA/rtHz) | 41.8 | 44.9 | 36.3 | 41.0 | 50.9 |
-| input-referred noise at 10 MHz and 0.8 nH, model (pA/rtHz) | 42.7 | 45.3 | 37.6 | 41.1 | 51.1 |
-| largest noise density miss from 1 to 100 MHz at 0.8 nH, model against transistors (%) | 2.7 | 1.2 | 3.8 | 4.8 | 0.9 |
-| vin_dc, IN dark level (V) | 0.293 | 0.355 | 0.219 | 0.243 | 0.344 |
+| input-referred noise to 7 GHz at 0.8 nH, transistors (pA/rtHz) | 19.4 | 22.4 | 17.8 | 16.9 | 23.3 |
+| input-referred noise to 7 GHz at 0.8 nH, model (pA/rtHz) | 19.4 | 22.4 | 17.8 | 16.9 | 23.3 |
+| input-referred noise at 10 MHz and 0.8 nH, transistors (pA/rtHz) | 42.3 | 46.4 | 37.1 | 41.0 | 51.7 |
+| input-referred noise at 10 MHz and 0.8 nH, model (pA/rtHz) | 43.3 | 46.7 | 38.7 | 41.6 | 52.2 |
+| largest noise density miss from 1 to 100 MHz at 0.8 nH, model against transistors (%) | 2.7 | 1.1 | 4.2 | 4.7 | 1.0 |
+| vin_dc, IN dark level (V) | 0.293 | 0.355 | 0.219 | 0.243 | 0.343 |
 | r_in (Ohm) | 76.2 | 84.7 | 84.4 | 68.9 | 74.6 |
 | l_in (pH) | 54 | 103 | 73 | 23 | 92 |
 | c_in (fF) | 26.9 | 31.7 | 28.0 | 22.7 | 33.1 |
-| zt0 (Ohm) | 1245 | 1175 | 1254 | 1233 | 908 |
+| zt0 (Ohm) | 1245 | 1174 | 1254 | 1233 | 908 |
 | f_pair (GHz) | 19.20 | 13.43 | 15.90 | 25.69 | 14.49 |
 | q_pair | 0.759 | 0.745 | 0.727 | 0.760 | 0.771 |
-| f_driver (GHz) | 24.0 | 16.0 | 19.4 | 34.2 | 20.3 |
-| delay (ps) | 6.86 | 10.45 | 8.32 | 5.01 | 9.59 |
+| f_driver (GHz) | 23.9 | 16.0 | 19.4 | 34.2 | 20.3 |
+| delay (ps) | 6.86 | 10.45 | 8.33 | 5.01 | 9.59 |
 | vout_dc, OUT dark level (V) | 1.308 | 1.102 | 1.091 | 1.549 | 1.098 |
 | swing (V) | 0.318 | 0.352 | 0.236 | 0.277 | 0.343 |
-| knee | 8.52 | 8.45 | 8.51 | 8.68 | 8.47 |
+| knee | 8.52 | 8.45 | 8.51 | 8.68 | 8.46 |
 | r_out (Ohm) | 37.9 | 56.0 | 43.1 | 26.0 | 49.8 |
-| i_supply (mA) | 14.91 | 12.80 | 10.38 | 17.56 | 14.99 |
-| en_white (nV/rtHz) | 1.702 | 2.060 | 1.636 | 1.418 | 2.014 |
-| in_white (pA/rtHz) | 14.18 | 15.46 | 12.25 | 12.86 | 17.31 |
-| in_lf (pA/rtHz) | 45.5 | 45.1 | 39.4 | 40.7 | 43.2 |
-| f_lf (MHz) | 5.2 | 3.8 | 4.2 | 6.0 | 5.5 |
-| in_lf2 (pA/rtHz) | 34.7 | 41.7 | 32.8 | 33.0 | 44.3 |
-| f_lf2 (MHz) | 43.7 | 26.3 | 39.8 | 63.1 | 38.0 |
-| bondwire pair at 0.8 nH, frequency (GHz) | 11.41 | 11.64 | 11.66 | 11.23 | 11.33 |
-| bondwire pair at 0.8 nH, Q | 0.629 | 0.560 | 0.564 | 0.697 | 0.640 |
+| i_supply (mA) | 15.02 | 12.89 | 10.48 | 17.68 | 15.10 |
+| en_white (nV/rtHz) | 1.700 | 2.060 | 1.633 | 1.417 | 2.013 |
+| in_white (pA/rtHz) | 14.21 | 15.48 | 12.29 | 12.87 | 17.33 |
+| in_lf (pA/rtHz) | 43.8 | 42.0 | 37.3 | 39.3 | 39.5 |
+| f_lf (MHz) | 4.6 | 3.3 | 3.6 | 5.8 | 4.8 |
+| in_lf2 (pA/rtHz) | 37.4 | 45.1 | 35.3 | 34.5 | 47.6 |
+| f_lf2 (MHz) | 39.8 | 24.0 | 36.3 | 60.3 | 34.7 |
+| bondwire pair at 0.8 nH, frequency (GHz) | 11.41 | 11.64 | 11.66 | 11.23 | 11.34 |
+| bondwire pair at 0.8 nH, Q | 0.629 | 0.560 | 0.563 | 0.697 | 0.640 |
 
 Runs: the model testbench in `signoff run signoff/biessa.toml`, folders `build/signoff/biessa/spec/model/tt`, `build/signoff/biessa/spec/model/ss_hot`, `build/signoff/biessa/spec/model/ss_cold`, `build/signoff/biessa/spec/model/ff_cold`, `build/signoff/biessa/spec/model/hbt_slow_hot` (transistor runs with bias_net extracted, biessa_core extracted, out_driver extracted)
 
@@ -216,19 +217,19 @@ ngspice's noise analysis at tt with 0.8 nH gives the output noise of every devic
 
 | block | share of output noise power (%) | input-referred (pA/rtHz) |
 |---|---|---|
-| cb_input | 80.3 | 16.98 |
+| cb_input | 80.2 | 16.98 |
 | gain_stage | 8.3 | 5.45 |
 | out_driver | 2.1 | 2.78 |
-| bias_net | 4.1 | 3.85 |
+| bias_net | 4.2 | 3.89 |
 | supply decoupling | 0.0 | 0.00 |
 | bench photodiode (Rsh) and bondwire (Rbond) | 5.2 | 4.32 |
 | bench LA input follower | 0.0 | 0.03 |
 | bench IREF source (1 MOhm) | 0.0 | 0.00 |
-| **total** | **100.0** | **18.95** |
+| **total** | **100.0** | **18.96** |
 
 Run: `build/signoff/datasheet/noise/spec/noise_split/tt` (bias_net schematic, biessa_core schematic, out_driver schematic)
 
-The spectrum below is the input-referred noise at tt with 0.8 nH, from the transistors' own .noise run and from .noise on the model fitted at tt, both of the model testbench in `signoff run signoff/biessa.toml` (folder `build/signoff/biessa/spec/model/tt`). Below a few hundred MHz the transistors' noise rises, to 58 pA/rtHz at 1 MHz, and the model's two low-frequency currents follow it. At 10 MHz the model gives 42.7 pA/rtHz against the transistors' 41.8 pA/rtHz, and from 1 to 100 MHz the two differ by at most 2.7 %. Averaged to 7 GHz the model gives 19.3 pA/rtHz against the transistors' 19.3 pA/rtHz.
+The spectrum below is the input-referred noise at tt with 0.8 nH, from the transistors' own .noise run and from .noise on the model fitted at tt, both of the model testbench in `signoff run signoff/biessa.toml` (folder `build/signoff/biessa/spec/model/tt`). Below a few hundred MHz the transistors' noise rises, to 58 pA/rtHz at 1 MHz, and the model's two low-frequency currents follow it. At 10 MHz the model gives 43.3 pA/rtHz against the transistors' 42.3 pA/rtHz, and from 1 to 100 MHz the two differ by at most 2.7 %. Averaged to 7 GHz the model gives 19.4 pA/rtHz against the transistors' 19.4 pA/rtHz.
 
 ![noise](plots/noise.png)
 
@@ -238,11 +239,11 @@ The model fitted at each corner plays two periods of a 1023-bit PRBS at 10 Gb/s,
 
 | corner | inner eye (mV) | crossing jitter (ps pp) | output noise estimate (mV rms) | Q | BER estimate | sensitivity at 1e-12 (uA pp) |
 |---|---|---|---|---|---|---|
-| tt | 115.5 | 0.05 | 3.00 | 19.2 | 1.3e-82 | 36.6 |
-| ss_hot | 105.6 | 0.05 | 2.56 | 20.6 | 7.0e-95 | 34.1 |
-| ss_cold | 113.0 | 0.06 | 2.36 | 23.9 | 1.6e-126 | 29.4 |
-| ff_cold | 115.2 | 0.02 | 3.09 | 18.6 | 1.4e-77 | 37.8 |
-| hbt_slow_hot | 84.3 | 0.03 | 2.37 | 17.8 | 2.8e-71 | 39.5 |
+| tt | 115.5 | 0.05 | 3.00 | 19.2 | 1.0e-82 | 36.6 |
+| ss_hot | 105.5 | 0.05 | 2.56 | 20.6 | 7.8e-95 | 34.1 |
+| ss_cold | 113.0 | 0.06 | 2.36 | 23.9 | 1.1e-126 | 29.4 |
+| ff_cold | 115.2 | 0.02 | 3.09 | 18.6 | 1.3e-77 | 37.8 |
+| hbt_slow_hot | 84.3 | 0.03 | 2.37 | 17.8 | 2.7e-71 | 39.5 |
 
 Runs (`make records`, the model bench records of signoff/biessa.toml): `build/records/tt/spec/records/tt`, `build/records/ss_hot/spec/records/ss_hot`, `build/records/ss_cold/spec/records/ss_cold`, `build/records/ff_cold/spec/records/ff_cold`, `build/records/hbt_slow_hot/spec/records/hbt_slow_hot`
 
@@ -268,11 +269,11 @@ A 100 uA photocurrent step is held for 100 ns at 0.8 nH in a transient, which ke
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Step at 0.5 ns (mV) | 116.1 | 109.8 | 115.9 | 115.1 |
+| Step at 0.5 ns (mV) | 116.1 | 109.8 | 115.8 | 115.1 |
 | Drift 1 ns after the step (%) | 0.47 | 0.36 | 0.45 | 0.56 |
-| Drift 10 ns after the step (%) | 5.38 | 4.28 | 5.34 | 5.95 |
-| Drift 50 ns after the step (%) | 9.62 | 9.23 | 10.61 | 9.08 |
-| Drift 100 ns after the step (%) | 10.23 | 10.45 | 11.70 | 9.33 |
+| Drift 10 ns after the step (%) | 5.36 | 4.23 | 5.32 | 5.95 |
+| Drift 50 ns after the step (%) | 9.63 | 9.18 | 10.61 | 9.10 |
+| Drift 100 ns after the step (%) | 10.26 | 10.48 | 11.73 | 9.34 |
 
 Runs:
 
@@ -287,11 +288,11 @@ The overshoot and ringing rows judge the closed loop. Here the shunt-feedback st
 
 | corner | gain loop UGF (GHz) | gain loop PM (deg) | gain loop GM (dB) | bias loop UGF (GHz) | bias loop PM (deg) | bias loop GM (dB) | VBCB settling to 1 % (ns) | VTAIL settling to 1 % (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15.03 | 88.1 | 25.9 | 1.74 | 98.0 | 46.4 | 84 | 64 |
-| ss_hot | 7.80 | 98.5 | 29.1 | 0.94 | 104.3 | 49.4 | 126 | 72 |
-| ss_cold | 10.70 | 94.9 | 27.1 | 1.71 | 101.6 | 45.5 | 80 | 73 |
-| ff_cold | 24.79 | 81.8 | 24.3 | 2.74 | 95.2 | 44.9 | 54 | 51 |
-| hbt_slow_hot | 7.95 | 100.3 | 31.0 | 0.96 | 106.1 | 49.0 | 86 | 48 |
+| tt | 15.03 | 88.1 | 25.9 | 1.27 | 95.0 | 47.3 | 84 | 64 |
+| ss_hot | 7.80 | 98.5 | 29.1 | 0.73 | 103.8 | 50.3 | 126 | 72 |
+| ss_cold | 10.70 | 94.9 | 27.1 | 1.27 | 101.9 | 46.4 | 80 | 73 |
+| ff_cold | 24.79 | 81.8 | 24.3 | 1.88 | 88.9 | 45.8 | 54 | 51 |
+| hbt_slow_hot | 7.95 | 100.3 | 31.0 | 0.75 | 104.3 | 49.9 | 86 | 48 |
 
 Runs (`make stability`):
 
@@ -320,25 +321,25 @@ Dark input, IREF 100 uA, typical models, with the photodiode shunt returned to t
 | CB emitter (IN side of RQ) | PTAT current x RE | 0.217 | 0.293 | 0.398 | 0.354 | 0.246 |
 | gain_stage IN (X), the CE base | 1 Vbe | 0.888 | 0.855 | 0.794 | 0.761 | 0.916 |
 | follower emitter (F), Rf | 1 Vbe - surplus x Rf | 0.825 | 0.804 | 0.771 | 0.768 | 0.837 |
-| N, gain_stage OUT | 2 Vbe - surplus x Rf | 1.799 | 1.725 | 1.613 | 1.614 | 1.806 |
+| N, gain_stage OUT | 2 Vbe - surplus x Rf | 1.799 | 1.725 | 1.613 | 1.613 | 1.806 |
 | VTOP | min(VCC, about 3 Vbe) | 2.246 | 2.392 | 2.291 | 2.115 | 2.604 |
 | pair emitter, N side (E1) | N - Vbe | 0.924 | 0.900 | 0.866 | 0.872 | 0.929 |
 | pair emitter, VREF side (E2) | VREF - Vbe | 0.923 | 0.897 | 0.860 | 0.864 | 0.929 |
-| driver collector, N side (D1) | VCC - tail/2 x Rc | 2.002 | 2.167 | 2.309 | 1.859 | 2.466 |
-| driver collector, VREF side (D2) | VCC - tail/2 x Rc | 2.006 | 2.176 | 2.328 | 1.883 | 2.466 |
+| driver collector, N side (D1) | VCC - tail/2 x Rc | 2.002 | 2.167 | 2.309 | 1.860 | 2.466 |
+| driver collector, VREF side (D2) | VCC - tail/2 x Rc | 2.006 | 2.176 | 2.328 | 1.884 | 2.466 |
 | OUT | collector - Vbe | 1.097 | 1.308 | 1.524 | 1.094 | 1.546 |
 
 ### Bias outputs and supply current
 
 | output (V) | cold-low, 2.25 V, -40 C | tt, 2.5 V, 27 C | hot-high, 2.75 V, 125 C | low-hot, 2.25 V, 125 C | high-cold, 2.75 V, -40 C |
 |---|---|---|---|---|---|
-| VBCB | 1.085 | 1.112 | 1.138 | 1.089 | 1.118 |
+| VBCB | 1.085 | 1.111 | 1.138 | 1.089 | 1.118 |
 | VBCAS | 1.748 | 1.666 | 1.523 | 1.479 | 1.787 |
-| VCOR | 1.059 | 1.000 | 0.870 | 0.730 | 1.207 |
-| VREF | 1.797 | 1.721 | 1.605 | 1.603 | 1.807 |
+| VCOR | 1.059 | 1.000 | 0.871 | 0.731 | 1.207 |
+| VREF | 1.797 | 1.721 | 1.605 | 1.602 | 1.807 |
 | VTAIL | 1.081 | 1.101 | 1.110 | 1.065 | 1.113 |
 | IN pad | 0.217 | 0.293 | 0.398 | 0.354 | 0.246 |
-| VCC current (mA) | 11.50 | 14.91 | 18.96 | 14.38 | 15.76 |
+| VCC current (mA) | 11.60 | 15.01 | 19.07 | 14.48 | 15.87 |
 
 ### Vce of every npn13G2 of the IP
 
@@ -355,39 +356,40 @@ Dark input, IREF 100 uA, typical models, with the photodiode shunt returned to t
 | `xdriver.xq5` | 0.651 | 0.629 | 0.800 | 0.522 | 0.761 |
 | `xdriver.xq7` | 0.800 | 0.771 | 0.736 | 0.805 | 0.706 |
 | `xdriver.xq4` | 0.764 | 0.685 | 0.581 | 0.619 | 0.746 |
-| `xdriver.xq2` | 0.429 | 0.643 | 0.651 | 0.478 | 0.775 |
+| `xdriver.xq2` | 0.429 | 0.643 | 0.652 | 0.478 | 0.775 |
 | `xdriver.xq6` | 0.655 | 0.636 | 0.816 | 0.542 | 0.761 |
 | `xdriver.xq3` | 0.765 | 0.688 | 0.587 | 0.627 | 0.746 |
-| `xbias.xqd1` | 0.859 | 0.811 | 0.731 | 0.719 | 0.871 |
-| `xbias.xqr2` | 0.818 | 0.749 | 0.638 | 0.619 | 0.828 |
-| `xbias.xqds` | 0.689 | 0.652 | 0.616 | 0.689 | 0.581 |
-| `xbias.xqfb` | 0.859 | 1.058 | 1.232 | 0.806 | 1.315 |
-| `xbias.xqd4` | 0.649 | 0.701 | 0.966 | 0.643 | 0.789 |
-| `xbias.xqdcb` | 0.672 | 0.563 | 0.396 | 0.408 | 0.670 |
-| `xbias.xqd2` | 0.938 | 0.912 | 0.877 | 0.887 | 0.936 |
-| `xbias.xqs` | 0.841 | 0.707 | 0.472 | 0.377 | 0.960 |
-| `xbias.xqr3` | 1.092 | 1.106 | 1.118 | 1.088 | 1.108 |
 | `xbias.xqft` | 0.860 | 1.060 | 1.240 | 0.813 | 1.316 |
-| `xbias.xqd3` | 0.450 | 0.669 | 0.684 | 0.510 | 0.797 |
+| `xbias.xqs` | 0.841 | 0.707 | 0.473 | 0.377 | 0.960 |
+| `xbias.xqd4` | 0.649 | 0.701 | 0.966 | 0.643 | 0.789 |
+| `xbias.xqd1` | 0.859 | 0.811 | 0.731 | 0.719 | 0.871 |
+| `xbias.xqds` | 0.688 | 0.652 | 0.616 | 0.689 | 0.581 |
+| `xbias.xqr2` | 0.818 | 0.749 | 0.638 | 0.619 | 0.828 |
+| `xbias.xqfb` | 0.859 | 1.058 | 1.232 | 0.806 | 1.315 |
+| `xbias.xqdcb` | 0.672 | 0.563 | 0.396 | 0.408 | 0.670 |
+| `xbias.xqd2` | 0.938 | 0.912 | 0.877 | 0.886 | 0.936 |
+| `xbias.xqd3` | 0.450 | 0.669 | 0.684 | 0.511 | 0.797 |
+| `xbias.xqfs` | 0.832 | 1.053 | 1.274 | 0.840 | 1.288 |
+| `xbias.xqr3` | 1.092 | 1.106 | 1.118 | 1.088 | 1.108 |
 | lowest | 0.427 (`xdriver.xq1`) | 0.562 (`xcore.xinput.xqcb`) | 0.396 (`xcore.xinput.xqcb`) | 0.377 (`xbias.xqs`) | 0.581 (`xcore.xinput.xqsink`) |
-| highest | 1.092 (`xbias.xqr3`) | 1.106 (`xbias.xqr3`) | 1.240 (`xbias.xqft`) | 1.088 (`xbias.xqr3`) | 1.316 (`xbias.xqft`) |
+| highest | 1.092 (`xbias.xqr3`) | 1.106 (`xbias.xqr3`) | 1.274 (`xbias.xqfs`) | 1.088 (`xbias.xqr3`) | 1.316 (`xbias.xqft`) |
 
 Diode-connected devices have Vce equal to Vbe and cannot saturate, so they are left out of the lowest and highest above. A Vce near zero marks a device that is off in normal operation.
 
 | diode-connected device (V) | cold-low, 2.25 V, -40 C | tt, 2.5 V, 27 C | hot-high, 2.75 V, 125 C | low-hot, 2.25 V, 125 C | high-cold, 2.75 V, -40 C |
 |---|---|---|---|---|---|
-| `xdriver.xqcl1` | 0.248 | 0.333 | 0.441 | 0.391 | 0.284 |
-| `xdriver.xqcl2` | 0.244 | 0.324 | 0.422 | 0.367 | 0.284 |
-| `xbias.xqt1` | 0.749 | 0.797 | 0.764 | 0.705 | 0.868 |
-| `xbias.xqt3` | 0.749 | 0.797 | 0.764 | 0.705 | 0.868 |
-| `xbias.xqcf` | 0.306 | 0.331 | 0.380 | 0.355 | 0.317 |
-| `xbias.xqsr` | 0.001 | 0.001 | 0.003 | 0.003 | 0.001 |
-| `xbias.xqt2` | 0.749 | 0.797 | 0.764 | 0.705 | 0.868 |
-| `xbias.xqcr` | 0.863 | 0.802 | 0.699 | 0.663 | 0.877 |
-| `xbias.xqdl` | 0.802 | 0.740 | 0.637 | 0.615 | 0.819 |
-| `xbias.xqc2` | 0.874 | 0.833 | 0.762 | 0.740 | 0.893 |
-| `xbias.xqc1` | 0.874 | 0.833 | 0.762 | 0.740 | 0.893 |
+| `xdriver.xqcl1` | 0.248 | 0.333 | 0.441 | 0.390 | 0.284 |
+| `xdriver.xqcl2` | 0.244 | 0.324 | 0.422 | 0.366 | 0.284 |
 | `xbias.xqr1` | 0.830 | 0.766 | 0.668 | 0.666 | 0.831 |
+| `xbias.xqc1` | 0.874 | 0.833 | 0.762 | 0.740 | 0.893 |
+| `xbias.xqc2` | 0.874 | 0.833 | 0.762 | 0.740 | 0.893 |
+| `xbias.xqcf` | 0.306 | 0.331 | 0.380 | 0.355 | 0.317 |
+| `xbias.xqt1` | 0.749 | 0.797 | 0.764 | 0.705 | 0.868 |
+| `xbias.xqdl` | 0.802 | 0.740 | 0.637 | 0.615 | 0.819 |
+| `xbias.xqt3` | 0.749 | 0.797 | 0.764 | 0.705 | 0.868 |
+| `xbias.xqcr` | 0.863 | 0.802 | 0.699 | 0.663 | 0.877 |
+| `xbias.xqt2` | 0.749 | 0.797 | 0.764 | 0.705 | 0.868 |
+| `xbias.xqsr` | 0.001 | 0.001 | 0.003 | 0.003 | 0.001 |
 
 Runs:
 
@@ -403,11 +405,11 @@ An ac source on VCC with a dark input, 1 MHz to 5 GHz (psrr bench). The design a
 
 | corner | OUT/VCC, highest (dB) | at (MHz) | at 1 MHz (dB) | at 100 MHz (dB) | N/VCC, highest (dB) | N in the ramp, highest (V) | N settled (V) |
 |---|---|---|---|---|---|---|---|
-| tt | -2.15 | 1 | -2.15 | -3.24 | -0.67 | 1.958 | 1.725 |
-| ss_hot | -3.21 | 1 | -3.21 | -3.98 | -1.68 | 1.810 | 1.639 |
-| ss_cold | -2.52 | 1 | -2.52 | -3.58 | -0.18 | 2.162 | 1.817 |
-| ff_cold | -1.52 | 1 | -1.52 | -2.80 | -0.68 | 2.090 | 1.780 |
-| hbt_slow_hot | -3.16 | 1 | -3.16 | -4.64 | -1.20 | 1.994 | 1.669 |
+| tt | -2.13 | 1 | -2.13 | -3.99 | -0.62 | 1.927 | 1.725 |
+| ss_hot | -3.14 | 1 | -3.14 | -4.25 | -1.60 | 1.763 | 1.639 |
+| ss_cold | -2.49 | 1 | -2.49 | -4.15 | -0.14 | 2.151 | 1.817 |
+| ff_cold | -1.52 | 1 | -1.52 | -4.12 | -0.64 | 2.049 | 1.780 |
+| hbt_slow_hot | -3.12 | 1 | -3.12 | -5.13 | -1.13 | 1.962 | 1.669 |
 
 Runs:
 
@@ -431,14 +433,16 @@ follower is the first npn13G2 to reach 1.5 V of Vce, at the high supply. The abs
 maximum input, the smallest PRBS current at which any Vce reaches 1.5 V over tt, ss_hot,
 ss_cold and ff_cold at their own supply and at 2.75 V, is 529 uA pp, at ss_cold, 2.75 V
 and -40 C. After a burst of 400 uA pp, OUT is within 5 % of its swing of the same pattern
-one period (12.7 ns) later, which still carries the burst's thermal tail, at most 1.64 ns
+one period (12.7 ns) later, which still carries the burst's thermal tail, at most 1.63 ns
 after the burst's last bit, delay of the chain included. Against that same reference it
-takes up to 4.04 ns after 600 uA pp and up to 12.3 ns after 1000 uA pp (tt, 2.5 V). The
-return to an output that never saw the burst is not measured here. These figures come
-from the overload runs of `make crossings` (bench overload of
+takes up to 4.03 ns after 600 uA pp, and 12.5 ns after 1000 uA pp at tt, 2.75 V. Two runs
+of 1000 uA pp gave no recovery time. At tt, 2.5 V OUT was still outside that band 12.7 ns
+after the burst, and at ff_cold, 2.75 V the run stopped on a time step too small 13.7 ns
+into it. The absolute maximum input leaves out tt, 2.5 V, whose crossing lies above
+600 uA pp. The return to an output that never saw the burst is not measured here. These
+figures come from the overload runs of `make crossings` (bench overload of
 signoff/crossings/biessa_crossings.toml) with all three cells extracted, and
-doc/crossings.rst ("Overload") holds them by corner, supply and burst. Every burst ran
-to its end.
+doc/crossings.rst ("Overload") holds them by corner, supply and burst.
 
 ## Area
 

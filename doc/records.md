@@ -18,11 +18,11 @@ Q is half the noiseless inner eye height over the total rms output noise from .n
 
 | Corner | Eye height (%) | Eye height (mV) | Jitter (ps pp) | Output noise estimate, .noise (mV rms) | Model's share, .noise estimate (mV rms) | Noisy transient estimate (mV rms) | Q | BER estimate | Sensitivity estimate (uA pp) | Model run folder |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 99.98 | 115.5 | 0.05 | 3.00 | 2.96 | 3.09 | 19.2 | 1.3e-82 | 36.6 | build/records/tt/spec/records/tt |
-| ss_hot | 97.69 | 105.6 | 0.05 | 2.56 | 2.51 | 2.58 | 20.6 | 7.0e-95 | 34.1 | build/records/ss_hot/spec/records/ss_hot |
-| ss_cold | 97.92 | 113.0 | 0.06 | 2.36 | 2.33 | 2.41 | 23.9 | 1.6e-126 | 29.4 | build/records/ss_cold/spec/records/ss_cold |
-| ff_cold | 99.98 | 115.2 | 0.02 | 3.09 | 3.05 | 3.25 | 18.6 | 1.4e-77 | 37.8 | build/records/ff_cold/spec/records/ff_cold |
-| hbt_slow_hot | 99.97 | 84.3 | 0.03 | 2.37 | 2.33 | 2.39 | 17.8 | 2.8e-71 | 39.5 | build/records/hbt_slow_hot/spec/records/hbt_slow_hot |
+| tt | 99.98 | 115.5 | 0.05 | 3.00 | 2.95 | 3.08 | 19.2 | 1.0e-82 | 36.6 | build/records/tt/spec/records/tt |
+| ss_hot | 97.68 | 105.5 | 0.05 | 2.56 | 2.51 | 2.58 | 20.6 | 7.8e-95 | 34.1 | build/records/ss_hot/spec/records/ss_hot |
+| ss_cold | 97.91 | 113.0 | 0.06 | 2.36 | 2.32 | 2.41 | 23.9 | 1.1e-126 | 29.4 | build/records/ss_cold/spec/records/ss_cold |
+| ff_cold | 99.98 | 115.2 | 0.02 | 3.09 | 3.05 | 3.25 | 18.6 | 1.3e-77 | 37.8 | build/records/ff_cold/spec/records/ff_cold |
+| hbt_slow_hot | 99.97 | 84.3 | 0.03 | 2.37 | 2.33 | 2.39 | 17.8 | 2.7e-71 | 39.5 | build/records/hbt_slow_hot/spec/records/hbt_slow_hot |
 
 ![1023-bit eye on the model at tt, with the noise estimate](plots/eye_model_1023.png)
 
