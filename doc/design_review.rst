@@ -428,7 +428,7 @@ Findings 19 to 23 come from the review of the first transistor chain.
      - The integrator's own offset outweighs the dividers.
      - high
      - Open with finding 43; the loop's larger RE for the corner raised it further
-       (250 mV worst over 30 samples at ss_cold).
+       (199 mV worst over 30 samples at ss_cold).
      - Row diff_offset_mm (pending).
    * - 49
      - .ac gives the stages' self-heating the wrong sign.
@@ -444,5 +444,6 @@ Findings 19 to 23 come from the review of the first transistor chain.
    * - 51
      - Ramps of 50 to 150 ns left P behind VCC, and Q2 reached 1.577 V.
      - high
-     - Rsu went from 25 to 50 kOhm, so Qsu's base sags half as fast.
+     - Rsu went from 25 to 125 kOhm and Csu from 8 to 4 pF, so Qsu's base sags 2.5
+       times slower and drains less charge into P after the ramp.
      - Rows vce_ramp and diff_vce_ramp, ramps of 20 ns to 3 us (met).

@@ -554,31 +554,33 @@ and -40 C, up to 1.571 V at ss with 150 ns. The 20 ns ramp of the vce bench and 
 
 Qsu's base B is driven through Csu from VCC and bled into P through Rsu. While Qsu
 conducts, Rsu carries about a Vbe, so B sags behind VCC at Vbe / (Rsu Csu), 4 mV/ns
-with 25 kOhm. In a 100 ns ramp B ends 0.36 V under VCC and P at 1.54 V against 1.83 V
-settled, while P's own RC (Rca, Rcb, Cpu, about 20 ns) lags the ramp by even more. The
-pull-up then gives less than the CB draws, the shunt feedback makes up the rest
-through Rf by lifting N to 2.44 V, and Q2's emitter stays at VBCAS less a Vbe.
+with 25 kOhm and 8 pF. In a 100 ns ramp B ends 0.36 V under VCC and P at 1.54 V against
+1.83 V settled, while P's own RC (Rca, Rcb, Cpu, about 20 ns) lags the ramp by even
+more. The pull-up then gives less than the CB draws, the shunt feedback makes up the
+rest through Rf by lifting N to 2.44 V, and Q2's emitter stays at VBCAS less a Vbe.
 
-Rsu is now 50 kOhm (four rppd of 1 by 49 um in series). B sags half as fast, and Q2
-stays under 1.46 V at every ramp time. The values tried, on the schematic over tt, ss,
-ff and hbt_slow_hot at both supply and temperature ends, ramps of 20 to 200 ns:
+Rsu is now 125 kOhm (ten rppd of 1 by 49 um in series) and Csu 4 pF (one square), so
+B sags 2.5 times slower. The steps, on the schematic over tt, ss, ff and hbt_slow_hot
+at both supply and temperature ends with ramps of 20 to 200 ns unless stated:
 
-1. 100 kOhm brought the cold ramps to 1.36 V but held P above its settled level after
-   a fast ramp when hot, where Qsu's Vbe is low. N then dipped and the feedback
-   follower Q3 reached 1.495 V at ff, 2.75 V, 125 C with a 20 ns ramp.
-2. 70 kOhm and 60 kOhm gave 1.466 and 1.449 V at the same point.
-3. 50 kOhm gave 1.444 V at worst over the ramps (ss, 2.75 V, -40 C, 50 ns) and
-   1.426 V at that hot point, and start-up at tt took 364 ns against 324 ns.
+1. Rsu at 100 kOhm with 8 pF brought the cold ramps to 1.36 V but held P above its
+   settled level after a fast ramp when hot, where Qsu's Vbe is low. N then dipped
+   and the feedback follower Q3 reached 1.495 V at ff, 2.75 V, 125 C with a 20 ns
+   ramp. 70 and 60 kOhm gave 1.466 and 1.449 V at that point.
+2. 50 kOhm with 8 pF gave 1.444 V at worst over the ramps and, extracted, 1.463 V
+   (hbt_slow_hot, 100 ns, 2.75 V, -40 C) with every row of signoff/biessa.toml met. It
+   slowed start-up, though, to 355 ns at ff_cold and to 547 ns at the hbt_fast_cold
+   crossing (450 ns before). After the ramp Csu's charge drains into P through Rsu for
+   about 400 ns, and the few microamps keep OUT just outside its 5 mV band.
+3. 125 kOhm with 4 pF gives B 500 ns in place of 400 ns, with half the charge to
+   drain. Start-up took 99 to 212 ns on the schematic (hbt_fast_cold included), and
+   the worst Vce over the ramps was 1.451 V.
 
-With all three cells extracted (`signoff run signoff/biessa.toml`), vce_ramp now reads
-1.463 V at worst, on Q2 at hbt_slow_hot, 2.75 V and -40 C with a 100 ns ramp. Start-up
-takes 355 ns at ff_cold and 354 ns at tt, and every row of that configuration is met.
-biessa_diff's diff_vce_ramp reads 1.481 V at worst, on bias_net's Qd2 at ff_cold,
-2.75 V and 125 C with a 20 ns ramp, the point that diff_vce already had.
-
-The crossing runs (`make crossings`) show the cost. At hbt_fast_cold (fast HBTs with
-slow passives, 2.75 V, -40 C) start-up now takes 547 ns against the 500 ns limit,
-where it took 450 ns. OUT comes within a few millivolts in about 300 ns, but Qsu's base
-takes longer to return to P, and its last few microamps keep P, and so OUT, just
-outside the 5 mV band. On the schematic at that crossing, 25, 50, 60, 70 and 100 kOhm
-gave 452, 556, 558, 545 and 425 ns.
+With all three cells extracted (`signoff run signoff/biessa.toml`, run by `make sim`),
+vce_ramp reads 1.463 V at worst, on out_driver's N-side sink Q3 at ss, 2.75 V and
+-40 C with a 50 ns ramp, and 1.462 V on Q2 at hbt_slow_hot with 100 ns. Start-up takes
+96 to 148 ns over the corners, and 96 to 203 ns over the crossing runs
+(`make crossings`), and every row of that configuration is met. A 10 ns ramp still
+reaches 1.877 V (ss_cold, 2.75 V, -40 C), so the datasheet asks for 20 ns or longer. biessa_diff's
+diff_vce_ramp reads 1.481 V at worst, on bias_net's Qd2 at ff_cold, 2.75 V and 125 C
+with a 20 ns ramp, the point that diff_vce already had.

@@ -31,6 +31,12 @@ set placements {
     rsub   161   -7    0
     rsuc   164   -7    0
     rsud   167   -7    0
+    rsue   170   -7    0
+    rsuf   173   -7    0
+    rsug   176   -7    0
+    rsuh   179   -7    0
+    rsui   182   -7    0
+    rsuj   185   -7    0
 }
 
 # Cpu: nine cmim squares in a grid above the VCC rail, 3 um apart
@@ -45,14 +51,11 @@ foreach row {0 1 2} {
     }
 }
 
-# Csu: two cmim squares above the Cpu grid, flush with its right side
+# Csu: one cmim square above the Cpu grid, flush with its right side
 set csu_side 51.64
 set csu_bottom [expr {$cpu_bottom + 3 * $cpu_pitch}]
 set csu_right [expr {$cpu_left + 2 * $cpu_pitch + $cpu_side}]
-set csu_lefts [list [expr {$csu_right - 2 * $csu_side - 3}] [expr {$csu_right - $csu_side}]]
-foreach x $csu_lefts {
-    lappend placements csu $x $csu_bottom 0
-}
+lappend placements csu [expr {$csu_right - $csu_side}] $csu_bottom 0
 
 # rails: 6 um of Metal1, Metal2 and Metal3 each
 set gnd_rail {56 -4 133 2}
@@ -228,7 +231,7 @@ reach rl top 14.5
 stack {via1 via2} 103.6 12.3 106.4 14.3
 rect metal3 103.5 12.2 108 35.5
 
-# ramp follower: Qsu and Rsu in four quarters under the lower right Cpu square
+# ramp follower: Qsu and Rsu in ten pieces under the lower right Cpu square
 # VCC on Metal2 from the rail end to Qsu's collector and on up the right side
 set side_vcc {226.5 229.5}
 set side_b {231 234}
@@ -247,8 +250,9 @@ rect metal6 136 41 139.5 46
 lassign [contact rsua top] x1 y1 x2 y2
 rect metal1 136 $y1 $x2 [expr {$y1 + 0.6}]
 
-# the quarters in series, joined at the bottom and top in turn
-foreach {first second end} {rsua rsub bottom rsub rsuc top rsuc rsud bottom} {
+# the pieces in series, joined at the bottom and top in turn
+foreach {first second end} {rsua rsub bottom rsub rsuc top rsuc rsud bottom rsud rsue top
+        rsue rsuf bottom rsuf rsug top rsug rsuh bottom rsuh rsui top rsui rsuj bottom} {
     lassign [contact $first $end] x1 y1 x2 y2
     if {$end eq "bottom"} {
         rect metal1 $x1 [expr {$y1 - 0.27}] [lindex [contact $second $end] 2] $y2
@@ -257,26 +261,22 @@ foreach {first second end} {rsua rsub bottom rsub rsuc top rsuc rsud bottom} {
     }
 }
 
-# B: Qsu's base and Rsud's top, on Metal3 up the right side
+# B: Qsu's base and Rsuj's top, on Metal3 up the right side
 rect metal1 152.5 25.5 153.5 28.98
-rect metal1 152.5 25.5 171 26.5
-rect metal1 170 25.5 171 43.5
-lassign [contact rsud top] x1 y1 x2 y2
-rect metal1 $x1 $y1 171 [expr {$y1 + 0.6}]
-stack {metal1 metal2 metal3} 170 40.5 173.5 43.5
-stack {via1 via2} 170.3 40.8 173.2 43.2
-rect metal3 170 40.5 [lindex $side_b 1] 43.5
+rect metal1 152.5 25.5 189 26.5
+rect metal1 188 25.5 189 43.5
+lassign [contact rsuj top] x1 y1 x2 y2
+rect metal1 $x1 $y1 189 [expr {$y1 + 0.6}]
+stack {metal1 metal2 metal3} 188 40.5 191.5 43.5
+stack {via1 via2} 188.3 40.8 191.2 43.2
+rect metal3 188 40.5 [lindex $side_b 1] 43.5
 
-# Csu: top plates (VCC) on TopMetal1 and bottom plates (B) on Metal5 across the
-# gap. The PCell insets these plates only 0.145 um on TopMetal1, and the strap
-# keeps to that to avoid TM1.b notches.
+# Csu: the PCell insets its top plate only 0.145 um on TopMetal1, and the VCC
+# strap keeps to that to avoid TM1.b notches.
 set csu_top [expr {$csu_bottom + $csu_side}]
-set gap [expr {$csu_right - $csu_side - 3}]
 set inset 0.145
-rect metal5 [expr {$gap + 0.5}] [expr {$csu_bottom - 0.6}] [expr {$gap + 2.5}] [expr {$csu_top + 0.6}]
-rect metal6 [expr {$gap - 0.6}] [expr {$csu_bottom + $inset}] [expr {$gap + 3.6}] [expr {$csu_top - $inset}]
 
-# B up the right side to the lower end of the right square
+# B up the right side to the lower end of the square
 lassign $side_b x1 x2
 set y [expr {$csu_bottom + 4}]
 rect metal3 $x1 40.5 $x2 [expr {$y + 3}]
@@ -284,7 +284,7 @@ stack {metal4 metal5} $x1 $y $x2 [expr {$y + 3}]
 stack {via3 via4} [expr {$x1 + 0.3}] [expr {$y + 0.3}] [expr {$x2 - 0.3}] [expr {$y + 2.7}]
 rect metal5 [expr {$csu_right + 0.6}] $y $x2 [expr {$y + 3}]
 
-# VCC up the right side to the upper end of the right square
+# VCC up the right side to the upper end of the square
 lassign $side_vcc x1 x2
 set y [expr {$csu_top - 8}]
 rect metal2 $x1 35.5 $x2 [expr {$y + 3}]

@@ -7,10 +7,8 @@ import pya
 # device cell name: PCell and parameters, one table a drawn cell
 # Cpu is drawn as nine squares of 72.83 um in parallel, a third of the schematic's
 # 218.5 um side each, because MIM.g allows at most 5625 um² a device.
-# Csu is drawn as two squares of 51.64 um in parallel for the same reason, which
-# LVS merges into the schematic's 73.03 um square.
-# Rsu is drawn as four quarters of 49 um in series, which LVS merges into the
-# schematic's 196 um, so that it stands in the height beside Qsu.
+# Rsu is drawn as ten pieces of 49 um in series, which LVS merges into the
+# schematic's 490 um, so that it stands in the height beside Qsu.
 CORE = {
     "qcb":    ("npn13G2", {"Nx": 4}),
     "qsink":  ("npn13G2", {"Nx": 4}),
@@ -36,6 +34,12 @@ CORE = {
     "rsub":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
     "rsuc":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
     "rsud":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
+    "rsue":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
+    "rsuf":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
+    "rsug":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
+    "rsuh":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
+    "rsui":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
+    "rsuj":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
 }
 
 # out_driver's names carry a prefix, so that both cells' devices can meet in one GDS

@@ -52,11 +52,11 @@ C {lab_pin.sym} 340 400 0 0 {name=l27 sig_type=std_logic lab=B}
 C {lab_pin.sym} 380 430 0 1 {name=l28 sig_type=std_logic lab=P}
 C {lab_pin.sym} 380 400 0 1 {name=l29 sig_type=std_logic lab=GND}
 T {charges Cpu from VCC while the supply ramps, so X and the CE come up with it; off once B settles to P} 450 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 400 0 0 {name=Csu model=cap_cmim w=73.03u l=73.03u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 400 0 0 {name=Csu model=cap_cmim w=51.64u l=51.64u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l30 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 720 430 0 1 {name=l31 sig_type=std_logic lab=B}
-T {8 pF: the 20 ns ramp gives Qsu 1.1 mA of base drive} 810 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 400 0 0 {name=Rsu w=1u l=196u model=rppd body=GND spiceprefix=X b=0 m=1}
+T {4 pF: with Rsu a 500 ns time constant at B, and little charge left to bleed into P after the ramp, so start-up settles sooner} 810 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 400 0 0 {name=Rsu w=1u l=490u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 370 0 1 {name=l32 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1080 430 0 1 {name=l33 sig_type=std_logic lab=P}
-T {50 kOhm: B stays near VCC through a 150 ns ramp, then returns to P so Qsu rests at zero Vbe; 25 kOhm let P lag a 100 ns ramp} 1170 440 0 0 0.2 0.2 {}
+T {125 kOhm: B stays near VCC through a 150 ns ramp, then returns to P so Qsu rests at zero Vbe; 25 kOhm on 8 pF let P lag a 100 ns ramp} 1170 440 0 0 0.2 0.2 {}

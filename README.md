@@ -69,7 +69,7 @@ bondwires is given.
 | 31-bit PRBS eye height, 0.6 and 1.0 nH | at least 70 % | 98.2 and 99.6 % | pattern |
 | overshoot on a 100 uA step, 0.6 and 1.0 nH | at most 5 % | 0.16 and 0.32 % | step |
 | ripple 1.5 to 2.5 ns after the step | at most 1 % | 0.78 % | step |
-| settling after a 20 ns supply ramp | at most 500 ns | 354 ns | startup |
+| settling after a 20 ns supply ramp | at most 500 ns | 121 ns | startup |
 | power, VCC and IREF | at most 40 mW | 37.6 mW | startup |
 
 ## Over corners
@@ -86,32 +86,33 @@ both temperature ends. The worst figures of the same run:
 | bw | at least 6.0 GHz | 6.91 GHz | ss_hot, 0.6 nH | met |
 | gd_var | at most 20 ps | 8.2 ps | ff_cold, 0.6 nH | met |
 | noise | at most 25 pA/rtHz | 23.6 pA/rtHz | hbt_slow_hot, 0.6 nH | met |
-| mm_bw, 30 samples | at least 6.0 GHz | 6.60 GHz | ss_hot, 0.6 nH | met |
-| mm_dc, 30 samples, against the same corner without mismatch | within 250 mV | 94 mV | ss_hot, 0.6 nH | met |
-| vce_max | at most 1.5 V | 1.441 V | ss, 2.25 V, -40 C | met |
+| mm_bw, 30 samples | at least 6.0 GHz | 6.48 GHz | ss_hot, 0.6 nH | met |
+| mm_dc, 30 samples, against the same corner without mismatch | within 250 mV | 82 mV | ss_hot, 0.6 nH | met |
+| vce_max | at most 1.5 V | 1.444 V | ss, 2.25 V, -40 C | met |
 | pattern | at least 70 % | 94.8 % | ss_cold, 0.6 nH | met |
 | overshoot | at most 5 % | 1.7 % | ff_cold, 1.0 nH | met |
 | ringing | at most 1 % | 0.90 % | ff_cold, 0.6 nH | met |
-| startup | at most 500 ns | 355 ns | ff_cold | met |
-| vce_noiref (project row) | at most 1.5 V | 1.444 V | ss, 2.25 V, -40 C | met |
+| startup | at most 500 ns | 148 ns | ss_hot | met |
+| vce_noiref (project row) | at most 1.5 V | 1.454 V | ss, 2.25 V, -40 C | met |
 | vce_iref_late (project row) | at most 1.5 V | 1.35 V | ff_cold, 2.75 V, -40 C | met |
-| vce_ramp (project row), 20 ns to 3 us | at most 1.5 V | 1.463 V | hbt_slow_hot, 100 ns, 2.75 V, -40 C | met |
+| vce_ramp (project row), 20 ns to 3 us | at most 1.5 V | 1.463 V | ss, 50 ns, 2.75 V, -40 C | met |
 | model_bw | at most 10 % | 1.51 % | ss_hot | met |
 
 The ss rows of the vce testbench are the same at ss_hot and ss_cold, since each
-corner runs both supply ends and both temperature ends. The highest Vce of all comes
-with the supply and IREF ramped together in 100 ns, on the gain stage's cascode Q2 at
-hbt_slow_hot, 2.75 V and -40 C (vce_ramp, which sweeps the ramp from 20 ns to 3 us).
-The ramp follower's base resistor Rsu is 50 kOhm, so that the CB pull-up's midpoint P
-keeps up with ramps of 50 to 150 ns (doc/failures.rst, "Pull-up midpoint lagging a
-100 ns supply ramp"). In the 20 ns ramp of the vce testbench the highest Vce, with and
+corner runs both supply ends and both temperature ends. The highest Vce of all, 1.463 V,
+comes with the supply and IREF ramped together in 50 ns, on out_driver's N-side sink Q3
+at ss, 2.75 V and -40 C, and the gain stage's cascode Q2 reaches 1.462 V with a 100 ns
+ramp at hbt_slow_hot (vce_ramp, which sweeps the ramp from 20 ns to 3 us). The ramp
+follower's base sits on 4 pF from VCC and 125 kOhm to P, so that the CB pull-up's
+midpoint P keeps up with ramps of 50 to 150 ns (doc/failures.rst, "Pull-up midpoint
+lagging a 100 ns supply ramp"). In the 20 ns ramp of the vce testbench the highest Vce, with and
 without IREF, is on out_driver's VREF-side sink Q4 at ss, 2.25 V and -40 C
 (doc/failures.rst, "Driver tails saturated in the supply ramp" and "Supply ripple
 through the CB pull-up"). At DC the highest is 1.33 V
 with IREF and 1.35 V without it, and through the largest input (300 uA peak) 1.33 V.
 The stretch rows (7.5 GHz at every corner, 15 pA/rtHz) are printed and missed:
 6.91 GHz and 23.6 pA/rtHz at worst. The thinnest margins are vce_ramp (37 mV),
-zt_100mhz at hbt_slow_hot (0.5 dB), vce_noiref (56 mV), vce_max (59 mV) and the
+vce_noiref (46 mV), zt_100mhz at hbt_slow_hot (0.5 dB), vce_max (56 mV) and the
 ringing at ff_cold (0.1 %). No row of biessa.toml is open, and signoff/pending holds only differential
 rows. Every row is met on the three extracted cells, and the run ends SIGNOFF PASS.
 
@@ -124,14 +125,12 @@ planted fault). The extracted driver's own row, driver_bw, is met at 29.7 GHz at
 network's own row, vbcb_z, holds VBCB at 0.63 Ohm at worst at 7 GHz (ff_cold) against
 5 Ohm (`signoff run signoff/bias_net.toml`). The chain at crossings of process,
 supply, temperature and passives, and on a 10 us supply ramp, is in doc/crossings.rst
-(`make crossings`, all three cells extracted). There start-up misses 500 ns at one
-crossing, fast HBTs with slow passives at 2.75 V and -40 C (547 ns), because with Rsu at
-50 kOhm Qsu keeps a few millivolts on OUT for longer. Past the largest input, a Vce first
+(`make crossings`, all three cells extracted). Past the largest input, a Vce first
 reaches 1.5 V at 529 uA pp (ss_cold, 2.75 V, -40 C). After a burst of 400 uA pp, OUT
 is within 5 % of its swing of the same pattern one period (12.7 ns) later, which still
-carries the burst's thermal tail, at most 1.63 ns after the burst's last bit, and after
-1000 uA pp within 12.5 ns at tt, 2.75 V. Two runs of 1000 uA pp gave no recovery time
-(tt at 2.5 V and ff_cold, doc/crossings.rst). The return to an output that never saw
+carries the burst's thermal tail, at most 1.62 ns after the burst's last bit, and after
+1000 uA pp within 12.5 ns at tt, 2.75 V. At tt, 2.5 V the 1000 uA pp run gave no
+recovery time (doc/crossings.rst). The return to an output that never saw
 the burst is not measured. The gain stage's shunt-feedback loop
 and the bias reference's shunt loop, each opened by a Tian probe on the schematic, keep
 at least 81.8 and 88.9 degrees of phase margin at every corner (doc/stability.md, `make
@@ -145,12 +144,10 @@ records`).
 Two repairs are not complete, and doc/failures.rst keeps what was tried. The
 input-referred noise rises below 300 MHz, to 42.3 pA/rtHz at 10 MHz at tt (0.6 nH)
 against 15.3 pA/rtHz at 1 GHz (noise bench of `signoff run signoff/biessa.toml`),
-mostly from the bandgap reference. vce_ramp is met, but with less than the 50 mV of
-margin we aim for in the supply ramp (the worst figures are in the table above), and
-the Rsu that closes it slows start-up past 500 ns at the hbt_fast_cold crossing
-(547 ns, 452 ns with the former 25 kOhm on the schematic). The datasheet's supply
-rejection table, where OUT stays under VCC at every corner, comes from the psrr and
-startup benches that `make sim` runs at every corner.
+mostly from the bandgap reference. vce_ramp and vce_noiref are met, but with less than
+the 50 mV of margin we aim for in the supply ramp (the worst figures are in the table
+above). The datasheet's supply rejection table, where OUT stays under VCC at every
+corner, comes from the psrr and startup benches that `make sim` runs at every corner.
 
 ## Differential mode
 
@@ -192,7 +189,7 @@ schematics:
 | diff_pattern (20 and 300 uA pp) | at least 70 % | 99.86 % | hbt_slow_hot, 20 uA | met |
 | diff_pattern_jitter | at most 20 ps | 3.81 ps | ss_cold, 300 uA | met |
 | diff_offset (0, 50, 150 uA) | within 20 mV | 9.6 mV | tt, 150 uA | met |
-| diff_offset_mm (30 samples) | within 20 mV | 250 mV | ss_cold, 0 uA | pending |
+| diff_offset_mm (30 samples) | within 20 mV | 199 mV | ss_cold, 0 uA | pending |
 | diff_hp (transient) | at most 500 kHz | 439 kHz | ff_cold | met |
 | diff_loop | at least 60 deg | 88.1 deg | ff_cold | met |
 | diff_vce | at most 1.5 V | 1.481 V | ff_cold, 2.75 V, 125 C | met |

@@ -106,16 +106,15 @@ follower is the first npn13G2 to reach 1.5 V of Vce, at the high supply. The abs
 maximum input, the smallest PRBS current at which any Vce reaches 1.5 V over tt, ss_hot,
 ss_cold and ff_cold at their own supply and at 2.75 V, is 529 uA pp, at ss_cold, 2.75 V
 and -40 C. After a burst of 400 uA pp, OUT is within 5 % of its swing of the same pattern
-one period (12.7 ns) later, which still carries the burst's thermal tail, at most 1.63 ns
+one period (12.7 ns) later, which still carries the burst's thermal tail, at most 1.62 ns
 after the burst's last bit, delay of the chain included. Against that same reference it
-takes up to 4.03 ns after 600 uA pp, and 12.5 ns after 1000 uA pp at tt, 2.75 V. Two runs
-of 1000 uA pp gave no recovery time. At tt, 2.5 V OUT was still outside that band 12.7 ns
-after the burst, and at ff_cold, 2.75 V the run stopped on a time step too small 13.7 ns
-into it. The absolute maximum input leaves out tt, 2.5 V, whose crossing lies above
-600 uA pp. The return to an output that never saw the burst is not measured here. These
-figures come from the overload runs of `make crossings` (bench overload of
-signoff/crossings/biessa_crossings.toml) with all three cells extracted, and
-doc/crossings.rst ("Overload") holds them by corner, supply and burst.
+takes up to 4.03 ns after 600 uA pp and up to 12.5 ns after 1000 uA pp (tt, 2.75 V). At
+tt, 2.5 V OUT was still outside that band 12.7 ns after a 1000 uA pp burst, so that run
+gave no recovery time, and the absolute maximum input leaves out tt, 2.5 V, whose
+crossing lies above 600 uA pp. The return to an output that never saw the burst is
+not measured here. These figures come from the overload runs of `make crossings`
+(bench overload of signoff/crossings/biessa_crossings.toml) with all three cells
+extracted, and doc/crossings.rst ("Overload") holds them by corner, supply and burst.
 
 ## Area
 

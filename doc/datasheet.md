@@ -91,14 +91,14 @@ Each cell is the worst value of the row at that corner, over the bondwires, supp
 | eye_typical | at least 80 % | 97.9 | - | - | - | - | 97.9 | tt | 17.9 % |
 | overshoot | at most 5 % | 0.32 | 0.13 | 0.16 | 1.68 | 1.63 | 1.68 | ff_cold lbond=1e-09 | 3.32 % |
 | ringing | at most 1 % | 0.78 | 0.59 | 0.75 | 0.90 | 0.81 | 0.90 | ff_cold lbond=6e-10 | 0.10 % |
-| startup | at most 500 ns | 354 | 285 | 291 | 355 | 173 | 355 | ff_cold | 145 ns |
+| startup | at most 500 ns | 121 | 148 | 138 | 103 | 96 | 148 | ss_hot | 352 ns |
 | power | at most 40 mW | 37.6 | - | - | - | - | 37.6 | tt | 2.4 mW |
-| vce_max | at most 1.5 V | 1.434 | 1.441 | 1.441 | 1.422 | 1.414 | 1.441 | ss_hot temp=-40 vdd=2.25 | 0.059 V |
-| vce_noiref | at most 1.5 V | 1.440 | 1.444 | 1.444 | 1.433 | 1.427 | 1.444 | ss_hot temp=-40 vdd=2.25 | 0.056 V |
+| vce_max | at most 1.5 V | 1.436 | 1.444 | 1.444 | 1.423 | 1.431 | 1.444 | ss_hot temp=-40 vdd=2.25 | 0.056 V |
+| vce_noiref | at most 1.5 V | 1.446 | 1.454 | 1.454 | 1.436 | 1.427 | 1.454 | ss_hot temp=-40 vdd=2.25 | 0.046 V |
 | vce_iref_late | at most 1.5 V | 1.344 | 1.330 | 1.330 | 1.354 | 1.324 | 1.354 | ff_cold temp=-40 vdd=2.75 | 0.146 V |
-| vce_ramp | at most 1.5 V | 1.447 | 1.451 | 1.451 | 1.452 | 1.463 | 1.463 | hbt_slow_hot ramp=1e-07 temp=-40 vdd=2.75 | 0.037 V |
-| mm_bw | at least 6 GHz | - | 6.60 | 6.90 | - | - | 6.60 | ss_hot lbond=6e-10 sample 21 | 0.60 GHz |
-| mm_dc | -250 to 250 mV against the same corner without mismatch | - | 94 | -71 | - | - | 94 | ss_hot lbond=6e-10 sample 5 | 156 mV |
+| vce_ramp | at most 1.5 V | 1.442 | 1.463 | 1.463 | 1.451 | 1.462 | 1.463 | ss_hot ramp=5e-08 temp=-40 vdd=2.75 | 0.037 V |
+| mm_bw | at least 6 GHz | - | 6.48 | 6.65 | - | - | 6.48 | ss_hot lbond=6e-10 sample 9 | 0.48 GHz |
+| mm_dc | -250 to 250 mV against the same corner without mismatch | - | 82 | 62 | - | - | 82 | ss_hot lbond=6e-10 sample 8 | 168 mV |
 | model_bw | at most 10 % | 1.27 | 1.51 | 1.40 | 1.15 | 0.87 | 1.51 | ss_hot | 8.49 % |
 
 Run: `signoff run signoff/biessa.toml`, folder `build/signoff/biessa` (bias_net extracted, biessa_core extracted, out_driver extracted)
@@ -202,7 +202,7 @@ with `osdi build/model/biessa.osdi` in the simulator's .spiceinit.
 | i_supply (mA) | 15.02 | 12.89 | 10.48 | 17.68 | 15.10 |
 | en_white (nV/rtHz) | 1.700 | 2.060 | 1.633 | 1.417 | 2.013 |
 | in_white (pA/rtHz) | 14.21 | 15.48 | 12.29 | 12.87 | 17.33 |
-| in_lf (pA/rtHz) | 43.8 | 42.0 | 37.3 | 39.3 | 39.5 |
+| in_lf (pA/rtHz) | 43.8 | 41.9 | 37.3 | 39.3 | 39.5 |
 | f_lf (MHz) | 4.6 | 3.3 | 3.6 | 5.8 | 4.8 |
 | in_lf2 (pA/rtHz) | 37.4 | 45.1 | 35.3 | 34.5 | 47.6 |
 | f_lf2 (MHz) | 39.8 | 24.0 | 36.3 | 60.3 | 34.7 |
@@ -271,9 +271,9 @@ A 100 uA photocurrent step is held for 100 ns at 0.8 nH in a transient, which ke
 |---|---|---|---|---|
 | Step at 0.5 ns (mV) | 116.1 | 109.8 | 115.8 | 115.1 |
 | Drift 1 ns after the step (%) | 0.47 | 0.36 | 0.45 | 0.56 |
-| Drift 10 ns after the step (%) | 5.36 | 4.23 | 5.32 | 5.95 |
-| Drift 50 ns after the step (%) | 9.63 | 9.18 | 10.61 | 9.10 |
-| Drift 100 ns after the step (%) | 10.26 | 10.48 | 11.73 | 9.34 |
+| Drift 10 ns after the step (%) | 5.37 | 4.23 | 5.33 | 5.95 |
+| Drift 50 ns after the step (%) | 9.64 | 9.20 | 10.63 | 9.12 |
+| Drift 100 ns after the step (%) | 10.28 | 10.51 | 11.76 | 9.36 |
 
 Runs:
 
@@ -405,11 +405,11 @@ An ac source on VCC with a dark input, 1 MHz to 5 GHz (psrr bench). The design a
 
 | corner | OUT/VCC, highest (dB) | at (MHz) | at 1 MHz (dB) | at 100 MHz (dB) | N/VCC, highest (dB) | N in the ramp, highest (V) | N settled (V) |
 |---|---|---|---|---|---|---|---|
-| tt | -2.13 | 1 | -2.13 | -3.99 | -0.62 | 1.927 | 1.725 |
-| ss_hot | -3.14 | 1 | -3.14 | -4.25 | -1.60 | 1.763 | 1.639 |
-| ss_cold | -2.49 | 1 | -2.49 | -4.15 | -0.14 | 2.151 | 1.817 |
-| ff_cold | -1.52 | 1 | -1.52 | -4.12 | -0.64 | 2.049 | 1.780 |
-| hbt_slow_hot | -3.12 | 1 | -3.12 | -5.13 | -1.13 | 1.962 | 1.669 |
+| tt | -2.17 | 1 | -2.17 | -3.99 | -0.59 | 1.971 | 1.725 |
+| ss_hot | -3.18 | 1 | -3.18 | -4.25 | -1.57 | 1.892 | 1.639 |
+| ss_cold | -2.53 | 1 | -2.53 | -4.15 | -0.11 | 2.163 | 1.817 |
+| ff_cold | -1.55 | 1 | -1.55 | -4.12 | -0.62 | 2.079 | 1.780 |
+| hbt_slow_hot | -3.15 | 1 | -3.15 | -5.13 | -1.10 | 2.015 | 1.669 |
 
 Runs:
 
@@ -433,16 +433,15 @@ follower is the first npn13G2 to reach 1.5 V of Vce, at the high supply. The abs
 maximum input, the smallest PRBS current at which any Vce reaches 1.5 V over tt, ss_hot,
 ss_cold and ff_cold at their own supply and at 2.75 V, is 529 uA pp, at ss_cold, 2.75 V
 and -40 C. After a burst of 400 uA pp, OUT is within 5 % of its swing of the same pattern
-one period (12.7 ns) later, which still carries the burst's thermal tail, at most 1.63 ns
+one period (12.7 ns) later, which still carries the burst's thermal tail, at most 1.62 ns
 after the burst's last bit, delay of the chain included. Against that same reference it
-takes up to 4.03 ns after 600 uA pp, and 12.5 ns after 1000 uA pp at tt, 2.75 V. Two runs
-of 1000 uA pp gave no recovery time. At tt, 2.5 V OUT was still outside that band 12.7 ns
-after the burst, and at ff_cold, 2.75 V the run stopped on a time step too small 13.7 ns
-into it. The absolute maximum input leaves out tt, 2.5 V, whose crossing lies above
-600 uA pp. The return to an output that never saw the burst is not measured here. These
-figures come from the overload runs of `make crossings` (bench overload of
-signoff/crossings/biessa_crossings.toml) with all three cells extracted, and
-doc/crossings.rst ("Overload") holds them by corner, supply and burst.
+takes up to 4.03 ns after 600 uA pp and up to 12.5 ns after 1000 uA pp (tt, 2.75 V). At
+tt, 2.5 V OUT was still outside that band 12.7 ns after a 1000 uA pp burst, so that run
+gave no recovery time, and the absolute maximum input leaves out tt, 2.5 V, whose
+crossing lies above 600 uA pp. The return to an output that never saw the burst is
+not measured here. These figures come from the overload runs of `make crossings`
+(bench overload of signoff/crossings/biessa_crossings.toml) with all three cells
+extracted, and doc/crossings.rst ("Overload") holds them by corner, supply and burst.
 
 ## Area
 

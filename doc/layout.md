@@ -37,23 +37,21 @@ plates (P) are joined on TopMetal1 across the two column gaps and the bottom pla
 of the core from the GND rail.
 
 The ramp follower sits under the lower right square of Cpu, right of the gain stage.
-Qsu stands with its collector towards VCC, and Rsu's four quarters stand upright beside
+Qsu stands with its collector towards VCC, and Rsu's ten pieces stand upright beside
 it, joined in turn at their lower and upper ends. The lower joints reach 2.7 um below
 the pad and set the bottom edge of the cell. P runs from Qsu's emitter on Metal2 and
-Metal3, and from the upper end of Rsu's first quarter on Metal1, to a via stack that
+Metal3, and from the upper end of Rsu's first piece on Metal1, to a via stack that
 climbs to TopMetal1 under the lower middle square of Cpu. B joins Qsu's base and the
-upper end of Rsu's last quarter on Metal1.
+upper end of Rsu's last piece on Metal1.
 
-Csu is too large for that corner, so its two squares sit side by side above Cpu, 3 um
-over its top row and flush with its right side. This adds 66 um to the height of the
-cell. Their top plates (VCC) are joined on TopMetal1 and their bottom plates (B) on
-Metal5, both across the 3 um gap between the squares. VCC and B reach them up the
-right side of the core, outside Cpu, which makes the cell 8 um wider. VCC leaves the
+Csu is too large for that corner, so its square sits above Cpu, 3 um over its top row
+and flush with its right side. This adds 66 um to the height of the cell. VCC and B
+reach it up the right side of the core, outside Cpu, which makes the cell 8 um wider. VCC leaves the
 end of the rail on 2 um of Metal2, under GND's Metal3 strap, passes Qsu's collector
 and climbs the right side on 3 um of Metal2 to a via stack. From there a TopMetal1
-strap meets the top plate of the right square near its upper edge. B leaves Rsu's
-corner on 3 um of Metal3 just under Cpu, climbs beside VCC and turns into the bottom
-plate of the right square on Metal5 near its lower edge. The corner right of Rsu is
+strap meets the top plate near its upper edge. B leaves Rsu's corner on 3 um of Metal3
+just under Cpu, climbs beside VCC and turns into the bottom plate on Metal5 near its
+lower edge. The corner right of Rsu is
 left empty apart from these two runs. The ramp follower's branches are ordinary
 widths, because Qsu carries its few mA only while the supply ramps.
 
@@ -82,22 +80,22 @@ with the schematics, because LVS compares them within 1%. devices.py also writes
 resistor's width and length to build/layout/devices.tcl, and the Magic script finds each
 resistor's contacts from them, so most resistors of cb_input can change length without
 moving any other wire. Rca and Rcb are the exception, because they are stacked in one
-column under the VCC rail, and so are Rsu's four quarters, which fill the height under
+column under the VCC rail, and so are Rsu's ten pieces, which fill the height under
 the lower right square of Cpu. A resistor that grows past the room around it will show
 up as a DRC or LVS failure.
 
 Rq is 4.6 um by 0.5 um (43.5 Ohm), since the rppd PCell draws no shorter body than 0.5 um.
 Rca and Rcb are 2 um by 3.965 um each.
 
-Rsu (50 kOhm) is drawn as four rppd of 1 um by 49 um in series, because a straight 196 um
-body is taller than the room under Cpu. LVS merges series resistors, so the four match the
-schematic's single 196 um device. The six ends in the middle add 35 Ohm each in the kit's
-model, about 0.4% on Rsu.
+Rsu (125 kOhm) is drawn as ten rppd of 1 um by 49 um in series, because a straight 490 um
+body is taller than the room under Cpu. LVS merges series resistors, so the ten match the
+schematic's single 490 um device. The 18 ends in the middle add 35 Ohm each in the kit's
+model, about 0.5% on Rsu.
 
 Cpu (71.5 pF) is drawn as nine squares of 72.83 um in parallel, because the kit's rule
 MIM.g allows at most 5625 um² of MIM in one device. Their 47738 um² is within 0.01% of
 the schematic's 218.5 um by 218.5 um, and LVS merges the nine into one device. Csu
-(8 pF) is split into two squares of 51.64 um above Cpu, where there is room for them.
+(4 pF) is one square of 51.64 um above Cpu, where there is room for it.
 Their 5333 um² matches the schematic's 73.03 um by 73.03 um, and LVS merges the two.
 
 ## Ports
@@ -120,10 +118,10 @@ The ports are labelled in the top cell, in the order of the .subckt line.
 `signoff extract signoff/biessa_core.toml biessa_core` writes the extracted netlist
 to build/extracted/biessa_core.spice (Magic, capacitance only). The wire loads that
 the schematics carried until the layout was drawn are given for comparison. The
-whole core carries 446.5 fF of wiring (biessa_core.wiring_fF of `signoff run
-signoff/biessa_core.toml`). Of that, 134 fF lies between P and GND around Cpu, 0.2% on
-top of its 71.5 pF, 85 fF between B and GND, mostly Csu's two bottom plates over the
-substrate, and 90 fF between VCC and GND. Rsu's four bodies hold 7.9 to 8.3 fF each over
+whole core carries 464.0 fF of wiring (biessa_core.wiring_fF of `signoff run
+signoff/biessa_core.toml`). Of that, 136 fF lies between P and GND around Cpu, 0.2% on
+top of its 71.5 pF, 61 fF between B and GND, mostly Csu's bottom plate over the
+substrate, and 87 fF between VCC and GND. Rsu's ten bodies hold 7.9 to 8.3 fF each over
 the substrate, on nets of their own in the extraction.
 
 | node | to GND | with coupling | former schematic load |
@@ -133,17 +131,16 @@ the substrate, on nets of their own in the extraction.
 | N (OUT) | 4.4 fF | 5.3 fF | 10 fF |
 | E (xinput_e, the CB's emitter) | 3.2 fF | 5.0 fF | none |
 | F (xgain_f, the follower's emitter) | 3.6 fF | 5.0 fF | none |
-| P (xinput_p, between Rca and Rcb) | 134.6 fF | 146.6 fF | none |
-| B (xinput_b, Qsu's base) | 85.3 fF | 109.1 fF | none |
+| P (xinput_p, between Rca and Rcb) | 136.3 fF | 145.7 fF | none |
+| B (xinput_b, Qsu's base) | 60.6 fF | 76.3 fF | none |
 
 X carries more than its old 5 fF because the X bar spans the CB, the sink, Q1 and Rf.
 Its coupling is mostly to the sink's emitter and the CB's emitter node (0.8 and 0.7
 fF), F (0.3 fF, besides Cf itself) and VCC (0.3 fF). IN couples 0.6 fF to P, where the
 pad's upper edge faces the lower left square of Cpu. Cpu holds P at ground in the
-signal band, so this loads IN like its capacitance to GND. P couples 8.9 fF to VCC and
-2.2 fF to B, and B couples 20.5 fF to VCC besides Csu itself. None of these touch the
-signal nodes, whose loads are the same as before the ramp follower was drawn, and the
-same with Csu at 8 pF above Cpu as with 4 pF in the corner.
+signal band, so this loads IN like its capacitance to GND. P couples 6.6 fF to VCC and
+1.8 fF to B, and B couples 11.6 fF to VCC besides Csu itself. None of these touch the
+signal nodes, whose loads are the same as before the ramp follower was drawn.
 
 ## Bandwidth of the extracted core
 
@@ -168,8 +165,7 @@ split against 7.43 GHz with the single pull-up, and the transimpedance at 100 MH
 60.8 dBOhm against 61.8 dBOhm. The extracted core went from 7.01 to 6.95 GHz at ss_hot
 with 0.6 nH, the same 0.06 GHz, so the new wiring itself moves it by less than 0.01 GHz.
 The ramp follower carries no current once the supply has settled, and the extracted
-core with it gives 6.94 GHz there, with Csu at 4 pF in the corner as with the two
-squares of 8 pF above Cpu (6.96 GHz).
+core with it gives 6.96 GHz there (the table above).
 
 ## Rails of the core
 
