@@ -572,15 +572,17 @@ at both supply and temperature ends with ramps of 20 to 200 ns unless stated:
    slowed start-up, though, to 355 ns at ff_cold and to 547 ns at the hbt_fast_cold
    crossing (450 ns before). After the ramp Csu's charge drains into P through Rsu for
    about 400 ns, and the few microamps keep OUT just outside its 5 mV band.
-3. 125 kOhm with 4 pF gives B 500 ns in place of 400 ns, with half the charge to
-   drain. Start-up took 99 to 212 ns on the schematic (hbt_fast_cold included), and
-   the worst Vce over the ramps was 1.451 V.
+3. 100 kOhm with 4 pF started up in 99 to 212 ns (hbt_fast_cold included) but left
+   Q2 at 1.454 V with a 100 ns ramp at hbt_slow_hot.
+4. 125 kOhm with 4 pF gives B 500 ns in place of 400 ns, with half the charge to
+   drain. Start-up took 112 to 181 ns at tt, ff_cold and hbt_fast_cold, and the worst
+   Vce over the ramps was 1.451 V.
 
 With all three cells extracted (`signoff run signoff/biessa.toml`, run by `make sim`),
-vce_ramp reads 1.463 V at worst, on out_driver's N-side sink Q3 at ss, 2.75 V and
--40 C with a 50 ns ramp, and 1.462 V on Q2 at hbt_slow_hot with 100 ns. Start-up takes
-96 to 148 ns over the corners, and 96 to 203 ns over the crossing runs
-(`make crossings`), and every row of that configuration is met. A 10 ns ramp still
-reaches 1.877 V (ss_cold, 2.75 V, -40 C), so the datasheet asks for 20 ns or longer. biessa_diff's
-diff_vce_ramp reads 1.481 V at worst, on bias_net's Qd2 at ff_cold, 2.75 V and 125 C
-with a 20 ns ramp, the point that diff_vce already had.
+vce_ramp reads 1.463 V at worst, on out_driver's N-side sink Q3 at ss, 2.75 V and -40
+C with a 50 ns ramp, and 1.462 V on Q2 at hbt_slow_hot with 100 ns. Start-up takes 96
+to 148 ns over the corners, and 96 to 203 ns over the crossing runs (`make
+crossings`), and every row of that configuration is met. A 10 ns ramp still reaches
+1.877 V (ss_cold, 2.75 V, -40 C), so the datasheet asks for 20 ns or longer.
+biessa_diff's diff_vce_ramp reads 1.481 V at worst, on bias_net's Qd2 at ff_cold, 2.75
+V and 125 C with a 20 ns ramp, the point that diff_vce already had.

@@ -98,46 +98,45 @@ both temperature ends. The worst figures of the same run:
 | vce_ramp (project row), 20 ns to 3 us | at most 1.5 V | 1.463 V | ss, 50 ns, 2.75 V, -40 C | met |
 | model_bw | at most 10 % | 1.51 % | ss_hot | met |
 
-The ss rows of the vce testbench are the same at ss_hot and ss_cold, since each
-corner runs both supply ends and both temperature ends. The highest Vce of all, 1.463 V,
-comes with the supply and IREF ramped together in 50 ns, on out_driver's N-side sink Q3
-at ss, 2.75 V and -40 C, and the gain stage's cascode Q2 reaches 1.462 V with a 100 ns
-ramp at hbt_slow_hot (vce_ramp, which sweeps the ramp from 20 ns to 3 us). The ramp
-follower's base sits on 4 pF from VCC and 125 kOhm to P, so that the CB pull-up's
-midpoint P keeps up with ramps of 50 to 150 ns (doc/failures.rst, "Pull-up midpoint
-lagging a 100 ns supply ramp"). In the 20 ns ramp of the vce testbench the highest Vce, with and
-without IREF, is on out_driver's VREF-side sink Q4 at ss, 2.25 V and -40 C
-(doc/failures.rst, "Driver tails saturated in the supply ramp" and "Supply ripple
-through the CB pull-up"). At DC the highest is 1.33 V
-with IREF and 1.35 V without it, and through the largest input (300 uA peak) 1.33 V.
-The stretch rows (7.5 GHz at every corner, 15 pA/rtHz) are printed and missed:
-6.91 GHz and 23.6 pA/rtHz at worst. The thinnest margins are vce_ramp (37 mV),
-vce_noiref (46 mV), zt_100mhz at hbt_slow_hot (0.5 dB), vce_max (56 mV) and the
-ringing at ff_cold (0.1 %). No row of biessa.toml is open, and signoff/pending holds only differential
-rows. Every row is met on the three extracted cells, and the run ends SIGNOFF PASS.
+The ss rows of the vce testbench are the same at ss_hot and ss_cold, since each corner
+runs both supply ends and both temperature ends. The highest Vce of all, 1.463 V, comes
+with the supply and IREF ramped together in 50 ns, on out_driver's N-side sink Q3 at ss,
+2.75 V and -40 C, and the gain stage's cascode Q2 reaches 1.462 V with a 100 ns ramp at
+hbt_slow_hot (vce_ramp, which sweeps the ramp from 20 ns to 3 us). The ramp follower's
+base sits on 4 pF from VCC and 125 kOhm to P, so that the CB pull-up's midpoint P keeps
+up with ramps of 50 to 150 ns (doc/failures.rst, "Pull-up midpoint lagging a 100 ns
+supply ramp"). In the 20 ns ramp of the vce testbench the highest Vce, with and without
+IREF, is on out_driver's VREF-side sink Q4 at ss, 2.25 V and -40 C (doc/failures.rst,
+"Driver tails saturated in the supply ramp" and "Supply ripple through the CB pull-up").
+At DC the highest is 1.33 V with IREF and 1.35 V without it, and through the largest
+input (300 uA peak) 1.33 V. The stretch rows (7.5 GHz at every corner, 15 pA/rtHz) are
+printed and missed: 6.91 GHz and 23.6 pA/rtHz at worst. The thinnest margins are
+vce_ramp (37 mV), vce_noiref (46 mV), zt_100mhz at hbt_slow_hot (0.5 dB), vce_max (56
+mV) and the ringing at ff_cold (0.1 %). No row of biessa.toml is open, and
+signoff/pending holds only differential rows. Every row is met on the three extracted
+cells, and the run ends SIGNOFF PASS.
 
 On the schematic with its former wire loads (40 fF on IN), before the core was drawn,
-the worst noise was 22.1 pA/rtHz at ss_hot with 0.6 nH (doc/design_review.rst,
-finding 19). The extracted core's own row, core_bw, is met at 6.96 GHz at worst
-(`signoff run signoff/biessa_core.toml`, which also runs DRC, LVS and the layout's
-planted fault). The extracted driver's own row, driver_bw, is met at 29.7 GHz at worst
-(ss_hot) against a floor of 20 GHz (`signoff run signoff/out_driver.toml`). The extracted bias
-network's own row, vbcb_z, holds VBCB at 0.63 Ohm at worst at 7 GHz (ff_cold) against
-5 Ohm (`signoff run signoff/bias_net.toml`). The chain at crossings of process,
-supply, temperature and passives, and on a 10 us supply ramp, is in doc/crossings.rst
-(`make crossings`, all three cells extracted). Past the largest input, a Vce first
-reaches 1.5 V at 529 uA pp (ss_cold, 2.75 V, -40 C). After a burst of 400 uA pp, OUT
-is within 5 % of its swing of the same pattern one period (12.7 ns) later, which still
-carries the burst's thermal tail, at most 1.62 ns after the burst's last bit, and after
-1000 uA pp within 12.5 ns at tt, 2.75 V. At tt, 2.5 V the 1000 uA pp run gave no
-recovery time (doc/crossings.rst). The return to an output that never saw
-the burst is not measured. The gain stage's shunt-feedback loop
-and the bias reference's shunt loop, each opened by a Tian probe on the schematic, keep
-at least 81.8 and 88.9 degrees of phase margin at every corner (doc/stability.md, `make
-stability`). The fitted model also plays a 1023-bit PRBS at every corner, noiseless and
-with its noise as seeded transient sources (an estimate from .noise), and keeps an inner
-eye of at least 97.7 % with a BER estimate under 1e-70 at 100 uA (doc/records.md, `make
-records`).
+the worst noise was 22.1 pA/rtHz at ss_hot with 0.6 nH (doc/design_review.rst, finding
+19). The extracted core's own row, core_bw, is met at 6.96 GHz at worst (`signoff run
+signoff/biessa_core.toml`, which also runs DRC, LVS and the layout's planted fault). The
+extracted driver's own row, driver_bw, is met at 29.7 GHz at worst (ss_hot) against a
+floor of 20 GHz (`signoff run signoff/out_driver.toml`). The extracted bias network's
+own row, vbcb_z, holds VBCB at 0.63 Ohm at worst at 7 GHz (ff_cold) against 5 Ohm
+(`signoff run signoff/bias_net.toml`). The chain at crossings of process, supply,
+temperature and passives, and on a 10 us supply ramp, is in doc/crossings.rst (`make
+crossings`, all three cells extracted). Past the largest input, a Vce first reaches 1.5
+V at 529 uA pp (ss_cold, 2.75 V, -40 C). After a burst of 400 uA pp, OUT is within 5 %
+of its swing of the same pattern one period (12.7 ns) later, which still carries the
+burst's thermal tail, at most 1.62 ns after the burst's last bit, and after 1000 uA pp
+within 12.5 ns at tt, 2.75 V. At tt, 2.5 V the 1000 uA pp run gave no recovery time
+(doc/crossings.rst). The return to an output that never saw the burst is not measured.
+The gain stage's shunt-feedback loop and the bias reference's shunt loop, each opened by
+a Tian probe on the schematic, keep at least 81.8 and 88.9 degrees of phase margin at
+every corner (doc/stability.md, `make stability`). The fitted model also plays a
+1023-bit PRBS at every corner, noiseless and with its noise as seeded transient sources
+(an estimate from .noise), and keeps an inner eye of at least 97.7 % with a BER estimate
+under 1e-70 at 100 uA (doc/records.md, `make records`).
 
 ## Open items
 
@@ -201,11 +200,10 @@ schematics:
 | diff_noise | at most 25 pA/rtHz | 23.2 pA/rtHz | hbt_slow_hot, 0.6 nH | met |
 | diff_psrr | at most 0.5 uA/mV | 0.86 uA/mV | hbt_slow_hot | pending |
 
-The plan's Vce line is four rows here (IREF present, absent and late, and the ramp
-time swept as in vce_ramp), and its offset and pattern lines two each, so that every
-limit is a row of its own. The rows
-still missed stand in signoff/pending with their reasons, and the planted fault (the
-offset loop's sense inputs crossed) is caught by diff_offset.
+The plan's Vce line is four rows here (IREF present, absent and late, and the ramp time
+swept as in vce_ramp), and its offset and pattern lines two each, so that every limit is
+a row of its own. The rows still missed stand in signoff/pending with their reasons, and
+the planted fault (the offset loop's sense inputs crossed) is caught by diff_offset.
 
 diff_hp is read in a transient: the photocurrent steps by 0.05 uA from 10 uA with
 self-heating on, and the corner is 1/(2 pi tau) of OUTP - OUTM's decay from 50 ns after
