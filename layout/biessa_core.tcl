@@ -27,16 +27,14 @@ set placements {
     tap    100    0.5  0
     tap    115    0.5  0
     qsu    147   30    0
-    rsua   158   -7    0
-    rsub   161   -7    0
-    rsuc   164   -7    0
-    rsud   167   -7    0
-    rsue   170   -7    0
-    rsuf   173   -7    0
-    rsug   176   -7    0
-    rsuh   179   -7    0
-    rsui   182   -7    0
-    rsuj   185   -7    0
+}
+
+# Rsu: ten pieces upright, 3 um apart, right of Qsu
+set rsu_pieces {rsua rsub rsuc rsud rsue rsuf rsug rsuh rsui rsuj}
+set x 158
+foreach piece $rsu_pieces {
+    lappend placements $piece $x -7 0
+    incr x 3
 }
 
 # Cpu: nine cmim squares in a grid above the VCC rail, 3 um apart
@@ -251,13 +249,15 @@ lassign [contact rsua top] x1 y1 x2 y2
 rect metal1 136 $y1 $x2 [expr {$y1 + 0.6}]
 
 # the pieces in series, joined at the bottom and top in turn
-foreach {first second end} {rsua rsub bottom rsub rsuc top rsuc rsud bottom rsud rsue top
-        rsue rsuf bottom rsuf rsug top rsug rsuh bottom rsuh rsui top rsui rsuj bottom} {
+set end bottom
+foreach first [lrange $rsu_pieces 0 end-1] second [lrange $rsu_pieces 1 end] {
     lassign [contact $first $end] x1 y1 x2 y2
     if {$end eq "bottom"} {
         rect metal1 $x1 [expr {$y1 - 0.27}] [lindex [contact $second $end] 2] $y2
+        set end top
     } else {
         rect metal1 $x1 $y1 [lindex [contact $second $end] 2] [expr {$y1 + 0.6}]
+        set end bottom
     }
 }
 
@@ -265,7 +265,7 @@ foreach {first second end} {rsua rsub bottom rsub rsuc top rsuc rsud bottom rsud
 rect metal1 152.5 25.5 153.5 28.98
 rect metal1 152.5 25.5 189 26.5
 rect metal1 188 25.5 189 43.5
-lassign [contact rsuj top] x1 y1 x2 y2
+lassign [contact [lindex $rsu_pieces end] top] x1 y1 x2 y2
 rect metal1 $x1 $y1 189 [expr {$y1 + 0.6}]
 stack {metal1 metal2 metal3} 188 40.5 191.5 43.5
 stack {via1 via2} 188.3 40.8 191.2 43.2

@@ -30,16 +30,7 @@ CORE = {
     "tap":    ("ptap1", {"w": "1u", "l": "1u"}),
     "qsu":    ("npn13G2", {"Nx": 4}),
     "csu":    ("cmim", {"w": "51.64u", "l": "51.64u"}),
-    "rsua":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
-    "rsub":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
-    "rsuc":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
-    "rsud":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
-    "rsue":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
-    "rsuf":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
-    "rsug":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
-    "rsuh":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
-    "rsui":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
-    "rsuj":   ("rppd", {"w": "1u", "l": "49u", "b": 0}),
+    **{f"rsu{piece}": ("rppd", {"w": "1u", "l": "49u", "b": 0}) for piece in "abcdefghij"},
 }
 
 # out_driver's names carry a prefix, so that both cells' devices can meet in one GDS
